@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PRIMITIVE_SOURCES = $(wildcard layout/primitives/*.tcl)
+CONFIGS = primitives
+
+# Own layout checks of each cell
+CHECK_pair   = -centroid "DA DB" -dummies -ring p
+CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
+CHECK_ring_p = -ring p
+CHECK_ring_n = -ring n
+CHECKED_CELLS = pair pair_p1 ring_p ring_n
+
+.PHONY: all layout check-layout signoff test clean
+.SECONDARY:
+
+all: layout check-layout signoff
+
+layout: build/layout/.done
+
+build/layout/.done: $(PRIMITIVE_SOURCES)
+	@mkdir -p build
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) layout/primitives/build.tcl > build/layout/build.log 2>&1 || { cat build/layout/build.log; exit 1; }
+	touch $@
+
+check-layout: $(addprefix check-,$(CHECKED_CELLS))
+
+check-%: build/check/%/flat.done
+	tclsh checks/layout.tcl -mag build/check/$*/$*_flat.mag -ext build/check/$*/$*_flat.ext $(CHECK_$*)
+
+build/check/%/flat.done: build/layout/.done layout/flatten.tcl
+	CELL=$* $(MAGIC) layout/flatten.tcl > build/layout/flatten_$*.log 2>&1 \
+	    || { cat build/layout/flatten_$*.log; exit 1; }
+	touch $@
+
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

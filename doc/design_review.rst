@@ -1,0 +1,86 @@
+Design review
+=============
+
+This is our record of the findings of the first design review (DR1 to DR9) and of how each one is covered. Every fix below is the one adopted in the architecture plan.
+
+Today the project holds the common-centroid NMOS input pair, the guard ring, our layout checker and the pair's offset bench. The op-amp, the sizing code, the gm/ID tables and the loop, ac, noise, cmstep, startup and integrator benches are not built yet, so no finding is covered by a run so far. The last column names the test that the plan gives for each finding.
+
+Findings of the first design review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covering test
+   * - DR1
+     - The loop bench had no DC path. C_INT is open at DC, so the op-amp runs open loop and a 1 mV offset gives A0 x Vos (1.5 to 5 V) at the output, with most of the 40 samples at a rail. A plain 0 dB search also stops at the crossing near 40 kHz (+90 deg) and reports it as the margin.
+     - high
+     - 1 GH inductors across each C_INT set the reset-state operating point. A run fails if the operating-point output difference exceeds 10 mV or the output common mode is more than 10 mV from VOCM. The margin is read at the highest-frequency downward crossing between 10 MHz and 10 GHz, worse of integrate and reset.
+     - not built yet: loop bench with a 5 mV source in series with one input (operating point under 10 mV, margin within 1 deg of the clean run), and loop bench on an ideal two-pole model within 1 deg of the hand value.
+   * - DR2
+     - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
+     - high
+     - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
+     - not built yet: tail-width ``[[fault]]`` must fail spec unity_gain, and the sizing prediction of the faulted figure must lie within 10 % of the ac bench on the patched copy at tt.
+   * - DR3
+     - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
+     - high
+     - M4 at a Vsg of about 0.5 V (gm/ID about 10), M2 at L = 1 um, M3 at L = 2 um. The sizing code takes table gds at each device's Vds and Vsb with all loads, asserts Vds of at least V* = 2 ID/gm at every MOS corner and both swing ends, aims for 50 mV more and prints the margin. Target is 66 dB at the worst corner. M2 and the first-stage stack come first (0.15 V against a V* of 0.2 V and 60.4 dB at fs in the feasibility run).
+     - not built yet: sizing tests just past each headroom bound with the corners in both orders, schematic ac bench at 7 corners, and sizing gain within 1 dB of the bench at tt and ff.
+   * - DR4
+     - Neither CMFB loop was opened or gated. An output CMFB with 20 deg of margin passes every binding row, because ac, noise, offset and supply are linear or DC analyses. The common-mode load also changes at each clock edge (about 2 pF in integration, about 1 pF behind 1.95 kOhm in reset) and moves the CM pole from 18 to 78 MHz.
+     - high
+     - Two more locked binding rows. The cm_stability row limits the output CM overshoot for a CM current step to 15 % (worse of integrate and reset, 40 samples). The startup row limits the output CM error to 10 mV after a VDD ramp and ten clock periods. Tian probes in both CMFB control lines on the schematic as our own check.
+     - not built yet: a deliberate-test-bug patch that removes the CMFB shunt capacitor must fail cm_stability while pm_deg still passes, and the schematic CMFB margins are compared once with cmstep. The overshoot is read as in `Cases from the second review`_.
+   * - DR5
+     - The L-C loop of the ac bench opened at 1 Hz while the gain is read at 10 Hz, where a loop gain of A/99 is left. A 72 dB op-amp reads 40 dB.
+     - medium
+     - L = 1 GH and C = 1 F. Every gain is read at the op-amp pins as v(outp,outn) over v(inp,inn).
+     - not built yet: ac bench on an ideal 80 dB, 1 kHz model prints 80.0 +/- 0.1 dB and 10.0 +/- 0.1 MHz.
+   * - DR6
+     - The gm/ID tables had no finger-width axis and the check compared gm/ID alone. At 200 uA a 40/0.5 NMOS needs 22 mV more Vgs with 1 um fingers than with 5 um. A PMOS with 20 um fingers carries 36 % less current than one with 5 um at the same Vsg. Such a table passes a gm/ID-only check and leaves the ss tail with 0.125 V.
+     - medium
+     - One unit finger width per device type (5 um or less), swept at that width, with a Vsb axis. The table check compares Vgs (5 mV), ID/W (2 %) and gm/ID (2 %) at every MOS corner on the device as drawn.
+     - not built yet: table check fed a 20 um-finger table against a 5 um-finger device must fail.
+   * - DR7
+     - Miller compensation with gm6 below gm1 puts the zero in the right half-plane. Sized by the zero rule it needs 3.1 pF and lands near 160 MHz.
+     - medium
+     - gmf at least 1.2 gm1 at every corner, C_C sized from the unity-gain target.
+     - not built yet: sizing prediction of the zero and the unity-gain frequency within 10 % of the schematic ac bench at tt.
+   * - DR8
+     - The feed-forward pair has its source on the tail node. At the low output extreme its Vds is Vgs less 0.2 V (about 0.18 V, the same as its Vdsat), and it leaves saturation at ff. In integration R_IN also pulls the inputs to the source common mode (3 ns), not to VOCM.
+     - medium
+     - Headroom of every device checked at both swing ends. VOCM chosen within 0.6 to 0.7 V (0.70 V after the feasibility run). The source common mode is defined as VOCM.
+     - not built yet: ac variant with the outputs held at VOCM +/- 0.2 V per side at 7 corners (unity-gain frequency at least 200 MHz, gain within 6 dB of mid-scale), and a full-scale DAC step at ff_fastrc.
+   * - DR9
+     - Half the width of M1 shifts the tail split toward the feed-forward pair and raises the unity-gain frequency. An alternative "or unity-gain row" can therefore not catch this fault.
+     - low
+     - The half-width fault targets the input_noise row alone. The design sits near 6.5 nV/rtHz at its worst corner.
+     - not built yet: input-pair-width ``[[fault]]`` must fail spec input_noise.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan found two benches that, as described, would pass a faulty design. Nothing was simulated for these cases. We adopt the rules below for the two benches when they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 38 18
+
+   * - Bench and row
+     - Failing case
+     - Rule for the bench
+     - Status
+   * - cmstep, cm_stability
+     - A current step into a regulated output makes the common mode peak and then return near VOCM. A loop of about 20 deg margin peaks at 0.720 V, swings back to 0.689 V and settles at 0.700 V. Read as (peak - final)/final this is 2.9 %, and a small step passes at any margin.
+     - overshoot_pct is the largest excursion past the final value on the side opposite the first peak, divided by the first peak measured from the final value. The example gives 11/20 = 55 % and fails as it should. The step is small-signal and the bench states its size.
+     - not built yet, listed in the pending list.
+   * - reset, reset_residue
+     - R_IN stays connected, so in reset the input current flows through the reset switches and the output rests at Vin x Ron/R_IN. A 50 mV input (full scale at gain 8) with Ron = 500 Ohm leaves 12.5 mV against the 1 mV limit. A bench whose input stops at T_INT reads almost zero with the same switch.
+     - Hold the full-scale input on R_IN for the whole reset phase, in both polarities, and state what the DAC current does during reset. Size the reset switch from this case (Ron below about 40 Ohm at 0.7 V).
+     - not built yet, listed in the pending list.

@@ -1,0 +1,26 @@
+# Flattened layout and extraction of one cell for checks/layout.tcl, run by
+# Magic from the root with CELL set in the environment
+proc flatten_cell {cell} {
+    set root [pwd]
+    set out [file join $root build check $cell]
+    file delete -force $out
+    file mkdir $out
+    units internal
+    path search [concat $root/build/layout [path search]]
+    load $root/build/layout/$cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    cd $out
+    save ${cell}_flat
+
+    extract style ngspice()
+    extract path $out
+    extract all
+    cd $root
+}
+
+if {[catch {flatten_cell $env(CELL)} message]} {
+    puts stderr "flatten failed: $message"
+    exit 1
+}
+quit -noprompt

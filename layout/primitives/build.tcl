@@ -1,0 +1,29 @@
+# Primitive cells of the sign-off configuration, run by Magic from the root
+set here [file dirname [file normalize [info script]]]
+foreach part {common guard_ring pair} {
+    source [file join $here $part.tcl]
+}
+
+proc build_all {} {
+    file mkdir build/layout
+    path search [concat [file normalize build/layout] [path search]]
+    units internal
+    snap internal
+
+    # OP-AMP INPUT PAIR
+    pair::build pair sg13_lv_nmos 5 0.5 8 ABBA/BAAB
+
+    # PMOS PAIR IN ONE ROW
+    pair::build pair_p1 sg13_lv_pmos 4 1 4 ABBA
+
+    # RINGS ON THEIR OWN
+    guard_ring::build ring_p p sg13_lv_nmos 2 0.5
+    guard_ring::build ring_n n sg13_lv_pmos 2 0.5
+}
+
+# Magic ends a script with status 0 whatever failed, so report and exit here
+if {[catch build_all message]} {
+    puts stderr "layout build failed: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,185 @@
+namespace eval pair {
+    variable track_pitch 120    ;# metal2 tracks, 0.3 um wide at 0.6 um
+    variable strap_pitch 120    ;# metal3 straps at the left side
+    variable margin 200         ;# content to the inner edge of the ring, 1 um
+    variable nets {S DA DB B GA GB}
+}
+
+# Letters of each row: the pattern's rows repeated until each device has
+# its units
+proc pair::rows {pattern units} {
+    set rows [split $pattern /]
+    set per_pattern [regexp -all A $pattern]
+    if {$per_pattern == 0 || [regexp -all B $pattern] != $per_pattern} {
+        error "pair: pattern '$pattern' must hold as many A as B"
+    }
+    if {$units % $per_pattern != 0} {
+        error "pair: $units units per device do not fill pattern '$pattern'"
+    }
+    set repeat [expr {$units / $per_pattern}]
+    set result {}
+    foreach row $rows {
+        lappend result [string repeat $row $repeat]
+    }
+    return $result
+}
+
+# Differential pair cell: device A (DA, GA) and device B (DB, GB) with a
+# common source S, dummies tied to B at each row end, inside a ring
+proc pair::build {name device w l units pattern} {
+    variable track_pitch
+    variable strap_pitch
+    variable margin
+    variable nets
+
+    set gate [expr {[string match *nmos $device] ? "nmos" : "pmos"}]
+    set kind [expr {$gate eq "nmos" ? "p" : "n"}]
+    set rows [rows $pattern $units]
+
+    # UNIT
+    set unit ${name}_unit
+    prim::unit_cell $unit $device $w $l
+    set shapes [prim::unit_shapes [file join $prim::outdir $unit.mag] $gate]
+    lassign [dict get $shapes centre] ucx ucy
+    lassign [dict get $shapes left] lx1 ly1 lx2 ly2
+    lassign [dict get $shapes right] rx1 ry1 rx2 ry2
+    lassign [dict get $shapes pad] px1 py1 px2 py2
+
+    set pitch [expr {(($rx2 - $lx1 + 92 + 9) / 10) * 10}]
+    set strip_bottom [expr {min($ly1, $ry1)}]
+    set gate_bottom [lindex [dict get $shapes gate] 1]
+    set bottom_first [expr {min($strip_bottom, $gate_bottom) - 100 - $track_pitch / 2}]
+    set top_first [expr {$py2 + 90 + $track_pitch / 2}]
+
+    # Track centres of one row relative to its gate centre line
+    set track(S)  $bottom_first
+    set track(DA) [expr {$bottom_first - $track_pitch}]
+    set track(DB) [expr {$bottom_first - 2 * $track_pitch}]
+    set track(B)  [expr {$bottom_first - 3 * $track_pitch}]
+    set track(GA) $top_first
+    set track(GB) [expr {$top_first + $track_pitch}]
+    set row_pitch [expr {$track(GB) - $track(B) + 2 * $track_pitch}]
+
+    cellname create $name
+    load $name
+
+    set columns [expr {[string length [lindex $rows 0]] + 2}]
+    set x_last [expr {($columns - 1) * $pitch}]
+    set strap_x0 [expr {$lx1 - $margin}]
+
+    set row_index 0
+    foreach row $rows {
+        set y0 [expr {$row_index * $row_pitch}]
+        set letters "D${row}D"
+        for {set column 0} {$column < $columns} {incr column} {
+            set cx [expr {$column * $pitch}]
+            set letter [string index $letters $column]
+            prim::place $unit [expr {$cx - $ucx}] [expr {$y0 - $ucy}]
+
+            if {$letter eq "D"} {
+                # Dummy: strips and gate shorted in metal1, taken down to B
+                prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$y0 + $ly1}] \
+                    [expr {$cx + $rx2}] [expr {$y0 + $py2}]
+                prim::paint_box metal1 [expr {$cx - 30}] [expr {$y0 + $track(B) - 30}] \
+                    [expr {$cx + 30}] [expr {$y0 + $ly1}]
+                prim::via via1 $cx [expr {$y0 + $track(B)}]
+                continue
+            }
+
+            # Drain strip down to its track
+            set strip_x [expr {$cx + ($lx1 + $lx2) / 2}]
+            set drain_y [expr {$y0 + $track(D$letter)}]
+            prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$drain_y - 30}] \
+                [expr {$cx + $lx2}] [expr {$y0 + $ly1}]
+            prim::via via1 $strip_x $drain_y
+
+            # Source strip down to S
+            set strip_x [expr {$cx + ($rx1 + $rx2) / 2}]
+            set source_y [expr {$y0 + $track(S)}]
+            prim::paint_box metal1 [expr {$cx + $rx1}] [expr {$source_y - 30}] \
+                [expr {$cx + $rx2}] [expr {$y0 + $ry1}]
+            prim::via via1 $strip_x $source_y
+
+            # Gate pad up to its track
+            set gate_y [expr {$y0 + $track(G$letter)}]
+            prim::paint_box metal1 [expr {$cx - 30}] [expr {$y0 + $py1}] \
+                [expr {$cx + 30}] [expr {$gate_y + 30}]
+            prim::via via1 $cx $gate_y
+        }
+
+        # Tracks of this row, each from its strap to the last column
+        set index 0
+        foreach net $nets {
+            set y [expr {$y0 + $track($net)}]
+            set strap_x [expr {$strap_x0 - $index * $strap_pitch}]
+            set x_end [expr {$x_last + $rx2}]
+            prim::paint_box metal2 [expr {$strap_x - 30}] [expr {$y - 30}] $x_end [expr {$y + 30}]
+            prim::via via2 $strap_x $y
+            incr index
+        }
+        incr row_index
+    }
+
+    # STRAPS
+    set y_low [expr {$track(B) - 30}]
+    set y_high [expr {($row_index - 1) * $row_pitch + $track(GB) + 30}]
+    set index 0
+    foreach net $nets {
+        set strap_x [expr {$strap_x0 - $index * $strap_pitch}]
+        prim::paint_box metal3 [expr {$strap_x - 30}] $y_low [expr {$strap_x + 30}] $y_high
+        incr index
+    }
+
+    # RING
+    set strap_left [expr {$strap_x0 - ([llength $nets] - 1) * $strap_pitch - 30}]
+    set clear_x1 [expr {$strap_left - $margin}]
+    set clear_x2 [expr {$x_last + $rx2 + $margin}]
+    set clear_y1 [expr {$y_low - $margin}]
+    set clear_y2 [expr {$y_high + $margin}]
+    set ring ${name}_ring
+    guard_ring::draw $ring $kind $clear_x1 $clear_y1 $clear_x2 $clear_y2 B
+    load $name
+    prim::place $ring 0 0
+
+    # B tracks run on into the ring's right side
+    set ring_x [expr {$clear_x2 + $guard_ring::width / 2}]
+    for {set row 0} {$row < $row_index} {incr row} {
+        set y [expr {$row * $row_pitch + $track(B)}]
+        prim::paint_box metal2 [expr {$x_last + $rx2}] [expr {$y - 30}] [expr {$ring_x + 30}] [expr {$y + 30}]
+        prim::via via1 $ring_x $y
+    }
+
+    # PORTS
+    set index 0
+    set order {DA DB GA GB S B}
+    foreach net $nets {
+        set strap_x [expr {$strap_x0 - $index * $strap_pitch}]
+        prim::port_label $net metal3 [expr {$strap_x - 30}] $y_low [expr {$strap_x + 30}] [expr {$y_low + 60}] \
+            [expr {[lsearch -exact $order $net] + 1}]
+        incr index
+    }
+
+    prim::save_cell $name
+    write_views $name $device $w $l $rows
+    return $name
+}
+
+# Schematic subcircuit as drawn, dummies included, and the symbol
+proc pair::write_views {name device w l rows} {
+    set text "* written by layout/primitives/pair.tcl\n"
+    append text ".subckt $name DA DB GA GB S B\n"
+    set count(A) 0; set count(B) 0; set count(D) 0
+    foreach row $rows {
+        foreach letter [split "D${row}D" ""] {
+            incr count($letter)
+            switch $letter {
+                A {append text "XA$count(A) DA GA S B $device w=${w}u l=${l}u ng=1 m=1\n"}
+                B {append text "XB$count(B) DB GB S B $device w=${w}u l=${l}u ng=1 m=1\n"}
+                D {append text "XD$count(D) B B B B $device w=${w}u l=${l}u ng=1 m=1\n"}
+            }
+        }
+    }
+    append text ".ends\n"
+    prim::write_file [file join $prim::outdir $name.spice] $text
+    prim::write_symbol $name {DA DB GA GB S B}
+}

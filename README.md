@@ -1,0 +1,39 @@
+# sontile
+
+sontile is the gain stage of a continuous-time-input pipeline ADC on IHP SG13G2 at 1.2 V. The stage is a fully differential resetting integrator around a two-stage feed-forward op-amp. Its matched devices come from primitives that Magic Tcl generators draw on the kit's technology, and our own layout checker proves what extraction cannot (common centroid, dummies, closed guard rings).
+
+Today the repository holds the first two primitives, the common-centroid differential pair and the guard ring, with the layout checker and the pair's offset bench. Everything still to be built is listed in `signoff/pending`.
+
+## Set-up and the two commands
+
+On a fresh machine of the project's kind (Magic, ngspice, netgen, KLayout, tcllib and the ihp-sg13g2 kit under `$PDK_ROOT`, default `/opt/pdk`):
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source, runs our layout checks and then `signoff run` on every configuration |
+| `make test` | runs our tcltest suites and ends with `N passed, N failed` |
+
+CI runs `.ci/run`, which calls `make test`, the layout checks and a whole `signoff run` on each configuration, then prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the command `signoff`, which is installed on the machine and is not part of this repository. It judges drc, lvs, extraction and the specification rows after extraction over the corners and mismatch samples of each configuration. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+
+| Configuration | Cells | Rows |
+|---|---|---|
+| `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `pair_p1` (PMOS pair in one ABBA row), `ring_p` and `ring_n` (guard rings around one device) | systematic and 3-sigma offset of the pair |
+
+The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are copies of the project's locked specification and are never edited here.
+
+## Layout
+
+| Folder | Content |
+|---|---|
+| `layout/primitives/` | generators (`pair.tcl`, `guard_ring.tcl`), shared drawing code, `build.tcl` that draws the sign-off cells |
+| `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |
+| `checks/layout.tcl` | layout checker (tclsh) |
+| `benches/` | sign-off benches |
+| `tests/` | tcltest suites, `cases/` (our inputs), `faults/` (deliberate test bugs for the `[[fault]]` entries) |
+| `doc/` | design notes and the design review table |
+
+Built files go under `build/`. GDS, extraction output and logs are never committed.
