@@ -1,0 +1,895 @@
+package require Tcl 8.6
+
+set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid {NET NET ...}? ... ?-dummies? ?-ring p|n? ...
+  -mag FILE             flattened Magic cell, magscale 1 2 or none (lambda)
+  -ext FILE             Magic extraction of the same flattened cell, scale 1000 1 0.5
+  -centroid {NET ...}   matched group, repeatable, units are the devices with a drain or source on NET
+  -dummies              every row ends in a tied-off dummy of the row's model, l and w
+  -ring p|n             the p (psubdiff) or n (nsubdiff) tap ring encloses every gate, repeatable
+Exit status 0 on pass, 1 on a failed check or unreadable input, 2 on a usage error.}
+
+set gateLayers {nmos nmos nfet nmos hvnmos nmos pmos pmos pfet pmos hvpmos pmos} ;# layer, polarity
+set tapLayers {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}}
+set limit 1 ;# one 5 nm grid step in internal units
+set micron 200 ;# internal units per um
+
+# FAILURE
+
+proc bad {message} {
+    return -code error -errorcode {LAYOUT INPUT} $message
+}
+
+proc finish {code reason} {
+    if {$code == 0} {
+        puts "layout check PASS"
+    } else {
+        puts "layout check FAIL: $reason"
+    }
+    exit $code
+}
+
+# EXACT FRACTIONS
+
+proc gcd {a b} {
+    set a [expr {abs($a)}]
+    set b [expr {abs($b)}]
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
+proc fraction {num den} {
+    if {$den < 0} {
+        set num [expr {-$num}]
+        set den [expr {-$den}]
+    }
+    set g [gcd $num $den]
+    if {$g > 1} {
+        set num [expr {$num / $g}]
+        set den [expr {$den / $g}]
+    }
+    list $num $den
+}
+
+proc fraction_add {a b} {
+    lassign $a an ad
+    lassign $b bn bd
+    fraction [expr {$an * $bd + $bn * $ad}] [expr {$ad * $bd}]
+}
+
+proc fraction_difference {a b} {
+    lassign $a an ad
+    lassign $b bn bd
+    fraction [expr {abs($an * $bd - $bn * $ad)}] [expr {$ad * $bd}]
+}
+
+proc fraction_compare {a b} {
+    lassign $a an ad
+    lassign $b bn bd
+    set d [expr {$an * $bd - $bn * $ad}]
+    expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}
+}
+
+proc fraction_value {a} {
+    lassign $a num den
+    expr {double($num) / $den}
+}
+
+proc plural {count word} {
+    expr {$count == 1 ? "1 $word" : "$count ${word}s"}
+}
+
+proc um {a} {
+    format %.5f [expr {[fraction_value $a] / $::micron}]
+}
+
+proc nm {a} {
+    format %.3f [expr {[fraction_value $a] * 1000.0 / $::micron}]
+}
+
+# FILE TEXT
+
+proc read_lines {path kind} {
+    if {$path eq ""} {
+        bad "no $kind file given"
+    }
+    if {![file isfile $path]} {
+        bad "$kind file $path not found"
+    }
+    if {[catch {open $path r} f]} {
+        bad "$kind file $path cannot be opened"
+    }
+    set text [read $f]
+    close $f
+    if {$text eq ""} {
+        bad "$kind file $path is empty"
+    }
+
+    # Magic ends every line with a newline, so a missing one means the write was cut short
+    if {[string index $text end] ne "\n"} {
+        bad "$kind file $path is truncated, last line has no newline"
+    }
+    split [string range $text 0 end-1] "\n"
+}
+
+# MAG READER
+
+proc is_integer {args} {
+    foreach value $args {
+        if {![string is entier -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc read_mag {path} {
+    set lines [read_lines $path .mag]
+    set where "$path line"
+    if {[lindex $lines 0] ne "magic"} {
+        bad "$where 1 is not 'magic', not a Magic cell"
+    }
+
+    set layers [dict create]
+    set section ""
+    set header [dict create]
+    set ended 0
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {$ended} {
+            bad "$where $number follows << end >>"
+        }
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set section $name
+            if {$name eq "end"} {
+                set ended 1
+            }
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq "use"} {
+            bad "$path holds subcell [lindex $words 1], flatten the cell first"
+        }
+
+        if {$section eq ""} {
+            if {$keyword ni {tech magscale timestamp} || [llength $words] < 2} {
+                bad "$where $number not understood: $line"
+            }
+            if {[dict exists $header $keyword]} {
+                bad "$where $number repeats the $keyword line"
+            }
+            dict set header $keyword [lrange $words 1 end]
+            continue
+        }
+
+        switch -- $section {
+            labels {
+                switch -- $keyword {
+                    rlabel - flabel {
+                        if {[llength $words] < 8} {
+                            bad "$where $number is a short label line: $line"
+                        }
+                    }
+                    port {
+                        if {[llength $words] < 2 || ![is_integer [lindex $words 1]]} {
+                            bad "$where $number is a bad port line: $line"
+                        }
+                    }
+                    default {
+                        bad "$where $number not understood in labels: $line"
+                    }
+                }
+            }
+            properties {
+                if {$keyword ne "string" || [llength $words] < 2} {
+                    bad "$where $number not understood in properties: $line"
+                }
+            }
+            default {
+                if {$keyword ne "rect" || [llength $words] != 5 || ![is_integer {*}[lrange $words 1 4]]} {
+                    bad "$where $number is not a rect line: $line"
+                }
+                lassign $words - x1 y1 x2 y2
+                if {$x1 >= $x2 || $y1 >= $y2} {
+                    bad "$where $number has an empty or inverted rect: $line"
+                }
+                dict lappend layers $section [list $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+
+    if {!$ended} {
+        bad "$path has no << end >> line, the file is truncated"
+    }
+    if {![dict exists $header tech] || [dict get $header tech] ne "ihp-sg13g2"} {
+        bad "$path is not an ihp-sg13g2 cell"
+    }
+
+    # Magic drops the magscale line when every coordinate is even, and then
+    # writes lambda (10 nm), so those are doubled to the 5 nm of the .ext
+    if {![dict exists $header magscale]} {
+        set scaled {}
+        dict for {layer rects} $layers {
+            set doubled {}
+            foreach rect $rects {
+                lappend doubled [lmap value $rect {expr {2 * $value}}]
+            }
+            dict set scaled $layer $doubled
+        }
+        return $scaled
+    }
+    if {[dict get $header magscale] ne "1 2"} {
+        bad "$path has 'magscale [dict get $header magscale]', only 1 2 (5 nm) or none (10 nm) is read"
+    }
+    return $layers
+}
+
+proc bounding_box {layers} {
+    set box {}
+    dict for {layer rects} $layers {
+        if {$layer eq "checkpaint"} {
+            continue
+        }
+        foreach rect $rects {
+            if {$box eq {}} {
+                set box $rect
+                continue
+            }
+            lassign $box bx1 by1 bx2 by2
+            lassign $rect x1 y1 x2 y2
+            set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
+                [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+        }
+    }
+    return $box
+}
+
+# EXT READER
+
+proc net_name {token where} {
+    if {![regexp {^"([^"]*)"$} $token -> name] || $name eq ""} {
+        bad "$where has a bad net name $token"
+    }
+    return $name
+}
+
+proc read_ext {path} {
+    set lines [read_lines $path .ext]
+    set header [dict create]
+    set declared [dict create]
+    set aliases {}
+    set devices {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path line $number"
+        set words [regexp -all -inline {\S+} $line]
+        foreach word $words {
+            if {[string first \" $word] >= 0 && ![regexp {^"[^"]*"$} $word]} {
+                bad "$where has a broken quoted name: $line"
+            }
+        }
+        set count [llength $words]
+        set keyword [lindex $words 0]
+        switch -- $keyword {
+            timestamp - version - tech - style - scale {
+                if {$count < 2 || [dict exists $header $keyword]} {
+                    bad "$where is a bad or repeated $keyword line"
+                }
+                dict set header $keyword [lrange $words 1 end]
+            }
+            resistclasses - parameters {
+                if {$count < 2} {
+                    bad "$where is a short $keyword line"
+                }
+            }
+            port {
+                if {$count != 8 || ![is_integer {*}[lrange $words 2 6]]} {
+                    bad "$where is a bad port line"
+                }
+                dict set declared [net_name [lindex $words 1] $where] 1
+            }
+            node - substrate {
+                if {$count < 7 || ![string is double -strict [lindex $words 2]]
+                        || ![string is double -strict [lindex $words 3]]
+                        || ![is_integer [lindex $words 4] [lindex $words 5]]
+                        || ![is_integer {*}[lrange $words 7 end]]} {
+                    bad "$where is a bad $keyword line"
+                }
+                dict set declared [net_name [lindex $words 1] $where] 1
+            }
+            cap - resist {
+                if {$count != 4 || ![string is double -strict [lindex $words 3]]} {
+                    bad "$where is a bad $keyword line"
+                }
+                net_name [lindex $words 1] $where
+                net_name [lindex $words 2] $where
+            }
+            merge - equiv {
+                if {$count < 3} {
+                    bad "$where is a short $keyword line"
+                }
+                lappend aliases [list [net_name [lindex $words 1] $where] [net_name [lindex $words 2] $where]]
+            }
+            attr {
+                if {$count < 8} {
+                    bad "$where is a short attr line"
+                }
+            }
+            killnode {
+                if {$count != 2} {
+                    bad "$where is a bad killnode line"
+                }
+            }
+            device {
+                lappend devices [read_device $words $where]
+            }
+            use {
+                bad "$path holds subcell [lindex $words 1], extract the flattened cell"
+            }
+            default {
+                bad "$where not understood: $line"
+            }
+        }
+    }
+
+    foreach keyword {timestamp version tech style scale} {
+        if {![dict exists $header $keyword]} {
+            bad "$path has no $keyword line"
+        }
+    }
+    if {[dict get $header tech] ne "ihp-sg13g2"} {
+        bad "$path is not an ihp-sg13g2 extraction"
+    }
+    if {[dict get $header scale] ne "1000 1 0.5"} {
+        bad "$path has scale [dict get $header scale], need 1000 1 0.5 (5 nm units)"
+    }
+
+    # Nets
+    set parent [dict create]
+    foreach name [dict keys $declared] {
+        dict set parent $name $name
+    }
+    foreach pair $aliases {
+        foreach name $pair {
+            if {![dict exists $parent $name]} {
+                dict set parent $name $name
+            }
+        }
+        lassign $pair a b
+        set ra [net_root parent $a]
+        set rb [net_root parent $b]
+        if {$ra ne $rb} {
+            dict set parent $rb $ra
+        }
+    }
+    foreach device $devices {
+        foreach role {substrate gate one two} {
+            set name [dict get $device $role]
+            if {![dict exists $parent $name]} {
+                bad "$path device at [dict get $device x] [dict get $device y] names net $name that no node line declares"
+            }
+        }
+    }
+    set nets [dict create]
+    foreach name [dict keys $parent] {
+        dict set nets $name [net_root parent $name]
+    }
+    dict create devices $devices nets $nets
+}
+
+proc net_root {parentVar name} {
+    upvar 1 $parentVar parent
+    while {[dict get $parent $name] ne $name} {
+        set name [dict get $parent $name]
+    }
+    return $name
+}
+
+proc read_device {words where} {
+    set class [lindex $words 1]
+    if {$class ne "msubckt"} {
+        bad "$where is a device of class $class, only msubckt MOS devices are checked"
+    }
+    set model [lindex $words 2]
+    if {![is_integer {*}[lrange $words 3 6]]} {
+        bad "$where has a bad device position"
+    }
+    lassign [lrange $words 3 6] x1 y1 x2 y2
+
+    set parameters [dict create]
+    set index 7
+    while {$index < [llength $words] && [regexp {^([A-Za-z_]\w*)=(.*)$} [lindex $words $index] -> key value]} {
+        dict set parameters $key $value
+        incr index
+    }
+    set terminals [lrange $words $index end]
+    if {[llength $terminals] != 10} {
+        bad "$where has [llength $words] fields, a MOS device line needs [expr {$index + 10}]"
+    }
+    foreach key {l w} {
+        if {![dict exists $parameters $key] || ![is_integer [dict get $parameters $key]]} {
+            bad "$where has no whole-number $key"
+        }
+    }
+    lassign $terminals substrate gate glength - one length1 - two length2 -
+    if {![is_integer $glength $length1 $length2]} {
+        bad "$where has a bad terminal length"
+    }
+    dict create model $model x $x1 y $y1 x2 $x2 y2 $y2 \
+        l [dict get $parameters l] w [dict get $parameters w] \
+        substrate [net_name $substrate $where] gate [net_name $gate $where] \
+        one [net_name $one $where] two [net_name $two $where]
+}
+
+# GATE REGIONS
+
+proc touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set overlapX [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set overlapY [expr {min($ay2, $by2) - max($ay1, $by1)}]
+
+    # Rects that meet only at a corner are not connected in Magic
+    expr {$overlapX >= 0 && $overlapY >= 0 && ($overlapX > 0 || $overlapY > 0)}
+}
+
+proc gate_regions {layers} {
+    set regions {}
+    foreach polarity {nmos pmos} {
+        set rects {}
+        foreach {layer kind} $::gateLayers {
+            if {$kind eq $polarity && [dict exists $layers $layer]} {
+                lappend rects {*}[dict get $layers $layer]
+            }
+        }
+        set rects [lsort -integer -index 0 $rects]
+        set count [llength $rects]
+        set parent {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend parent $i
+        }
+
+        # Union of touching rects
+        for {set i 0} {$i < $count} {incr i} {
+            set a [lindex $rects $i]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set b [lindex $rects $j]
+                if {[lindex $b 0] > [lindex $a 2]} {
+                    break
+                }
+                if {[touches $a $b]} {
+                    set ri [rect_root $parent $i]
+                    set rj [rect_root $parent $j]
+                    if {$ri != $rj} {
+                        lset parent $rj $ri
+                    }
+                }
+            }
+        }
+
+        set groups [dict create]
+        for {set i 0} {$i < $count} {incr i} {
+            dict lappend groups [rect_root $parent $i] [lindex $rects $i]
+        }
+        foreach group [dict values $groups] {
+            lappend regions [region $polarity $group]
+        }
+    }
+    return $regions
+}
+
+proc rect_root {parent i} {
+    while {[lindex $parent $i] != $i} {
+        set i [lindex $parent $i]
+    }
+    return $i
+}
+
+proc region {polarity rects} {
+    set area 0
+    set sumX 0
+    set sumY 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set a [expr {($x2 - $x1) * ($y2 - $y1)}]
+        incr area $a
+        incr sumX [expr {$a * ($x1 + $x2)}]
+        incr sumY [expr {$a * ($y1 + $y2)}]
+    }
+    dict create polarity $polarity rects $rects area $area \
+        x [fraction $sumX [expr {2 * $area}]] y [fraction $sumY [expr {2 * $area}]]
+}
+
+# DEVICES ON GATES
+
+proc place_devices {regions devices} {
+    set held [lrepeat [llength $regions] {}]
+    set placed {}
+    foreach device $devices {
+        set model [dict get $device model]
+        set polarity ""
+        if {[string match -nocase *nmos* $model]} {
+            set polarity nmos
+        } elseif {[string match -nocase *pmos* $model]} {
+            set polarity pmos
+        }
+        set x1 [dict get $device x]
+        set y1 [dict get $device y]
+        set x2 [expr {max([dict get $device x2], $x1 + 1)}]
+        set y2 [expr {max([dict get $device y2], $y1 + 1)}]
+        set found -1
+        set index 0
+        foreach region $regions {
+            if {$polarity eq "" || [dict get $region polarity] eq $polarity} {
+                foreach rect [dict get $region rects] {
+                    lassign $rect rx1 ry1 rx2 ry2
+                    if {$rx1 <= $x1 && $x2 <= $rx2 && $ry1 <= $y1 && $y2 <= $ry2} {
+                        set found $index
+                        break
+                    }
+                }
+            }
+            if {$found >= 0} {
+                break
+            }
+            incr index
+        }
+        set label "$model at ([um [list $x1 1]], [um [list $y1 1]]) um"
+        if {$found < 0} {
+            bad "device $label lies on no [expr {$polarity eq {} ? {gate} : $polarity}] region of the .mag"
+        }
+        lset held $found [concat [lindex $held $found] [list $label]]
+        set region [lindex $regions $found]
+        dict set device cx [dict get $region x]
+        dict set device cy [dict get $region y]
+        dict set device rects [dict get $region rects]
+        lappend placed $device
+    }
+
+    # An empty region means lost device lines, a crowded one means garbled positions
+    foreach region $regions labels $held {
+        set count [llength $labels]
+        if {$count != 1} {
+            lassign [lindex [dict get $region rects] 0] x y
+            bad "[dict get $region polarity] gate region at ([um [list $x 1]], [um [list $y 1]]) um holds $count devices in the .ext"
+        }
+    }
+    return $placed
+}
+
+# CENTROID CHECK
+
+proc check_centroid {group devices nets} {
+    set roots {}
+    foreach member $group {
+        if {[dict exists $nets $member]} {
+            lappend roots [dict get $nets $member]
+        } else {
+            lappend roots ""
+        }
+    }
+
+    set figures {}
+    set means {}
+    foreach member $group root $roots {
+        set sumX {0 1}
+        set sumY {0 1}
+        set units 0
+        foreach device $devices {
+            if {$root ne "" && ($root eq [dict get $nets [dict get $device one]]
+                    || $root eq [dict get $nets [dict get $device two]])} {
+                set sumX [fraction_add $sumX [dict get $device cx]]
+                set sumY [fraction_add $sumY [dict get $device cy]]
+                incr units
+            }
+        }
+        if {$units == 0} {
+            return [list "centroid $group: $member has no device with a drain or source on it" "centroid $group, $member has no unit"]
+        }
+        set mean [list [fraction [lindex $sumX 0] [expr {[lindex $sumX 1] * $units}]] \
+            [fraction [lindex $sumY 0] [expr {[lindex $sumY 1] * $units}]]]
+        lappend means $mean
+        lappend figures "$member ([um [lindex $mean 0]], [um [lindex $mean 1]]) um [plural $units unit]"
+    }
+
+    # Worst pair by the larger of its x and y differences, first pair on a tie
+    set limit [list $::limit 1]
+    set worst {}
+    set worstSize {-1 1}
+    set failed 0
+    set count [llength $group]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set dx [fraction_difference [lindex $means $i 0] [lindex $means $j 0]]
+            set dy [fraction_difference [lindex $means $i 1] [lindex $means $j 1]]
+            if {[fraction_compare $dx $limit] > 0 || [fraction_compare $dy $limit] > 0} {
+                set failed 1
+            }
+            set size [expr {[fraction_compare $dx $dy] >= 0 ? $dx : $dy}]
+            if {[fraction_compare $size $worstSize] > 0} {
+                set worstSize $size
+                set worst [list [lindex $group $i] [lindex $group $j] $dx $dy]
+            }
+        }
+    }
+    lassign $worst a b dx dy
+    set difference "worst $a-$b dx [nm $dx] nm dy [nm $dy] nm, limit 5 nm"
+    set line "centroid $group: [join $figures {, }], $difference"
+    if {$failed} {
+        return [list "$line, FAIL" "centroid $group off by dx [nm $dx] nm dy [nm $dy] nm ($a-$b)"]
+    }
+    list "$line, pass" ""
+}
+
+# DUMMY CHECK
+
+proc check_dummies {devices nets} {
+    if {[llength $devices] == 0} {
+        return [list "dummies: no devices, FAIL" "dummies, no devices"]
+    }
+
+    # Rows by gate centre y
+    set ordered [lsort -command {apply {{a b} {
+        fraction_compare [dict get $a cy] [dict get $b cy]
+    }}} $devices]
+    set rows {}
+    set row {}
+    set rowY {}
+    foreach device $ordered {
+        set y [dict get $device cy]
+        if {$row ne {} && [fraction_compare [fraction_difference $y $rowY] [list $::limit 1]] > 0} {
+            lappend rows $row
+            set row {}
+        }
+        if {$row eq {}} {
+            set rowY $y
+        }
+        lappend row $device
+    }
+    lappend rows $row
+
+    set problems {}
+    foreach row $rows {
+        set row [lsort -command {apply {{a b} {
+            fraction_compare [dict get $a cx] [dict get $b cx]
+        }}} $row]
+        set y [um [dict get [lindex $row 0] cy]]
+        set count [llength $row]
+        if {$count < 3} {
+            lappend problems "row at y $y um has $count devices"
+            continue
+        }
+        set inner [lrange $row 1 end-1]
+        foreach end [list [lindex $row 0] [lindex $row end]] side {left right} {
+            set gate [dict get $nets [dict get $end gate]]
+            set one [dict get $nets [dict get $end one]]
+            set two [dict get $nets [dict get $end two]]
+            set place "row at y $y um, $side end at x [um [dict get $end cx]] um"
+            if {$gate ne $one && $gate ne $two} {
+                lappend problems "$place has gate [dict get $end gate] tied to neither [dict get $end one] nor [dict get $end two]"
+            }
+            foreach device $inner {
+                set mismatch {}
+                foreach key {model l w} {
+                    if {[dict get $device $key] ne [dict get $end $key]} {
+                        lappend mismatch "$key [dict get $end $key] against [dict get $device $key]"
+                    }
+                }
+                if {$mismatch ne {}} {
+                    lappend problems "$place has [join $mismatch {, }]"
+                    break
+                }
+            }
+        }
+    }
+
+    set line "dummies: [plural [llength $rows] row], [plural [llength $devices] device]"
+    if {$problems ne {}} {
+        return [list "$line, [join $problems {, }], FAIL" "dummies, [lindex $problems 0]"]
+    }
+    list "$line, every row ends in a tied dummy of its l and w, pass" ""
+}
+
+# RING CHECK
+
+proc check_ring {side layers devices} {
+    set taps {}
+    foreach layer [dict get $::tapLayers $side] {
+        if {[dict exists $layers $layer]} {
+            lappend taps {*}[dict get $layers $layer]
+        }
+    }
+    set names [join [dict get $::tapLayers $side] /]
+    if {$taps eq {}} {
+        return [list "ring $side: no $names rectangles, FAIL" "ring $side, no $names in the cell"]
+    }
+
+    # Compressed grid on the tap edges and the grown cell box
+    lassign [bounding_box $layers] bx1 by1 bx2 by2
+    set xs [list [expr {$bx1 - 1}] [expr {$bx2 + 1}]]
+    set ys [list [expr {$by1 - 1}] [expr {$by2 + 1}]]
+    foreach rect $taps {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set cells [lrepeat [expr {$nx * $ny}] 0]
+
+    foreach rect $taps {
+        lassign $rect x1 y1 x2 y2
+        set i1 [lsearch -exact -sorted -integer $xs $x1]
+        set i2 [lsearch -exact -sorted -integer $xs $x2]
+        set j1 [lsearch -exact -sorted -integer $ys $y1]
+        set j2 [lsearch -exact -sorted -integer $ys $y2]
+        for {set i $i1} {$i < $i2} {incr i} {
+            for {set j $j1} {$j < $j2} {incr j} {
+                lset cells [expr {$i * $ny + $j}] 1
+            }
+        }
+    }
+
+    # Flood from outside, 8-connected so a corner touch leaks
+    set queue [list 0]
+    lset cells 0 2
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set cell [lindex $queue $head]
+        set i [expr {$cell / $ny}]
+        set j [expr {$cell % $ny}]
+        foreach {di dj} {-1 -1 -1 0 -1 1 0 -1 0 1 1 -1 1 0 1 1} {
+            set ni [expr {$i + $di}]
+            set nj [expr {$j + $dj}]
+            if {$ni < 0 || $nj < 0 || $ni >= $nx || $nj >= $ny} {
+                continue
+            }
+            set next [expr {$ni * $ny + $nj}]
+            if {[lindex $cells $next] == 0} {
+                lset cells $next 2
+                lappend queue $next
+            }
+        }
+    }
+
+    set line "ring $side: [llength $taps] $names rectangles, grid ${nx}x$ny"
+    if {$devices eq {}} {
+        set enclosed [llength [lsearch -all -exact $cells 0]]
+        if {$enclosed == 0} {
+            return [list "$line, no devices, nothing enclosed, FAIL" "ring $side is not closed"]
+        }
+        return [list "$line, no devices, $enclosed cells enclosed, pass" ""]
+    }
+
+    set reached {}
+    foreach device $devices {
+        set hit 0
+        foreach rect [dict get $device rects] {
+            lassign $rect x1 y1 x2 y2
+            set i1 [lsearch -bisect -integer $xs $x1]
+            set i2 [lsearch -bisect -integer $xs [expr {$x2 - 1}]]
+            set j1 [lsearch -bisect -integer $ys $y1]
+            set j2 [lsearch -bisect -integer $ys [expr {$y2 - 1}]]
+            for {set i $i1} {$i <= $i2 && !$hit} {incr i} {
+                for {set j $j1} {$j <= $j2} {incr j} {
+                    if {[lindex $cells [expr {$i * $ny + $j}]] == 2} {
+                        set hit 1
+                        break
+                    }
+                }
+            }
+        }
+        if {$hit} {
+            lappend reached "([um [dict get $device cx]], [um [dict get $device cy]]) um"
+        }
+    }
+    set count [llength $devices]
+    if {$reached ne {}} {
+        return [list "$line, [llength $reached] of $count gates reached from outside, first at [lindex $reached 0], FAIL" \
+            "ring $side open, gate at [lindex $reached 0] reached from outside"]
+    }
+    list "$line, [plural $count gate] enclosed, pass" ""
+}
+
+# COMMAND LINE
+
+proc usage_error {message} {
+    puts $::usage
+    puts "layout check FAIL: $message"
+    exit 2
+}
+
+set magPath ""
+set extPath ""
+set groups {}
+set dummies 0
+set rings {}
+set arguments $argv
+while {$arguments ne {}} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        -mag - -ext - -centroid - -ring {
+            if {$arguments eq {}} {
+                usage_error "$option needs a value"
+            }
+            set arguments [lassign $arguments value]
+            switch -- $option {
+                -mag {set magPath $value}
+                -ext {set extPath $value}
+                -centroid {
+                    if {[catch {llength $value} size] || $size < 2 || [llength [lsort -unique $value]] != $size} {
+                        usage_error "-centroid needs two or more different nets, got '$value'"
+                    }
+                    lappend groups $value
+                }
+                -ring {
+                    if {$value ni {p n}} {
+                        usage_error "-ring takes p or n, got '$value'"
+                    }
+                    lappend rings $value
+                }
+            }
+        }
+        -dummies {set dummies 1}
+        -h - -help - --help {
+            puts $usage
+            exit 0
+        }
+        default {usage_error "unknown option '$option'"}
+    }
+}
+if {$magPath eq "" || $extPath eq ""} {
+    usage_error "both -mag and -ext are needed"
+}
+if {$groups eq {} && !$dummies && $rings eq {}} {
+    usage_error "no check chosen"
+}
+
+# RUN
+
+if {[catch {
+    set layers [read_mag $magPath]
+    set extraction [read_ext $extPath]
+    set regions [gate_regions $layers]
+    set devices [place_devices $regions [dict get $extraction devices]]
+} message options]} {
+    if {[lindex [dict get $options -errorcode] 0] ne "LAYOUT"} {
+        set message "checker error: $message"
+    }
+    finish 1 $message
+}
+set nets [dict get $extraction nets]
+puts "cross-check: [plural [llength $devices] device] on [plural [llength $regions] {gate region}]"
+
+set reasons {}
+foreach group $groups {
+    lassign [check_centroid $group $devices $nets] line reason
+    puts $line
+    if {$reason ne ""} {
+        lappend reasons $reason
+    }
+}
+if {$dummies} {
+    lassign [check_dummies $devices $nets] line reason
+    puts $line
+    if {$reason ne ""} {
+        lappend reasons $reason
+    }
+}
+foreach side $rings {
+    lassign [check_ring $side $layers $devices] line reason
+    puts $line
+    if {$reason ne ""} {
+        lappend reasons $reason
+    }
+}
+
+if {$reasons ne {}} {
+    finish 1 [join $reasons {, }]
+}
+finish 0 ""

@@ -1,0 +1,328 @@
+set here [file dirname [file normalize [info script]]]
+set stamp 1700000000
+set pitch 400 ;# gate to gate, internal units of 5 nm
+set length 100
+set width 1000
+set cases {}
+
+# DEVICES
+
+proc unit {x y gate drain {source S} args} {
+    set device [dict create x $x y $y l $::length w $::width model sg13_lv_nmos \
+        gate $gate one $drain two $source]
+    dict merge $device $args
+}
+
+# One row from a pattern such as DABBAD, D being a dummy with its gate on B.
+# The first device puts B on its second terminal, the others on their first,
+# so that the dummy check has to look at both.
+proc row {pattern {y 0}} {
+    set devices {}
+    set x 0
+    foreach letter [split $pattern ""] {
+        if {$letter eq "D" && $devices eq {}} {
+            lappend devices [unit $x $y B S B]
+        } elseif {$letter eq "D"} {
+            lappend devices [unit $x $y B B S]
+        } else {
+            lappend devices [unit $x $y G$letter D$letter]
+        }
+        incr x $::pitch
+    }
+    return $devices
+}
+
+proc move {devices index dx dy} {
+    set device [lindex $devices $index]
+    dict incr device x $dx
+    dict incr device y $dy
+    lset devices $index $device
+}
+
+proc gate_rects {device} {
+    if {[dict exists $device rects]} {
+        return [dict get $device rects]
+    }
+    dict with device {
+        list [list $x $y [expr {$x + $l}] [expr {$y + $w}]]
+    }
+}
+
+# RINGS
+
+proc box_of {devices} {
+    set box {}
+    foreach device $devices {
+        foreach rect [gate_rects $device] {
+            lassign $rect x1 y1 x2 y2
+            set rect [list [expr {$x1 - 60}] [expr {$y1 - 74}] [expr {$x2 + 60}] [expr {$y2 + 74}]]
+            if {$box eq {}} {
+                set box $rect
+            } else {
+                lassign $box a b c d
+                set box [list [expr {min($a, [lindex $rect 0])}] [expr {min($b, [lindex $rect 1])}] \
+                    [expr {max($c, [lindex $rect 2])}] [expr {max($d, [lindex $rect 3])}]]
+            }
+        }
+    }
+    return $box
+}
+
+# Closed ring of four sides, each cut into alternating tap and contact pieces
+proc ring_sides {box {margin 200} {thickness 68}} {
+    lassign $box x1 y1 x2 y2
+    set ox1 [expr {$x1 - $margin - $thickness}]
+    set oy1 [expr {$y1 - $margin - $thickness}]
+    set ox2 [expr {$x2 + $margin + $thickness}]
+    set oy2 [expr {$y2 + $margin + $thickness}]
+    set ix1 [expr {$ox1 + $thickness}]
+    set iy1 [expr {$oy1 + $thickness}]
+    set ix2 [expr {$ox2 - $thickness}]
+    set iy2 [expr {$oy2 - $thickness}]
+    dict create \
+        bottom [list $ox1 $oy1 $ox2 $iy1] \
+        top [list $ox1 $iy2 $ox2 $oy2] \
+        left [list $ox1 $iy1 $ix1 $iy2] \
+        right [list $ix2 $iy1 $ox2 $iy2]
+}
+
+proc pieces {rect} {
+    lassign $rect x1 y1 x2 y2
+    set taps {}
+    set contacts {}
+    set horizontal [expr {$x2 - $x1 >= $y2 - $y1}]
+    set from [expr {$horizontal ? $x1 : $y1}]
+    set to [expr {$horizontal ? $x2 : $y2}]
+    set step 200
+    set count 0
+    for {set a $from} {$a < $to} {incr a $step} {
+        set b [expr {min($a + $step, $to)}]
+        set piece [expr {$horizontal ? [list $a $y1 $b $y2] : [list $x1 $a $x2 $b]}]
+        if {$count % 2} {
+            lappend contacts $piece
+        } else {
+            lappend taps $piece
+        }
+        incr count
+    }
+    list $taps $contacts
+}
+
+proc ring_layers {sides} {
+    set taps {}
+    set contacts {}
+    foreach rect $sides {
+        lassign [pieces $rect] t c
+        lappend taps {*}$t
+        lappend contacts {*}$c
+    }
+    dict create psubdiff $taps psubdiffcont $contacts
+}
+
+# WRITERS
+
+proc nets_of {devices} {
+    set nets {}
+    foreach device $devices {
+        foreach key {gate one two} {
+            if {[dict get $device $key] ni $nets} {
+                lappend nets [dict get $device $key]
+            }
+        }
+    }
+    lappend nets B
+}
+
+proc write_file {name text} {
+    set f [open [file join $::here $name] w]
+    fconfigure $f -translation lf
+    puts -nonewline $f $text
+    close $f
+}
+
+proc mag_text {devices rings} {
+    set text "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp $::stamp\n"
+    set layers [dict create nmos {} ndiff {} poly {}]
+    foreach device $devices {
+        dict lappend layers nmos {*}[gate_rects $device]
+        if {[dict exists $device rects]} {
+            continue
+        }
+        lassign [lindex [gate_rects $device] 0] x1 y1 x2 y2
+        dict lappend layers ndiff [list [expr {$x1 - 60}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2 + 60}] $y2]
+        dict lappend layers poly [list $x1 [expr {$y1 - 74}] $x2 $y1] [list $x1 $y2 $x2 [expr {$y2 + 74}]]
+    }
+    set layers [dict merge $layers $rings]
+    dict for {layer rects} $layers {
+        if {$rects eq {}} {
+            continue
+        }
+        append text "<< $layer >>\n"
+        foreach rect $rects {
+            append text "rect [join $rect { }]\n"
+        }
+    }
+    append text "<< labels >>\n"
+    set number 0
+    foreach net [nets_of $devices] {
+        incr number
+        append text "rlabel metal1 [expr {-200 - 40 * $number}] -400 [expr {-170 - 40 * $number}] -370 0 $net\n"
+        append text "port $number nsew\n"
+    }
+    append text "<< end >>\n"
+}
+
+proc ext_text {devices} {
+    set text "timestamp $::stamp\nversion 8.3\ntech ihp-sg13g2\nstyle ngspice()\nscale 1000 1 0.5\n"
+    append text "resistclasses 3000000 67000 110 88 88 88 88 18 11 7000 260000 1360000\n"
+    append text "parameters sg13_lv_nmos l=l w=w a1=as p1=ps a2=ad p2=pd\n"
+    set nets [nets_of $devices]
+    set number 0
+    foreach net $nets {
+        incr number
+        set x [expr {-200 - 40 * $number}]
+        append text "port \"$net\" $number $x -400 [expr {$x + 30}] -370 metal1\n"
+    }
+    set number 0
+    foreach net $nets {
+        incr number
+        set x [expr {-200 - 40 * $number}]
+        append text "node \"$net\" 12 250.5 $x -400 metal1 [lrepeat 24 0]\n"
+    }
+    append text "substrate \"sub!\" 0 0 -1073741817 -1073741817 space [lrepeat 24 0]\n"
+    foreach a [lrange $nets 0 end-1] b [lrange $nets 1 end] {
+        append text "cap \"$a\" \"$b\" 12.5\n"
+    }
+    foreach device $devices {
+        dict with device {
+            append text "device msubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] l=$l w=$w\
+                \"B\" \"$gate\" 200 0 \"$one\" 1000 68000,2136 \"$two\" 1000 68000,2136\n"
+        }
+    }
+    return $text
+}
+
+proc cell {name purpose devices {rings {}}} {
+    write_file $name.mag [mag_text $devices $rings]
+    write_file $name.ext [ext_text $devices]
+    lappend ::cases $name $purpose
+}
+
+proc damage {from to purpose edit} {
+    set f [open [file join $::here $from]]
+    set text [read $f]
+    close $f
+    set damaged [apply [list text $edit] $text]
+    if {$damaged eq $text} {
+        error "damage to $to changed nothing"
+    }
+    write_file $to $damaged
+    lappend ::cases $to $purpose
+}
+
+# CASES
+
+set good [row DABBAD]
+set ring [ring_layers [dict values [ring_sides [box_of $good]]]]
+cell good "ABBA row with tied dummies in a closed p ring" $good $ring
+cell aabb "AABB row, centroids apart" [row DAABBD] $ring
+
+set sides [ring_sides [box_of $good]]
+lassign [dict get $sides right] x1 y1 x2 y2
+set gapped [dict replace $sides right [list $x1 $y1 $x2 [expr {$y1 + 300}]] gap [list $x1 [expr {$y1 + 400}] $x2 $y2]]
+cell ring_gap "right side of the ring broken for 100 units" $good [ring_layers [dict values $gapped]]
+
+# Bottom side stops where the right side begins, so they meet at one corner point
+lassign [dict get $sides bottom] bx1 by1 bx2 by2
+set cornered [dict replace $sides bottom [list $bx1 $by1 $x1 $by2] right [list $x1 $by2 $x2 $y2]]
+cell ring_corner "bottom and right sides touch only at a corner" $good [ring_layers [dict values $cornered]]
+
+set alone [ring_sides {0 0 1000 1000}]
+cell ring_alone "closed ring, no devices" {} [ring_layers [dict values $alone]]
+lassign [dict get $alone top] tx1 ty1 tx2 ty2
+cell ring_alone_open "ring with a gap in the top side, no devices" {} \
+    [ring_layers [dict values [dict replace $alone top [list $tx1 $ty1 [expr {$tx1 + 400}] $ty2] gap [list [expr {$tx1 + 500}] $ty1 $tx2 $ty2]]]]
+
+# Eight units per member, one A unit moved, mean shift is move/8 units of 5 nm
+set octet [row ABBAABBAABBAABBA]
+cell shift_x9 "one A unit moved 9 units in x, 5.625 nm" [move $octet 0 9 0]
+cell shift_x8 "one A unit moved 8 units in x, 5.000 nm" [move $octet 0 8 0]
+cell shift_x8_y9 "one A unit moved 8 in x and 9 in y" [move $octet 0 8 9]
+cell shift_x9_y8 "one A unit moved 9 in x and 8 in y" [move $octet 0 9 8]
+cell shift_x8_y8 "one A unit moved 8 in x and 8 in y, both at the limit" [move $octet 0 8 8]
+
+set triple [row ABCCBAABCCBAABCCBAABCCBA]
+cell triple_first "A up 0.625, B down 0.5 units, worst pair A-B" [move [move $triple 0 5 0] 1 -4 0]
+cell triple_last "B up 0.625, C down 0.5 units, worst pair B-C" [move [move $triple 1 5 0] 2 -4 0]
+
+cell no_left_dummy "row ABBAD" [row ABBAD] $ring
+cell no_right_dummy "row DABBA" [row DABBA] $ring
+set long [row DABBAD]
+lset long 0 [dict replace [lindex $long 0] l 120]
+cell long_dummy "left dummy 120 units long, units 100" $long $ring
+cell short_row "row of two tied dummies" [row DD] $ring
+
+# Four A units, the first with an L-shaped gate
+set hand [list [unit 0 0 GA DA S rects {{0 0 100 1000} {100 0 300 100}}]]
+foreach x {400 1300 2100} {
+    lappend hand [unit $x 0 GA DA]
+}
+foreach x {800 1700 2500 2900} {
+    lappend hand [unit $x 0 GB DB]
+}
+cell hand "A centroid worked by hand in layout.test" $hand
+
+# DAMAGED COPIES
+
+damage good.mag good_no_end.mag "good.mag without its last three lines" {
+    string cat [join [lrange [split $text "\n"] 0 end-4] "\n"] "\n"
+}
+damage good.mag good_garbled.mag "one rect line with a letter in a number" {
+    regsub {\nrect (-?\d+) (-?\d+) 1(\d+)} $text "\nrect \\1 \\2 l\\3"
+}
+damage good.mag good_magscale.mag "magscale 1 1" {
+    string map {"magscale 1 2" "magscale 1 1"} $text
+}
+damage good.mag good_no_magscale.mag "no magscale line, coordinates left at 5 nm" {
+    string map {"magscale 1 2\n" ""} $text
+}
+damage good.mag good_lambda.mag "good.mag as Magic writes it in lambda, no magscale line" {
+    set lines {}
+    foreach line [split [string map {"magscale 1 2\n" ""} $text] "\n"] {
+        if {[lindex $line 0] eq "rect"} {
+            set line "rect [lmap value [lrange $line 1 4] {expr {$value / 2}}]"
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
+}
+damage good.ext good_lost_devices.ext "good.ext without its last two device lines" {
+    set lines [split [string trimright $text "\n"] "\n"]
+    string cat [join [lrange $lines 0 end-2] "\n"] "\n"
+}
+damage good.ext good_cut_line.ext "good.ext cut in the middle of its last line" {
+    string range $text 0 end-40
+}
+damage good.ext good_cut_field.ext "last device line cut after its gate net, newline kept" {
+    set lines [split [string trimright $text "\n"] "\n"]
+    set last [lindex $lines end]
+    set cut [string first "200 0" $last]
+    string cat [join [lrange $lines 0 end-1] "\n"] "\n" [string range $last 0 $cut-1] "\n"
+}
+damage good.ext good_scale.ext "scale 1000 1 1" {
+    string map {"scale 1000 1 0.5" "scale 1000 1 1"} $text
+}
+damage good.ext good_unknown.ext "a line of an unknown kind" {
+    string map {"\ncap " "\nwire 1 2 3\ncap "} $text
+}
+
+# README
+
+set readme "# Layout checker cases\n\nmake_cases.tcl wrote every .mag and .ext file in this folder and this README.\n"
+append readme "We rerun it after changing it (`tclsh tests/cases/layout/make_cases.tcl`) and commit its output.\n"
+append readme "Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of $pitch.\n\n"
+append readme "| File | Content |\n|---|---|\n"
+foreach {name purpose} $cases {
+    append readme "| $name | $purpose |\n"
+}
+write_file README.md $readme
