@@ -122,7 +122,7 @@ proc prim::write_symbol {name ports} {
     variable outdir
     set height [expr {20 * [llength $ports] + 20}]
     set text "v {xschem version=3.4.6 file_version=1.2}\n"
-    append text "G {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "G {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append text "V {}\nS {}\nE {}\n"
     append text "T {written by layout/primitives, do not edit} -60 [expr {-$height - 30}] 0 0 0.2 0.2 {}\n"
     append text "P 4 5 -40 -20 40 -20 40 $height -40 $height -40 -20 {}\n"

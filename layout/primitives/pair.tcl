@@ -9,6 +9,14 @@ namespace eval pair {
 # its units
 proc pair::rows {pattern units} {
     set rows [split $pattern /]
+    if {![regexp {^[AB]+(/[AB]+)*$} $pattern]} {
+        error "pair: pattern '$pattern' may hold only A, B and / between rows"
+    }
+    foreach row $rows {
+        if {[string length $row] != [string length [lindex $rows 0]]} {
+            error "pair: rows of pattern '$pattern' differ in length"
+        }
+    }
     set per_pattern [regexp -all A $pattern]
     if {$per_pattern == 0 || [regexp -all B $pattern] != $per_pattern} {
         error "pair: pattern '$pattern' must hold as many A as B"
@@ -32,7 +40,14 @@ proc pair::build {name device w l units pattern} {
     variable margin
     variable nets
 
-    set gate [expr {[string match *nmos $device] ? "nmos" : "pmos"}]
+    switch -- $device {
+        sg13_lv_nmos {set gate nmos}
+        sg13_lv_pmos {set gate pmos}
+        default {error "pair: device must be sg13_lv_nmos or sg13_lv_pmos, not '$device'"}
+    }
+    if {$w > 5} {
+        error "pair: unit finger width $w um is over 5 um"
+    }
     set kind [expr {$gate eq "nmos" ? "p" : "n"}]
     set rows [rows $pattern $units]
 

@@ -1,0 +1,84 @@
+Primitives
+==========
+
+The matched devices of the op-amp and the integrator are drawn by Magic Tcl
+generators on the kit's technology. Each generator writes one cell per
+``.mag`` file under ``build/layout/``, the cell's SPICE subcircuit (the
+schematic that LVS compares) and an xschem symbol. The unit devices come from
+the kit's own generator (``sg13g2::sg13_lv_nmos_draw`` and
+``sg13g2::sg13_lv_pmos_draw``) with one finger each, no vias and a single gate
+contact on top. Placement, dummies, wiring, ports and rings are ours.
+``layout/primitives/build.tcl`` draws the cells that the sign-off
+configuration ``signoff/primitives.toml`` judges.
+
+Differential pair
+-----------------
+
+``pair::build NAME DEVICE W L UNITS PATTERN`` draws two devices A and B of
+``UNITS`` units each, with a common source.
+
+* The pattern is ``ABBA`` for one row or ``ABBA/BAAB`` for two. Each row of
+  the pattern is repeated until both devices have their units, so
+  ``ABBA/BAAB`` with 8 units gives ``ABBAABBA`` over ``BAABBAAB``.
+* Every row has a dummy unit at each end, of the same W and L. Its gate,
+  drain and source are joined in metal1 and taken to the bulk net B.
+* Each row has its own metal2 tracks: the two gate tracks above it, and the
+  source, the two drain tracks and B below it. Drain and source strips run
+  down in metal1 to their tracks and the gate pads run up.
+* The tracks of all rows meet at six metal3 straps on the left, which carry
+  the port labels in the order ``DA DB GA GB S B``.
+* A guard ring (p for NMOS, n for PMOS) encloses the array 1 um away, and the
+  B tracks run on into its right side.
+
+The op-amp input pair is drawn as ``pair`` (sg13_lv_nmos, 8 units of
+5/0.5 um a device, so W/L = 40/0.5 um, ``ABBA/BAAB``). ``pair_p1``
+(sg13_lv_pmos, 4 units of 4/1 um, one ``ABBA`` row) exercises the PMOS and
+single-row paths and is checked for drc and lvs only.
+
+Guard ring
+----------
+
+``guard_ring::draw NAME KIND X1 Y1 X2 Y2`` draws a closed ring around a clear
+box. Kind ``p`` is a pSD substrate tie (psubdiff with a contact strip and
+metal1), kind ``n`` an n-well tap (nsubdiff in an n-well that covers the whole
+inside). A ring with no device cannot be compared by LVS, because its
+schematic would hold nothing. The cells ``ring_p`` and ``ring_n`` are
+therefore a ring around one 2/0.5 um device whose terminals are ports (D, G,
+S and the ring as B).
+
+Layout checker
+--------------
+
+``checks/layout.tcl`` proves what extraction cannot. It reads the flattened
+layout (``build/check/CELL/CELL_flat.mag``) and Magic's extraction of the same
+flattened cell (``CELL_flat.ext``), both written by ``layout/flatten.tcl``.
+Every device of the extraction must sit on one gate region of the layout and
+every gate region must hold one device, so a cut extraction fails.
+
+* Centroid: the units of a member are the devices with a diffusion terminal
+  on its net. The gate centroids of all members coincide within 5 nm in x and
+  in y.
+* Dummies: each row (gates at one y) ends at both sides in a device whose
+  gate is tied to one of its diffusions, with the row's model, W and L.
+* Ring: the tap layer is flood-filled from outside (8-connected, so a corner
+  touch leaks), and no gate may be reached.
+
+``make check-layout`` runs it on ``pair``, ``pair_p1``, ``ring_p`` and
+``ring_n``. Magic writes a flattened cell in lambda (10 nm) and leaves out the
+``magscale`` line when every coordinate is even, and the checker doubles such
+coordinates.
+
+Characterisation
+----------------
+
+``benches/pair_offset.sp`` holds both drains at 0.7 V, sinks 400 uA from the
+source and moves GB until the two drain currents are equal. The offset is
+v(GB) - v(GA). The loop's drive is clamped to 0.1 V, because an unclamped
+loop with mismatch settles near -12 V, where gate-induced drain leakage of
+side B balances the currents. ``tests/pair_offset.test`` runs the bench on
+stand-ins with a planted 1 mV offset on either side and a 3 mV offset, and
+the bench reads them within 1 uV.
+
+The limit of the mismatch row follows from A_VT = 3.9 mV um on 20 um2 a
+device: sigma of the difference is 1.23 mV and 3 sigma 3.7 mV, under the
+5 mV limit with room for the 11 % uncertainty of 40 samples.

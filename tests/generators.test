@@ -1,0 +1,133 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set primitives [file join $root layout primitives]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+namespace eval prim {}
+source [file join $primitives pair.tcl]
+
+# MAGIC RUNS
+
+# Runs a Magic script in a fresh folder and returns {status output folder}
+proc run_magic {body} {
+    set folder [makeDirectory magic[incr ::run_count]]
+    file delete -force {*}[glob -nocomplain -directory $folder *]
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    puts $channel "foreach part {common guard_ring pair} {source [list $::primitives]/\$part.tcl}"
+    puts $channel "file mkdir build/layout"
+    puts $channel "path search \[concat \[file normalize build/layout\] \[path search\]\]"
+    puts $channel "units internal"
+    puts $channel "if {\[catch {$body} message\]} {puts stderr \"generator failed: \$message\"; exit 1}"
+    puts $channel "quit -noprompt"
+    close $channel
+    set status [catch {
+        exec -ignorestderr env -C $folder magic -dnull -noconsole -rcfile $::rcfile $script 2>@1
+    } output]
+    list $status $output $folder
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set run_count 0
+lassign [run_magic {pair::build pair sg13_lv_nmos 5 0.5 8 ABBA/BAAB}] status output folder
+set built [file join $folder build layout]
+if {$status != 0} {
+    puts "generator run failed: $output"
+}
+
+# PATTERNS
+
+test rows-one-row {ABBA repeated to four units a device} -body {
+    pair::rows ABBA 4
+} -result {ABBAABBA}
+
+test rows-two-rows {ABBA/BAAB for eight units a device} -body {
+    pair::rows ABBA/BAAB 8
+} -result {ABBAABBA BAABBAAB}
+
+test rows-unequal {more A than B fails} -body {
+    pair::rows ABBAA 4
+} -returnCodes error -match glob -result {*as many A as B*}
+
+test rows-unfilled {six units do not fill ABBA/BAAB} -body {
+    pair::rows ABBA/BAAB 6
+} -returnCodes error -match glob -result {*do not fill*}
+
+test rows-letters {a letter other than A and B fails} -body {
+    pair::rows ABCA 2
+} -returnCodes error -match glob -result {*only A, B*}
+
+test rows-lengths {rows of unequal length fail} -body {
+    pair::rows ABBA/AB 4
+} -returnCodes error -match glob -result {*differ in length*}
+
+# DRAWN CELL
+
+test pair-build {the input pair builds} -body {
+    list $status [file exists [file join $built pair.mag]]
+} -result {0 1}
+
+test pair-subcircuit {subcircuit holds 8 A units, 8 B units and 4 dummies} -body {
+    set text [read_text [file join $built pair.spice]]
+    list [regexp -all -line {^XA\d+ DA GA S B sg13_lv_nmos w=5u l=0.5u } $text] \
+        [regexp -all -line {^XB\d+ DB GB S B sg13_lv_nmos w=5u l=0.5u } $text] \
+        [regexp -all -line {^XD\d+ B B B B sg13_lv_nmos w=5u l=0.5u } $text] \
+        [regexp -line -inline {^\.subckt .*$} $text]
+} -result {8 8 4 {{.subckt pair DA DB GA GB S B}}}
+
+test pair-ports {the .mag port indices follow the subcircuit order} -body {
+    set text [read_text [file join $built pair.mag]]
+    set ports {}
+    foreach {- name index} [regexp -all -inline {rlabel metal3 [-\d ]+ (\S+)\nport (\d+)} $text] {
+        lappend ports $index $name
+    }
+    lmap {index name} [lsort -stride 2 -integer $ports] {set name}
+} -result {DA DB GA GB S B}
+
+test pair-symbol {the symbol's pins follow the subcircuit order} -body {
+    set text [read_text [file join $built pair.sym]]
+    set pins [lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} $text] {set name}]
+    list $pins [string match "*type=primitive*" $text]
+} -result {{DA DB GA GB S B} 1}
+
+test pair-symbol-xschem {xschem netlists the symbol with the subcircuit's pins} -body {
+    set folder [makeDirectory xschem]
+    file copy -force [file join $built pair.sym] $folder
+    set channel [open [file join $folder top.sch] w]
+    puts $channel "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+    puts $channel "C {pair.sym} 0 0 0 0 {name=x1}"
+    close $channel
+    file mkdir [file join $::env(HOME) .xschem]
+    exec -ignorestderr env -C $folder xschem -n -s -q -x -o $folder -N top.spice top.sch 2>@1
+    regexp -line -inline {^x1 .*$} [read_text [file join $folder top.spice]]
+} -result {{x1 net1 net2 net3 net4 net5 net6 pair}}
+
+# GENERATOR FAILURES
+
+test pair-wide-finger {a finger over 5 um stops the build with status 1} -body {
+    lassign [run_magic {pair::build wide sg13_lv_nmos 6 0.5 4 ABBA}] code output
+    list $code [string match "*over 5 um*" $output]
+} -result {1 1}
+
+test pair-wrong-device {a kit device outside the two types stops the build} -body {
+    lassign [run_magic {pair::build odd nokit_nmos 5 0.5 4 ABBA}] code output
+    list $code [string match "*must be sg13_lv_nmos or sg13_lv_pmos*" $output]
+} -result {1 1}
+
+test ring-kind {a ring kind other than p or n stops the build} -body {
+    lassign [run_magic {guard_ring::draw odd x 0 0 100 100}] code output
+    list $code [string match "*kind must be p or n*" $output]
+} -result {1 1}
+
+cleanupTests
