@@ -66,7 +66,7 @@ Findings of the first design review
 Cases from the second review
 ----------------------------
 
-A second reading of the plan found two benches that, as described, would pass a faulty design. Nothing was simulated for these cases. We adopt the rules below for the two benches when they are built.
+A second reading of the plan found two benches that, as described, would pass a faulty design. We checked each with a short behavioural simulation (below the table) and both cases held. We adopt the rules below for the two benches when they are built.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +84,73 @@ A second reading of the plan found two benches that, as described, would pass a 
      - R_IN stays connected, so in reset the input current flows through the reset switches and the output rests at Vin x Ron/R_IN. A 50 mV input (full scale at gain 8) with Ron = 500 Ohm leaves 12.5 mV against the 1 mV limit. A bench whose input stops at T_INT reads almost zero with the same switch.
      - Hold the full-scale input on R_IN for the whole reset phase, in both polarities, and state what the DAC current does during reset. Size the reset switch from this case (Ron below about 40 Ohm at 0.7 V).
      - not built yet, listed in the pending list.
+
+Simulations of the two cases
+----------------------------
+
+Both decks are in ``doc/study/`` and use ideal elements only. They show the
+case and are not sign-off benches.
+
+``ngspice -b doc/study/cm_overshoot.sp`` drives a 4 uA current step into a
+1 pF output held at 0.7 V by a two-pole common-mode loop crossing near
+50 MHz. The second pole sets the margin. The three readings, in percent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin (deg)
+     - (peak - final)/final
+     - past the final value over the first peak
+     - first peak over the settled shift
+   * - 20
+     - 1.28
+     - 56.9
+     - 207
+   * - 40
+     - 0.73
+     - 28.9
+     - 63.1
+   * - 50
+     - 0.47
+     - 18.1
+     - 34.0
+   * - 60
+     - 0.23
+     - 8.8
+     - 14.5
+   * - 70
+     - 0.04
+     - 1.4
+     - 2.1
+
+Only the second reading separates the margins as the 15 % limit intends. It
+crosses 15 % a little above 50 deg. The first passes every margin, and the
+third still reads 34 % at 50 deg.
+
+``ngspice -b doc/study/reset_residue.sp`` integrates a 50 mV differential
+input for 20 ns through 2 kOhm into 1.25 pF a side around an ideal op-amp,
+which gives -0.400 V (full scale at gain 8), and then resets for 19 ns
+through switches across each C_INT and between the op-amp inputs. The
+differential output at the end of reset, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ron (Ohm)
+     - input held through reset
+     - input stopped at T_INT
+   * - 500
+     - -12.5
+     - below 1e-6
+   * - 100
+     - -2.50
+     - below 1e-6
+   * - 40
+     - -1.00
+     - below 1e-6
+   * - 20
+     - -0.50
+     - below 1e-6
+
+With the input held the residue is Vin x Ron/R_IN, and the 1 mV limit
+needs Ron of 40 Ohm or less. With the input stopped every switch passes.

@@ -1,5 +1,3 @@
-# Flattened layout and extraction of one cell for checks/layout.tcl, run by
-# Magic from the root with CELL set in the environment
 proc flatten_cell {cell} {
     set root [pwd]
     set out [file join $root build check $cell]
@@ -19,6 +17,7 @@ proc flatten_cell {cell} {
     cd $root
 }
 
+# Cell name from the environment, since Magic takes no script arguments
 if {[catch {flatten_cell $env(CELL)} message]} {
     puts stderr "flatten failed: $message"
     exit 1

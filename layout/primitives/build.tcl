@@ -1,4 +1,3 @@
-# Primitive cells of the sign-off configuration, run by Magic from the root
 set here [file dirname [file normalize [info script]]]
 foreach part {common guard_ring pair} {
     source [file join $here $part.tcl]

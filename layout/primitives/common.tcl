@@ -1,7 +1,5 @@
-# Shared drawing procedures of the primitive generators. All coordinates are
-# in Magic internal units of 5 nm (magscale 1 2 on this kit).
-
 namespace eval prim {
+    # coordinates everywhere are Magic internal units of 5 nm
     variable viasize 60     ;# metal pad of a via, 0.3 um square around a 0.2 um cut
     variable outdir build/layout
 }

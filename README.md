@@ -35,5 +35,6 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 | `benches/` | sign-off benches |
 | `tests/` | tcltest suites, `cases/` (our inputs), `faults/` (deliberate test bugs for the `[[fault]]` entries) |
 | `doc/` | design notes and the design review table |
+| `doc/study/` | short behavioural decks behind the review cases, not sign-off benches |
 
 Built files go under `build/`. GDS, extraction output and logs are never committed.
