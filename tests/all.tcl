@@ -116,6 +116,7 @@ if {$seen eq {}} {
 foreach name [dict keys $misses] {
     if {$name ni $seen} {
         puts "listed miss did not run: $name"
+        incr failed
     }
 }
 

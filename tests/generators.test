@@ -8,6 +8,9 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
+# Magic runs in a scratch folder, never in the repository
+configure -tmpdir [exec mktemp -d -t generators.XXXXXX]
+
 namespace eval prim {}
 source [file join $primitives pair.tcl]
 
