@@ -4,12 +4,13 @@ set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid
   -mag FILE             flattened Magic cell, magscale 1 2 or none (lambda)
   -ext FILE             Magic extraction of the same flattened cell, scale 1000 1 0.5
   -centroid {NET ...}   matched group, repeatable, units are the devices with a drain or source on NET
-  -dummies              every row ends in a tied-off dummy of the row's model, l and w
+  -dummies              every row ends in an off dummy of the row's size, one pitch from its last unit
   -ring p|n             the p (psubdiff) or n (nsubdiff) tap ring encloses every gate, repeatable
 Exit status 0 on pass, 1 on a failed check or unreadable input, 2 on a usage error.}
 
 set gateLayers {nmos nmos nfet nmos hvnmos nmos pmos pmos pfet pmos hvpmos pmos} ;# layer, polarity
 set tapLayers {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}}
+set diffusionLayers {ndiff ndiffc pdiff pdiffc hvndiff hvndiffc hvpdiff hvpdiffc}
 set limit 1 ;# one 5 nm grid step in internal units
 set micron 200 ;# internal units per um
 
@@ -207,6 +208,10 @@ proc read_mag {path} {
     if {![dict exists $header tech] || [dict get $header tech] ne "ihp-sg13g2"} {
         bad "$path is not an ihp-sg13g2 cell"
     }
+    if {![dict exists $header timestamp] || ![is_integer [dict get $header timestamp]]} {
+        bad "$path has no timestamp line"
+    }
+    set stamp [dict get $header timestamp]
 
     # Magic drops the magscale line when every coordinate is even, and then
     # writes lambda (10 nm), so those are doubled to the 5 nm of the .ext
@@ -219,12 +224,12 @@ proc read_mag {path} {
             }
             dict set scaled $layer $doubled
         }
-        return $scaled
+        return [dict create layers $scaled timestamp $stamp]
     }
     if {[dict get $header magscale] ne "1 2"} {
         bad "$path has 'magscale [dict get $header magscale]', only 1 2 (5 nm) or none (10 nm) is read"
     }
-    return $layers
+    dict create layers $layers timestamp $stamp
 }
 
 proc bounding_box {layers} {
@@ -378,7 +383,10 @@ proc read_ext {path} {
     foreach name [dict keys $parent] {
         dict set nets $name [net_root parent $name]
     }
-    dict create devices $devices nets $nets
+    if {![is_integer [dict get $header timestamp]]} {
+        bad "$path has a bad timestamp line"
+    }
+    dict create devices $devices nets $nets timestamp [dict get $header timestamp]
 }
 
 proc net_root {parentVar name} {
@@ -415,14 +423,40 @@ proc read_device {words where} {
             bad "$where has no whole-number $key"
         }
     }
-    lassign $terminals substrate gate glength - one length1 - two length2 -
+    foreach key {nf m} {
+        if {![dict exists $parameters $key]} {
+            dict set parameters $key 1
+        } elseif {![is_integer [dict get $parameters $key]] || [dict get $parameters $key] < 1} {
+            bad "$where has a bad $key"
+        }
+    }
+    lassign $terminals substrate gate glength gattributes one length1 attributes1 two length2 attributes2
     if {![is_integer $glength $length1 $length2]} {
         bad "$where has a bad terminal length"
     }
+    foreach attributes [list $gattributes $attributes1 $attributes2] {
+        terminal_attributes $attributes $where
+    }
     dict create model $model x $x1 y $y1 x2 $x2 y2 $y2 \
         l [dict get $parameters l] w [dict get $parameters w] \
+        nf [dict get $parameters nf] m [dict get $parameters m] \
         substrate [net_name $substrate $where] gate [net_name $gate $where] \
         one [net_name $one $where] two [net_name $two $where]
+}
+
+# A terminal ends in 0 or in area,perimeter of its diffusion. A perimeter under
+# 2 sqrt(area) fits no shape, even one that Magic shares among devices, so it
+# marks a value cut short with the rest of the file.
+proc terminal_attributes {text where} {
+    if {$text eq "0"} {
+        return
+    }
+    if {![regexp {^(\d+),(\d+)$} $text -> area perimeter]} {
+        bad "$where has a bad terminal area and perimeter '$text'"
+    }
+    if {$perimeter * $perimeter < 4 * $area} {
+        bad "$where has a perimeter of $perimeter for an area of $area, the line is cut short"
+    }
 }
 
 # GATE REGIONS
@@ -500,13 +534,13 @@ proc region {polarity rects} {
         incr sumX [expr {$a * ($x1 + $x2)}]
         incr sumY [expr {$a * ($y1 + $y2)}]
     }
-    dict create polarity $polarity rects $rects area $area \
+    dict create polarity $polarity rects $rects area $area box [bounding_box [dict create gate $rects]] \
         x [fraction $sumX [expr {2 * $area}]] y [fraction $sumY [expr {2 * $area}]]
 }
 
 # DEVICES ON GATES
 
-proc place_devices {regions devices} {
+proc place_devices {regions devices diffusion} {
     set held [lrepeat [llength $regions] {}]
     set placed {}
     foreach device $devices {
@@ -547,6 +581,7 @@ proc place_devices {regions devices} {
         dict set device cx [dict get $region x]
         dict set device cy [dict get $region y]
         dict set device rects [dict get $region rects]
+        dict set device axis [unit_axis $device $region $diffusion $label]
         lappend placed $device
     }
 
@@ -561,7 +596,81 @@ proc place_devices {regions devices} {
     return $placed
 }
 
+# The .ext sizes must be the drawn gate, l along the current and w across it.
+# Units lie in a row along their current, so the axis of the row is returned.
+proc unit_axis {device region diffusion label} {
+    set l [dict get $device l]
+    set w [dict get $device w]
+    lassign [dict get $region box] x1 y1 x2 y2
+    set dx [expr {$x2 - $x1}]
+    set dy [expr {$y2 - $y1}]
+    if {$dx * $dy == [dict get $region area]} {
+        if {$dx == $l && $dy == $w && $l == $w} {
+            return [square_axis [dict get $region box] $diffusion $label]
+        }
+        if {$dx == $l && $dy == $w} {
+            return x
+        }
+        if {$dx == $w && $dy == $l} {
+            return y
+        }
+        bad "device $label has l $l w $w in the .ext but a gate of $dx by $dy in the .mag"
+    }
+    if {$l * $w != [dict get $region area]} {
+        bad "device $label has l $l w $w in the .ext but a gate of area [dict get $region area] in the .mag"
+    }
+    expr {$dx <= $dy ? "x" : "y"}
+}
+
+# A square gate has its row along the sides that its diffusion abuts
+proc square_axis {box diffusion label} {
+    lassign $box gx1 gy1 gx2 gy2
+    set sides {}
+    foreach rect $diffusion {
+        lassign $rect x1 y1 x2 y2
+        if {($x2 == $gx1 || $x1 == $gx2) && min($y2, $gy2) > max($y1, $gy1)} {
+            lappend sides x
+        }
+        if {($y2 == $gy1 || $y1 == $gy2) && min($x2, $gx2) > max($x1, $gx1)} {
+            lappend sides y
+        }
+    }
+    set sides [lsort -unique $sides]
+    if {[llength $sides] != 1} {
+        bad "device $label has a square gate with diffusion on [expr {$sides eq {} ? {no side} : {all sides}}]"
+    }
+    return $sides
+}
+
 # CENTROID CHECK
+
+proc unit_size {device} {
+    lmap key {model w l nf m} {dict get $device $key}
+}
+
+proc size_text {size} {
+    lassign $size model w l nf m
+    set text "$model W [um [list $w 1]] L [um [list $l 1]] um"
+    if {$nf != 1} {
+        append text " nf $nf"
+    }
+    if {$m != 1} {
+        append text " m $m"
+    }
+    return $text
+}
+
+proc device_place {device} {
+    return "([um [dict get $device cx]], [um [dict get $device cy]]) um"
+}
+
+# Off is a gate on the bulk, or gate and both diffusions on one net
+proc is_off {device nets} {
+    foreach role {substrate gate one two} {
+        set root($role) [dict get $nets [dict get $device $role]]
+    }
+    expr {$root(gate) eq $root(substrate) || ($root(gate) eq $root(one) && $root(gate) eq $root(two))}
+}
 
 proc check_centroid {group devices nets} {
     set roots {}
@@ -573,41 +682,84 @@ proc check_centroid {group devices nets} {
         }
     }
 
-    set figures {}
-    set means {}
-    foreach member $group root $roots {
-        set sumX {0 1}
-        set sumY {0 1}
-        set units 0
-        foreach device $devices {
-            if {$root ne "" && ($root eq [dict get $nets [dict get $device one]]
-                    || $root eq [dict get $nets [dict get $device two]])} {
-                set sumX [fraction_add $sumX [dict get $device cx]]
-                set sumY [fraction_add $sumY [dict get $device cy]]
-                incr units
+    # Shorted members
+    set count [llength $group]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[lindex $roots $i] ne "" && [lindex $roots $i] eq [lindex $roots $j]} {
+                set pair "[lindex $group $i] and [lindex $group $j]"
+                return [list "centroid $group: $pair are one net, FAIL" "centroid $group, $pair are one net"]
             }
         }
-        if {$units == 0} {
-            return [list "centroid $group: $member has no device with a drain or source on it" "centroid $group, $member has no unit"]
+    }
+
+    # Units of each member
+    set problems {}
+    set sums [lrepeat $count {{0 1} {0 1}}]
+    set units [lrepeat $count 0]
+    set sizes [lrepeat $count {}]
+    foreach device $devices {
+        set hits {}
+        foreach terminal {one two} {
+            set index [lsearch -exact $roots [dict get $nets [dict get $device $terminal]]]
+            if {$index >= 0 && $index ni $hits} {
+                lappend hits $index
+            }
         }
-        set mean [list [fraction [lindex $sumX 0] [expr {[lindex $sumX 1] * $units}]] \
-            [fraction [lindex $sumY 0] [expr {[lindex $sumY 1] * $units}]]]
+        if {[llength $hits] > 1} {
+            set names [lmap index [lsort -integer $hits] {lindex $group $index}]
+            lappend problems "device at [device_place $device] has terminals on [join $names { and }]"
+        }
+        if {$hits ne {} && [is_off $device $nets]} {
+            lappend problems "device at [device_place $device] on [lindex $group [lindex $hits 0]] is off"
+        }
+        foreach index $hits {
+            lassign [lindex $sums $index] sumX sumY
+            lset sums $index [list [fraction_add $sumX [dict get $device cx]] [fraction_add $sumY [dict get $device cy]]]
+            lset units $index [expr {[lindex $units $index] + 1}]
+            set size [unit_size $device]
+            if {$size ni [lindex $sizes $index]} {
+                lset sizes $index [concat [lindex $sizes $index] [list $size]]
+            }
+        }
+    }
+
+    set figures {}
+    set means {}
+    foreach member $group sum $sums number $units {
+        if {$number == 0} {
+            return [list "centroid $group: $member has no device with a drain or source on it, FAIL" "centroid $group, $member has no unit"]
+        }
+        lassign $sum sumX sumY
+        set mean [list [fraction [lindex $sumX 0] [expr {[lindex $sumX 1] * $number}]] \
+            [fraction [lindex $sumY 0] [expr {[lindex $sumY 1] * $number}]]]
         lappend means $mean
-        lappend figures "$member ([um [lindex $mean 0]], [um [lindex $mean 1]]) um [plural $units unit]"
+        lappend figures "$member ([um [lindex $mean 0]], [um [lindex $mean 1]]) um [plural $number unit]"
+    }
+
+    # Equal units of one size
+    if {[llength [lsort -unique $units]] > 1} {
+        set counts [lmap member $group number $units {string cat "$member " [plural $number unit]}]
+        lappend problems "unequal units, [join $counts {, }]"
+    }
+    if {[llength [lsort -unique [concat {*}$sizes]]] > 1} {
+        set texts [lmap member $group size $sizes {
+            string cat "$member " [join [lmap one $size {size_text $one}] " and "]
+        }]
+        lappend problems "unit sizes differ, [join $texts {, }]"
     }
 
     # Worst pair by the larger of its x and y differences, first pair on a tie
     set limit [list $::limit 1]
     set worst {}
     set worstSize {-1 1}
-    set failed 0
-    set count [llength $group]
+    set off 0
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             set dx [fraction_difference [lindex $means $i 0] [lindex $means $j 0]]
             set dy [fraction_difference [lindex $means $i 1] [lindex $means $j 1]]
             if {[fraction_compare $dx $limit] > 0 || [fraction_compare $dy $limit] > 0} {
-                set failed 1
+                set off 1
             }
             set size [expr {[fraction_compare $dx $dy] >= 0 ? $dx : $dy}]
             if {[fraction_compare $size $worstSize] > 0} {
@@ -617,72 +769,201 @@ proc check_centroid {group devices nets} {
         }
     }
     lassign $worst a b dx dy
-    set difference "worst $a-$b dx [nm $dx] nm dy [nm $dy] nm, limit 5 nm"
-    set line "centroid $group: [join $figures {, }], $difference"
-    if {$failed} {
-        return [list "$line, FAIL" "centroid $group off by dx [nm $dx] nm dy [nm $dy] nm ($a-$b)"]
+    set line "centroid $group: [join $figures {, }], worst $a-$b dx [nm $dx] nm dy [nm $dy] nm, limit 5 nm"
+    if {$off} {
+        lappend problems "off by dx [nm $dx] nm dy [nm $dy] nm ($a-$b)"
     }
-    list "$line, pass" ""
+    if {$problems eq {}} {
+        return [list "$line, pass" ""]
+    }
+
+    # Reason from the first problem
+    set first [lindex $problems 0]
+    set reason [expr {[string match "off by *" $first] ? "centroid $group $first" : "centroid $group, $first"}]
+    list "$line, [join $problems {, }], FAIL" $reason
 }
 
 # DUMMY CHECK
 
-proc check_dummies {devices nets} {
+proc sort_by {key devices} {
+    lsort -command [list apply {{key a b} {
+        fraction_compare [dict get $a $key] [dict get $b $key]
+    }} $key] $devices
+}
+
+proc fraction_scale {a factor} {
+    lassign $a num den
+    fraction [expr {$num * $factor}] $den
+}
+
+# Runs of units along one line, a new run wherever a spacing exceeds twice
+# the smallest spacing of the line
+proc runs {line} {
+    set line [sort_by along $line]
+    set spacings {}
+    foreach a [lrange $line 0 end-1] b [lrange $line 1 end] {
+        lappend spacings [fraction_difference [dict get $b along] [dict get $a along]]
+    }
+    if {$spacings eq {}} {
+        return [list $line]
+    }
+    set split [fraction_scale [lindex [lsort -command fraction_compare $spacings] 0] 2]
+    set runs {}
+    set run [list [lindex $line 0]]
+    foreach device [lrange $line 1 end] spacing $spacings {
+        if {[fraction_compare $spacing $split] > 0} {
+            lappend runs $run
+            set run {}
+        }
+        lappend run $device
+    }
+    lappend runs $run
+}
+
+# Lines of one axis and size whose cross positions lie within one grid step
+proc lines {devices} {
+    set lines {}
+    set line {}
+    set start {}
+    foreach device [sort_by cross $devices] {
+        set cross [dict get $device cross]
+        if {$line ne {} && [fraction_compare [fraction_difference $cross $start] [list $::limit 1]] > 0} {
+            lappend lines $line
+            set line {}
+        }
+        if {$line eq {}} {
+            set start $cross
+        }
+        lappend line $device
+    }
+    lappend lines $line
+}
+
+# Nearest device of another size beyond a row end, within two pitches
+proc beyond {devices end sign pitch} {
+    set reach [fraction_scale $pitch 2]
+    set nearest {}
+    foreach device $devices {
+        if {[dict get $device axis] ne [dict get $end axis]
+                || [unit_size $device] eq [unit_size $end]
+                || [fraction_compare [fraction_difference [dict get $device cross] [dict get $end cross]] [list $::limit 1]] > 0} {
+            continue
+        }
+        lassign [dict get $device along] dn dd
+        lassign [dict get $end along] en ed
+        set distance [fraction [expr {$sign * ($dn * $ed - $en * $dd)}] [expr {$dd * $ed}]]
+        if {[lindex $distance 0] <= 0 || [fraction_compare $distance $reach] > 0} {
+            continue
+        }
+        if {$nearest eq {} || [fraction_compare $distance [lindex $nearest 0]] < 0} {
+            set nearest [list $distance $device]
+        }
+    }
+    lindex $nearest 1
+}
+
+proc check_dummies {devices nets members} {
     if {[llength $devices] == 0} {
         return [list "dummies: no devices, FAIL" "dummies, no devices"]
     }
 
-    # Rows by gate centre y
-    set ordered [lsort -command {apply {{a b} {
-        fraction_compare [dict get $a cy] [dict get $b cy]
-    }}} $devices]
-    set rows {}
-    set row {}
-    set rowY {}
-    foreach device $ordered {
-        set y [dict get $device cy]
-        if {$row ne {} && [fraction_compare [fraction_difference $y $rowY] [list $::limit 1]] > 0} {
-            lappend rows $row
-            set row {}
+    # Off devices, and dummies that touch no matched net
+    set marked {}
+    set index 0
+    foreach device $devices {
+        set off [is_off $device $nets]
+        set touched 0
+        foreach role {gate one two} {
+            if {[dict get $nets [dict get $device $role]] in $members} {
+                set touched 1
+            }
         }
-        if {$row eq {}} {
-            set rowY $y
-        }
-        lappend row $device
+        set along [expr {[dict get $device axis] eq "x" ? "cx" : "cy"}]
+        set cross [expr {$along eq "cx" ? "cy" : "cx"}]
+        lappend marked [dict merge $device [dict create index $index off $off dummy [expr {$off && !$touched}] \
+            along [dict get $device $along] cross [dict get $device $cross]]]
+        incr index
     }
-    lappend rows $row
 
-    set problems {}
+    # Rows of one axis and size
+    set sizes [dict create]
+    foreach device $marked {
+        dict lappend sizes [list [dict get $device axis] {*}[unit_size $device]] $device
+    }
+    set rows {}
+    foreach group [dict values $sizes] {
+        foreach line [lines $group] {
+            lappend rows {*}[runs $line]
+        }
+    }
+
+    set found {}
+    set explained {}
     foreach row $rows {
-        set row [lsort -command {apply {{a b} {
-            fraction_compare [dict get $a cx] [dict get $b cx]
-        }}} $row]
-        set y [um [dict get [lindex $row 0] cy]]
+        set problems {}
+        set first [lindex $row 0]
+        if {[dict get $first axis] eq "x"} {
+            lassign {y x left right} across coordinate low high
+        } else {
+            lassign {x y bottom top} across coordinate low high
+        }
+        set name "row at $across [um [dict get $first cross]] um"
         set count [llength $row]
         if {$count < 3} {
-            lappend problems "row at y $y um has $count devices"
+            lappend found [list $row [list "$name has [plural $count device]"]]
             continue
         }
-        set inner [lrange $row 1 end-1]
-        foreach end [list [lindex $row 0] [lindex $row end]] side {left right} {
-            set gate [dict get $nets [dict get $end gate]]
-            set one [dict get $nets [dict get $end one]]
-            set two [dict get $nets [dict get $end two]]
-            set place "row at y $y um, $side end at x [um [dict get $end cx]] um"
-            if {$gate ne $one && $gate ne $two} {
-                lappend problems "$place has gate [dict get $end gate] tied to neither [dict get $end one] nor [dict get $end two]"
+
+        # One pitch throughout
+        set spacings {}
+        foreach a [lrange $row 0 end-1] b [lrange $row 1 end] {
+            lappend spacings [fraction_difference [dict get $b along] [dict get $a along]]
+        }
+        set pitch [lindex [lsort -command fraction_compare $spacings] 0]
+        foreach a [lrange $row 0 end-1] spacing $spacings {
+            if {[fraction_compare [fraction_difference $spacing $pitch] [list $::limit 1]] > 0} {
+                lappend problems "$name has a spacing of [um $spacing] um after $coordinate [um [dict get $a along]] um, pitch [um $pitch] um"
+                break
             }
-            foreach device $inner {
+        }
+
+        # Off dummies at both ends
+        foreach end [list $first [lindex $row end]] side [list $low $high] sign {-1 1} {
+            if {[dict get $end dummy]} {
+                continue
+            }
+            set place "$name, $side end at $coordinate [um [dict get $end along]] um"
+            if {[dict get $end off]} {
+                lappend problems "$place is off but has a terminal on a matched net"
+                continue
+            }
+            set neighbour [beyond $marked $end $sign $pitch]
+            if {$neighbour ne {} && [dict get $neighbour dummy]} {
                 set mismatch {}
-                foreach key {model l w} {
-                    if {[dict get $device $key] ne [dict get $end $key]} {
-                        lappend mismatch "$key [dict get $end $key] against [dict get $device $key]"
+                foreach key {model l w nf m} {
+                    if {[dict get $neighbour $key] ne [dict get $end $key]} {
+                        lappend mismatch "$key [dict get $neighbour $key] against [dict get $end $key]"
                     }
                 }
-                if {$mismatch ne {}} {
-                    lappend problems "$place has [join $mismatch {, }]"
-                    break
-                }
+                lappend explained [dict get $neighbour index]
+                lappend problems "$place is a unit, the dummy beyond it has [join $mismatch {, }]"
+                continue
+            }
+            set gate [dict get $end gate]
+            lappend problems "$place has gate $gate tied to neither its bulk [dict get $end substrate]\
+                nor both diffusions ([dict get $end one], [dict get $end two])"
+        }
+        lappend found [list $row $problems]
+    }
+
+    # A dummy of the wrong size is reported with the row it ends
+    set problems {}
+    foreach item $found {
+        lassign $item row rowProblems
+        foreach device $row {
+            if {[dict get $device index] ni $explained} {
+                lappend problems {*}$rowProblems
+                break
             }
         }
     }
@@ -691,7 +972,7 @@ proc check_dummies {devices nets} {
     if {$problems ne {}} {
         return [list "$line, [join $problems {, }], FAIL" "dummies, [lindex $problems 0]"]
     }
-    list "$line, every row ends in a tied dummy of its l and w, pass" ""
+    list "$line, every row ends in an off dummy of its size one pitch from its last unit, pass" ""
 }
 
 # RING CHECK
@@ -853,10 +1134,20 @@ if {$groups eq {} && !$dummies && $rings eq {}} {
 # RUN
 
 if {[catch {
-    set layers [read_mag $magPath]
+    set layout [read_mag $magPath]
+    set layers [dict get $layout layers]
     set extraction [read_ext $extPath]
+    if {[dict get $layout timestamp] ne [dict get $extraction timestamp]} {
+        bad "the .ext has timestamp [dict get $extraction timestamp] and the .mag [dict get $layout timestamp], not one extraction of this layout"
+    }
     set regions [gate_regions $layers]
-    set devices [place_devices $regions [dict get $extraction devices]]
+    set diffusion {}
+    foreach layer $diffusionLayers {
+        if {[dict exists $layers $layer]} {
+            lappend diffusion {*}[dict get $layers $layer]
+        }
+    }
+    set devices [place_devices $regions [dict get $extraction devices] $diffusion]
 } message options]} {
     if {[lindex [dict get $options -errorcode] 0] ne "LAYOUT"} {
         set message "checker error: $message"
@@ -864,7 +1155,7 @@ if {[catch {
     finish 1 $message
 }
 set nets [dict get $extraction nets]
-puts "cross-check: [plural [llength $devices] device] on [plural [llength $regions] {gate region}]"
+puts "cross-check: [plural [llength $devices] device] on [plural [llength $regions] {gate region}], timestamp [dict get $layout timestamp]"
 
 set reasons {}
 foreach group $groups {
@@ -875,7 +1166,15 @@ foreach group $groups {
     }
 }
 if {$dummies} {
-    lassign [check_dummies $devices $nets] line reason
+    set members {}
+    foreach group $groups {
+        foreach member $group {
+            if {[dict exists $nets $member]} {
+                lappend members [dict get $nets $member]
+            }
+        }
+    }
+    lassign [check_dummies $devices $nets $members] line reason
     puts $line
     if {$reason ne ""} {
         lappend reasons $reason

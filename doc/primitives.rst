@@ -52,14 +52,25 @@ Layout checker
 ``checks/layout.tcl`` proves what extraction cannot. It reads the flattened
 layout (``build/check/CELL/CELL_flat.mag``) and Magic's extraction of the same
 flattened cell (``CELL_flat.ext``), both written by ``layout/flatten.tcl``.
-Every device of the extraction must sit on one gate region of the layout and
-every gate region must hold one device, so a cut extraction fails.
+The two files must carry one timestamp. Every device of the extraction must
+sit on one gate region of the layout, with the l and w of the drawn gate, and
+every gate region must hold one device, so a cut or stale extraction fails.
+A diffusion terminal whose perimeter is below twice the square root of its
+area marks a device line cut inside its last field.
 
 * Centroid: the units of a member are the devices with a diffusion terminal
-  on its net. The gate centroids of all members coincide within 5 nm in x and
-  in y.
-* Dummies: each row (gates at one y) ends at both sides in a device whose
-  gate is tied to one of its diffusions, with the row's model, W and L.
+  on its net. All members have the same number of units, and every unit has
+  the same model, W, L and finger count. Two members on one net, or one
+  device on two members, fail. The gate centroids of all members then
+  coincide within 5 nm in x and in y.
+* Dummies: a row is a line of units of one size along their current (x for
+  vertical gate stripes, y for horizontal ones, and for a square gate the
+  direction of the sides that its diffusion abuts), so a block of another
+  size on the same line is a row of its own. A row is cut wherever a spacing
+  exceeds twice the smallest one, and within a row every spacing must equal
+  the pitch within 5 nm. Both ends must be off devices (gate on the bulk, or
+  gate and both diffusions on one net) with no terminal on a net named in a
+  centroid group. A diode-connected unit is therefore never a dummy.
 * Ring: the tap layer is flood-filled from outside (8-connected, so a corner
   touch leaks), and no gate may be reached.
 

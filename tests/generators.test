@@ -116,6 +116,61 @@ test pair-symbol-xschem {xschem netlists the symbol with the subcircuit's pins} 
     regexp -line -inline {^x1 .*$} [read_text [file join $folder top.spice]]
 } -result {{x1 net1 net2 net3 net4 net5 net6 pair}}
 
+# REAL EXTRACTION TURNED
+
+test pair-turned-check {the pair turned by 90 degrees in a parent cell passes the layout checks} -body {
+    lassign [run_magic {
+        pair::build pair sg13_lv_nmos 5 0.5 8 ABBA/BAAB
+        cellname create turned
+        load turned
+        box 0 0 0 0
+        getcell pair 90
+        flatten turned_flat
+        load turned_flat
+        save turned_flat
+        extract style ngspice()
+        extract path [pwd]
+        extract all
+    }] code output folder
+    if {$code != 0} {
+        error "magic run failed: $output"
+    }
+    catch {
+        exec [info nameofexecutable] [file join $::root checks layout.tcl] \
+            -mag [file join $folder turned_flat.mag] -ext [file join $folder turned_flat.ext] \
+            -centroid {pair_0.DA pair_0.DB} -dummies -ring p 2>@1
+    } result
+    list [regexp {dummies: 2 rows, 20 devices} $result] [lindex [split $result "\n"] end]
+} -result {1 {layout check PASS}}
+
+test pair-shorted-check {the pair with its DA and DB straps joined in metal3 fails the centroid check} -body {
+    lassign [run_magic {
+        pair::build pair sg13_lv_nmos 5 0.5 8 ABBA/BAAB
+        flatten shorted_flat
+        load shorted_flat
+        select top cell
+        findlabel DA
+        lassign [box values] ax1 ay1 ax2 ay2
+        findlabel DB
+        lassign [box values] bx1 by1 bx2 by2
+        box [expr {min($ax1, $bx1)}] $ay1 [expr {max($ax2, $bx2)}] $ay2
+        paint metal3
+        save shorted_flat
+        extract style ngspice()
+        extract path [pwd]
+        extract all
+    }] code output folder
+    if {$code != 0} {
+        error "magic run failed: $output"
+    }
+    catch {
+        exec [info nameofexecutable] [file join $::root checks layout.tcl] \
+            -mag [file join $folder shorted_flat.mag] -ext [file join $folder shorted_flat.ext] \
+            -centroid {DA DB} -dummies -ring p 2>@1
+    } result
+    lsearch -inline [split $result "\n"] "layout check *"
+} -result {layout check FAIL: centroid DA DB, DA and DB are one net}
+
 # GENERATOR FAILURES
 
 test pair-wide-finger {a finger over 5 um stops the build with status 1} -body {

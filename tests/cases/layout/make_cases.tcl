@@ -39,6 +39,47 @@ proc move {devices index dx dy} {
     lset devices $index $device
 }
 
+proc retie {devices index args} {
+    lset devices $index [dict merge [lindex $devices $index] $args]
+}
+
+proc shift {devices from dx} {
+    for {set index $from} {$index < [llength $devices]} {incr index} {
+        set devices [move $devices $index $dx 0]
+    }
+    return $devices
+}
+
+# Units of another size, centred on the gate centre of a 100 by 1000 unit.
+# The letters pick units by their gate net GA, GB and so on, * takes every device.
+proc resize {devices letters args} {
+    set result {}
+    foreach device $devices {
+        set gate [dict get $device gate]
+        if {$letters eq "*" || ($gate ne "B" && [string index $gate end] in $letters)} {
+            set device [dict merge $device $args]
+            dict incr device x [expr {($::length - [dict get $device l]) / 2}]
+            dict incr device y [expr {($::width - [dict get $device w]) / 2}]
+        }
+        lappend result $device
+    }
+    return $result
+}
+
+proc stack {args} {
+    set devices {}
+    set y 0
+    foreach pattern $args {
+        lappend devices {*}[row $pattern $y]
+        incr y 1500
+    }
+    return $devices
+}
+
+proc ring_of {devices} {
+    ring_layers [dict values [ring_sides [box_of $devices]]]
+}
+
 proc gate_rects {device} {
     if {[dict exists $device rects]} {
         return [dict get $device rects]
@@ -262,8 +303,84 @@ lset long 0 [dict replace [lindex $long 0] l 120]
 cell long_dummy "left dummy 120 units long, units 100" $long $ring
 cell short_row "row of two tied dummies" [row DD] $ring
 
-# Four A units, the first with an L-shaped gate
-set hand [list [unit 0 0 GA DA S rects {{0 0 100 1000} {100 0 300 100}}]]
+# UNEQUAL MEMBERS
+
+set rows [stack DBBBBD DAAAAD DBBBBD]
+cell count_4a_8b "rows BBBB, AAAA, BBBB, four A units against eight B" $rows [ring_of $rows]
+set rows [stack DAAAAD DBBBBD DAAAAD]
+cell count_8a_4b "rows AAAA, BBBB, AAAA, eight A units against four B" $rows [ring_of $rows]
+
+set floating [row DABBAABBAABBAABBAD]
+foreach index {1 8 9 16} {
+    set floating [retie $floating $index one DF]
+}
+cell floating_drains "four A units of 16 with their drains on a floating net DF, symmetric" $floating [ring_of $floating]
+set short [retie [row DABBAABBAABBAABBAD] 2 one DF]
+cell one_short_b "one B unit of eight with its drain on DF" $short [ring_of $short]
+
+cell narrow_a "A units 100 by 400, B units 100 by 1000, gate centres kept" [resize [row DABBAD] A w 400]
+cell narrow_b "B units 100 by 400, A units 100 by 1000, gate centres kept" [resize [row DABBAD] B w 400]
+cell short_a "A units 24 by 1000 (0.12 um), B units 100 by 1000" [resize [row DABBAD] A l 24]
+cell wide_b_by_one "B units 100 by 1001, one grid step wider than A" [resize [row DABBAD] B w 1001]
+
+set mixed {}
+foreach y {0 1500 3000} {
+    lappend mixed [unit 0 [expr {$y + 400}] GB DB S w 200] [unit 400 [expr {$y + 200}] GA DA S w 600] \
+        [unit 800 [expr {$y + 400}] GB DB S w 200]
+}
+cell rows_3um_1um "three rows of B A B, A one unit of 100 by 600, B two of 100 by 200" $mixed
+
+# SHORTED MEMBERS
+
+set bridge [retie [row DABABAD] 3 gate GA one DA two DB]
+cell bridge "row DABXBAD, X with its drain on DA and its source on DB" $bridge [ring_of $bridge]
+
+# ACTIVE DEVICES AT THE ROW ENDS
+
+set ends [row DABBAD]
+set ends [retie [retie $ends 0 gate DA one DA two S] 5 gate DA one DA two S]
+cell diode_ends "both row ends diode-connected on DA" $ends $ring
+set ends [row DABBAD]
+set ends [retie [retie $ends 0 gate GA one GA two B] 5 gate GA one B two GA]
+cell ga_ends "both row ends with gate and one diffusion on GA, the other on B" $ends $ring
+set mirror [list [unit 0 0 R R] [unit 400 0 R O] [unit 800 0 R O] [unit 1200 0 R R]]
+cell mirror_no_dummies "mirror row ROOR, no dummies, the ends are the diode-connected reference" $mirror [ring_of $mirror]
+set shared [row DABBAD]
+set shared [retie [retie $shared 0 one DA two B] 5 one DA two B]
+cell dummies_on_da "both dummies off, each with one diffusion on DA" $shared $ring
+
+# DUMMIES AWAY FROM THE ROW
+
+set away [move [row DABBAD] 0 -1000 0]
+cell dummy_away "left dummy 1000 units (5 um) from its row" $away [ring_of $away]
+set gap [shift [row DABBAD] 3 240]
+cell gap_middle "gap of 240 units (1.2 um) in the middle of the row" $gap [ring_of $gap]
+set dead [retie $octet 7 gate B]
+cell dead_unit "one A unit of eight with its gate on the bulk B, so it carries no current" [concat [row D] [shift $dead 0 400] [shift [row D] 0 6800]]
+set far [move [row DABBAD] 0 -1 0]
+cell dummy_far_1 "left dummy one grid step (5 nm) beyond the pitch, at the limit" $far [ring_of $far]
+set far [move [row DABBAD] 0 -2 0]
+cell dummy_far_2 "left dummy two grid steps beyond the pitch" $far [ring_of $far]
+set near [move [row DABBAD] 0 2 0]
+cell dummy_near_2 "left dummy two grid steps inside the pitch" $near [ring_of $near]
+
+# GOOD LAYOUTS
+
+set off [row DABBAD]
+set off [retie [retie $off 0 one S two S] 5 one S two S]
+cell dummy_off_s "dummies with the gate on B and both diffusions on S" $off $ring
+set square {}
+foreach letter [split DABBAD ""] x {0 1400 2800 4200 5600 7000} {
+    set gate [expr {$letter eq "D" ? "B" : "G$letter"}]
+    set drain [expr {$letter eq "D" ? "B" : "D$letter"}]
+    lappend square [unit $x 0 $gate $drain S l 1000]
+}
+cell square "row DABBAD of square 1000 by 1000 gates at a pitch of 1400" $square [ring_of $square]
+set blocks [concat [row DABBAD] [shift [resize [row DCEECD] * w 400] 0 2800]]
+cell two_blocks "row DABBAD and, on the same gate centre line, a row DCEECD of 100 by 400 units" $blocks [ring_of $blocks]
+
+# Four A units, the first with an L-shaped gate of area 120000
+set hand [list [unit 0 0 GA DA S w 1200 rects {{0 0 100 1000} {100 0 300 100}}]]
 foreach x {400 1300 2100} {
     lappend hand [unit $x 0 GA DA]
 }
@@ -315,6 +432,83 @@ damage good.ext good_scale.ext "scale 1000 1 1" {
 damage good.ext good_unknown.ext "a line of an unknown kind" {
     string map {"\ncap " "\nwire 1 2 3\ncap "} $text
 }
+
+damage good.ext good_shorted.ext "DA and DB joined by an equiv line" {
+    string map {"\ncap " "\nequiv \"DA\" \"DB\"\ncap "} $text
+}
+damage good.ext good_cut_value.ext "last field of the last line cut from 68000,2136 to 68000,21, newline kept" {
+    regsub {68000,2136\n$} $text "68000,21\n"
+}
+damage good.ext good_perimeter_521.ext "last perimeter 521, its square just under four times the area" {
+    regsub {68000,2136\n$} $text "68000,521\n"
+}
+damage good.ext good_perimeter_522.ext "last perimeter 522, its square just over four times the area" {
+    regsub {68000,2136\n$} $text "68000,522\n"
+}
+damage good.ext good_narrow.ext "every device given w 400 while the .mag draws 1000" {
+    string map {"l=100 w=1000" "l=100 w=400"} $text
+}
+damage good.ext good_w_1001.ext "one A unit given w 1001 while the .mag draws 1000" {
+    regsub {l=100 w=1000 ("B" "GA")} $text {l=100 w=1001 \1}
+}
+damage hand.ext hand_area.ext "L-shaped gate given w 1000 while its area is 120000" {
+    string map {"l=100 w=1200" "l=100 w=1000"} $text
+}
+damage good.mag good_no_timestamp.mag "good.mag without its timestamp line" {
+    regsub {timestamp \d+\n} $text ""
+}
+damage good.ext good_bad_timestamp.ext "timestamp with a letter in it" {
+    string map [list "timestamp $::stamp" "timestamp 17O0000000"] $text
+}
+damage good.ext good_bad_attributes.ext "last area and perimeter joined by x instead of a comma" {
+    regsub {68000,2136\n$} $text "68000x2136\n"
+}
+damage good.ext good_bad_nf.ext "first device given nf=0" {
+    regsub {l=100 w=1000 } $text {l=100 w=1000 nf=0 }
+}
+damage good.ext good_nf2.ext "A units given nf=2, B units none" {
+    regsub -all {l=100 w=1000 ("B" "GA")} $text {l=100 w=1000 nf=2 \1}
+}
+damage good.ext good_stale.ext "timestamp one second later than the .mag" {
+    string map [list "timestamp $::stamp" "timestamp [expr {$::stamp + 1}]"] $text
+}
+
+# TURNED COPIES
+
+# Quarter turn anticlockwise, (x, y) to (-y, x)
+proc turn {x1 y1 x2 y2} {
+    list [expr {-$y2}] $x1 [expr {-$y1}] $x2
+}
+proc turn_mag {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[lindex $line 0] eq "rect"} {
+            set line "rect [join [turn {*}[lrange $line 1 4]] { }]"
+        } elseif {[lindex $line 0] eq "rlabel"} {
+            set line [lreplace $line 2 5 {*}[turn {*}[lrange $line 2 5]]]
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
+}
+proc turn_ext {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[lindex $line 0] eq "device"} {
+            set words [split $line " "]
+            set line [join [lreplace $words 3 6 {*}[turn {*}[lrange $words 3 6]]] " "]
+        }
+        lappend lines $line
+    }
+    join $lines "\n"
+}
+damage good.mag rotated.mag "good.mag turned by 90 degrees" {turn_mag $text}
+damage good.ext rotated.ext "good.ext turned by 90 degrees" {turn_ext $text}
+damage square.mag square_no_diffusion.mag "square.mag without its ndiff" {
+    regsub {<< ndiff >>\n(rect [^\n]*\n)+} $text ""
+}
+damage square.mag square_turned.mag "square.mag turned by 90 degrees" {turn_mag $text}
+damage square.ext square_turned.ext "square.ext turned by 90 degrees" {turn_ext $text}
 
 # README
 

@@ -23,6 +23,29 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | no_right_dummy | row DABBA |
 | long_dummy | left dummy 120 units long, units 100 |
 | short_row | row of two tied dummies |
+| count_4a_8b | rows BBBB, AAAA, BBBB, four A units against eight B |
+| count_8a_4b | rows AAAA, BBBB, AAAA, eight A units against four B |
+| floating_drains | four A units of 16 with their drains on a floating net DF, symmetric |
+| one_short_b | one B unit of eight with its drain on DF |
+| narrow_a | A units 100 by 400, B units 100 by 1000, gate centres kept |
+| narrow_b | B units 100 by 400, A units 100 by 1000, gate centres kept |
+| short_a | A units 24 by 1000 (0.12 um), B units 100 by 1000 |
+| wide_b_by_one | B units 100 by 1001, one grid step wider than A |
+| rows_3um_1um | three rows of B A B, A one unit of 100 by 600, B two of 100 by 200 |
+| bridge | row DABXBAD, X with its drain on DA and its source on DB |
+| diode_ends | both row ends diode-connected on DA |
+| ga_ends | both row ends with gate and one diffusion on GA, the other on B |
+| mirror_no_dummies | mirror row ROOR, no dummies, the ends are the diode-connected reference |
+| dummies_on_da | both dummies off, each with one diffusion on DA |
+| dummy_away | left dummy 1000 units (5 um) from its row |
+| gap_middle | gap of 240 units (1.2 um) in the middle of the row |
+| dead_unit | one A unit of eight with its gate on the bulk B, so it carries no current |
+| dummy_far_1 | left dummy one grid step (5 nm) beyond the pitch, at the limit |
+| dummy_far_2 | left dummy two grid steps beyond the pitch |
+| dummy_near_2 | left dummy two grid steps inside the pitch |
+| dummy_off_s | dummies with the gate on B and both diffusions on S |
+| square | row DABBAD of square 1000 by 1000 gates at a pitch of 1400 |
+| two_blocks | row DABBAD and, on the same gate centre line, a row DCEECD of 100 by 400 units |
 | hand | A centroid worked by hand in layout.test |
 | good_no_end.mag | good.mag without its last three lines |
 | good_garbled.mag | one rect line with a letter in a number |
@@ -34,3 +57,21 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | good_cut_field.ext | last device line cut after its gate net, newline kept |
 | good_scale.ext | scale 1000 1 1 |
 | good_unknown.ext | a line of an unknown kind |
+| good_shorted.ext | DA and DB joined by an equiv line |
+| good_cut_value.ext | last field of the last line cut from 68000,2136 to 68000,21, newline kept |
+| good_perimeter_521.ext | last perimeter 521, its square just under four times the area |
+| good_perimeter_522.ext | last perimeter 522, its square just over four times the area |
+| good_narrow.ext | every device given w 400 while the .mag draws 1000 |
+| good_w_1001.ext | one A unit given w 1001 while the .mag draws 1000 |
+| hand_area.ext | L-shaped gate given w 1000 while its area is 120000 |
+| good_no_timestamp.mag | good.mag without its timestamp line |
+| good_bad_timestamp.ext | timestamp with a letter in it |
+| good_bad_attributes.ext | last area and perimeter joined by x instead of a comma |
+| good_bad_nf.ext | first device given nf=0 |
+| good_nf2.ext | A units given nf=2, B units none |
+| good_stale.ext | timestamp one second later than the .mag |
+| rotated.mag | good.mag turned by 90 degrees |
+| rotated.ext | good.ext turned by 90 degrees |
+| square_no_diffusion.mag | square.mag without its ndiff |
+| square_turned.mag | square.mag turned by 90 degrees |
+| square_turned.ext | square.ext turned by 90 degrees |
