@@ -796,18 +796,24 @@ proc fraction_scale {a factor} {
     fraction [expr {$num * $factor}] $den
 }
 
-# Runs of units along one line, a new run wherever a spacing exceeds twice
-# the smallest spacing of the line
-proc runs {line} {
-    set line [sort_by along $line]
+# Spacings of neighbours sorted along a line, and the smallest of them
+proc spacings {line} {
     set spacings {}
     foreach a [lrange $line 0 end-1] b [lrange $line 1 end] {
         lappend spacings [fraction_difference [dict get $b along] [dict get $a along]]
     }
+    list $spacings [lindex [lsort -command fraction_compare $spacings] 0]
+}
+
+# Runs of units along one line, a new run wherever a spacing exceeds twice
+# the smallest spacing of the line
+proc runs {line} {
+    set line [sort_by along $line]
+    lassign [spacings $line] spacings smallest
     if {$spacings eq {}} {
         return [list $line]
     }
-    set split [fraction_scale [lindex [lsort -command fraction_compare $spacings] 0] 2]
+    set split [fraction_scale $smallest 2]
     set runs {}
     set run [list [lindex $line 0]]
     foreach device [lrange $line 1 end] spacing $spacings {
@@ -915,11 +921,7 @@ proc check_dummies {devices nets members} {
         }
 
         # One pitch throughout
-        set spacings {}
-        foreach a [lrange $row 0 end-1] b [lrange $row 1 end] {
-            lappend spacings [fraction_difference [dict get $b along] [dict get $a along]]
-        }
-        set pitch [lindex [lsort -command fraction_compare $spacings] 0]
+        lassign [spacings $row] spacings pitch
         foreach a [lrange $row 0 end-1] spacing $spacings {
             if {[fraction_compare [fraction_difference $spacing $pitch] [list $::limit 1]] > 0} {
                 lappend problems "$name has a spacing of [um $spacing] um after $coordinate [um [dict get $a along]] um, pitch [um $pitch] um"
