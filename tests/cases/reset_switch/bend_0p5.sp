@@ -1,0 +1,3 @@
+.subckt reset_switch A Z CK CKB VDD VSS
+bswitch Z A i = v(Z,A)/500 + 0.01*v(Z,A)*v(Z,A)
+.ends

@@ -1,0 +1,3 @@
+.subckt reset_switch A Z CK CKB VDD VSS
+rswitch A Z 500
+.ends
