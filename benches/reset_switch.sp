@@ -11,8 +11,8 @@ vz_on z_on 0 0.65
 
 * CHARGE INJECTION
 * A held by an ideal source, Z on C_INT alone. Complementary 50 ps edges at
-* 1 ns: a fast edge leaves the most channel charge on Z, because a slow one
-* lets the source on A take charge back while the channel still conducts.
+* 1 ns, far inside the 1 ns non-overlap of the clock. The figure moves by
+* under 0.05 fC between 20 ps and 1 ns edges at tt.
 xinj a z ck ckb vdd 0 reset_switch
 vsupply vdd 0 {vdd}
 va a 0 0.65

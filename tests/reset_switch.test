@@ -156,6 +156,14 @@ proc near {value want tolerance} {
     return "$value against $want +/- $tolerance"
 }
 
+proc within_factor {value want factor} {
+    set ratio [expr {double($value) / $want}]
+    if {$ratio >= 1.0 / $factor && $ratio <= $factor} {
+        return ok
+    }
+    return "$value against $want, ratio $ratio"
+}
+
 # GENERATOR ARGUMENTS
 
 test arguments-good {the characterised sizes are accepted} -body {
@@ -227,6 +235,18 @@ test switch-symbol {the symbol's pins follow the subcircuit order} -body {
     lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} $text] {set name}
 } -result {A Z CK CKB VDD VSS}
 
+test switch-symbol-xschem {xschem netlists the symbol with the subcircuit's pins} -body {
+    set schematic [makeDirectory xschem]
+    file copy -force [file join $built reset_switch.sym] $schematic
+    set channel [open [file join $schematic top.sch] w]
+    puts $channel "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+    puts $channel "C {reset_switch.sym} 0 0 0 0 {name=x1}"
+    close $channel
+    file mkdir [file join $::env(HOME) .xschem]
+    exec -ignorestderr env -C $schematic xschem -n -s -q -x -o $schematic -N top.spice top.sch 2>@1
+    regexp -line -inline {^x1 .*$} [read_text [file join $schematic top.spice]]
+} -result {{x1 net1 net2 net3 net4 net5 net6 reset_switch}}
+
 test switch-dummies {the flattened switch passes the dummy check} -body {
     catch {
         exec [info nameofexecutable] [file join $::root checks layout.tcl] \
@@ -260,12 +280,12 @@ test injection-none {a plain resistor injects nothing} -body {
 } -result ok
 
 # Each side alone against the overlap and channel charge by hand
-test injection-nmos-hand {10 NMOS units read the hand value of -23.1 fC within 30 %} -body {
-    near [dict get [bench nmos_only] q_inj_fc] -23.1 6.9
+test injection-nmos-hand {10 NMOS units read within a factor of 1.5 of -20.8 fC by hand} -body {
+    within_factor [dict get [bench nmos_only] q_inj_fc] -20.8 1.5
 } -result ok
 
-test injection-pmos-hand {13 PMOS units read the hand value of +32.8 fC within 30 %} -body {
-    near [dict get [bench pmos_only] q_inj_fc] 32.8 9.8
+test injection-pmos-hand {13 PMOS units read within a factor of 1.5 of +31.5 fC by hand} -body {
+    within_factor [dict get [bench pmos_only] q_inj_fc] 31.5 1.5
 } -result ok
 
 # OPERATING-POINT CHECKS

@@ -34,9 +34,8 @@ proc reset_switch::tracks {shapes y0} {
         gate [expr {$y0 + $py2 + 90 + $track_pitch / 2}]
 }
 
-# One row of units with its metal2 tracks, gate centre line at y0. Left
-# strips go to A, right strips to Z, gates to the gate track; dummies at both
-# ends are shorted and taken to the bulk track. Returns the track centres.
+# One row of units and its metal2 tracks, gate centre line at y0, with a
+# dummy at each end. Returns the track centres.
 proc reset_switch::row {unit shapes y0 units straps} {
     variable roles
 
@@ -90,7 +89,7 @@ proc reset_switch::row {unit shapes y0 units straps} {
     return [array get track]
 }
 
-# Ring around one row block, with the bulk track run on into its right side
+# Ring around the units and tracks of one row
 proc reset_switch::ring {name kind tracks x1 x2 net} {
     variable margin
     set y1 [expr {[dict get $tracks bulk] - 30 - $margin}]
