@@ -1,16 +1,23 @@
 package require Tcl 8.6
 
-set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid {NET NET ...}? ... ?-dummies? ?-ring p|n? ...
+set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid {NET ...}? ... ?-order {L:NET ...}? ?-dummies? ?-ring p|n? ...
   -mag FILE             flattened Magic cell, magscale 1 2 or none (lambda)
   -ext FILE             Magic extraction of the same flattened cell, scale 1000 1 0.5
-  -centroid {NET ...}   matched group, repeatable, units are the devices with a drain or source on NET
+  -centroid {NET ...}   matched group, repeatable. A MOS unit has its drain or source on NET, a cap_cmim
+                        unit a plate, an rppd unit is any resistor joined to NET through resistors.
+                        NET:COUNT gives every member a unit-count ratio (a mirror), else counts are equal
+  -order {L:NET ...}    the cell's property pattern (letters L, D for a dummy, / between rows from the
+                        bottom) against the order of the units in the layout
   -dummies              every row ends in an off dummy of the row's size, one pitch from its last unit
-  -ring p|n             the p (psubdiff) or n (nsubdiff) tap ring encloses every gate, repeatable
+  -ring p|n             the p (psubdiff) tap ring encloses every NMOS and every rppd and cap_cmim, the
+                        n (nsubdiff) ring every PMOS, repeatable
 Exit status 0 on pass, 1 on a failed check or unreadable input, 2 on a usage error.}
 
-set gateLayers {nmos nmos nfet nmos hvnmos nmos pmos pmos pfet pmos hvpmos pmos} ;# layer, polarity
+set gateLayers {nmos nmos nfet nmos hvnmos nmos pmos pmos pfet pmos hvpmos pmos
+    ppolyres res mimcap cap mimcapcontact cap} ;# layer, polarity
+set unitModels {rppd res cap_cmim cap} ;# two-terminal models that are checked
 set tapLayers {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}}
-set diffusionLayers {ndiff ndiffc pdiff pdiffc hvndiff hvndiffc hvpdiff hvpdiffc}
+set diffusionLayers {mos {ndiff ndiffc pdiff pdiffc hvndiff hvndiffc hvpdiff hvpdiffc} res {poly polycont}}
 set limit 1 ;# one 5 nm grid step in internal units
 set micron 200 ;# internal units per um
 
@@ -133,6 +140,7 @@ proc read_mag {path} {
     }
 
     set layers [dict create]
+    set properties [dict create]
     set section ""
     set header [dict create]
     set ended 0
@@ -188,6 +196,7 @@ proc read_mag {path} {
                 if {$keyword ne "string" || [llength $words] < 2} {
                     bad "$where $number not understood in properties: $line"
                 }
+                dict set properties [lindex $words 1] [lrange $words 2 end]
             }
             default {
                 if {$keyword ne "rect" || [llength $words] != 5 || ![is_integer {*}[lrange $words 1 4]]} {
@@ -224,12 +233,12 @@ proc read_mag {path} {
             }
             dict set scaled $layer $doubled
         }
-        return [dict create layers $scaled timestamp $stamp]
+        return [dict create layers $scaled timestamp $stamp properties $properties]
     }
     if {[dict get $header magscale] ne "1 2"} {
         bad "$path has 'magscale [dict get $header magscale]', only 1 2 (5 nm) or none (10 nm) is read"
     }
-    dict create layers $layers timestamp $stamp
+    dict create layers $layers timestamp $stamp properties $properties
 }
 
 proc bounding_box {layers} {
@@ -374,6 +383,9 @@ proc read_ext {path} {
     foreach device $devices {
         foreach role {substrate gate one two} {
             set name [dict get $device $role]
+            if {$name eq ""} {
+                continue
+            }
             if {![dict exists $parent $name]} {
                 bad "$path device at [dict get $device x] [dict get $device y] names net $name that no node line declares"
             }
@@ -399,10 +411,23 @@ proc net_root {parentVar name} {
 
 proc read_device {words where} {
     set class [lindex $words 1]
-    if {$class ne "msubckt"} {
-        bad "$where is a device of class $class, only msubckt MOS devices are checked"
-    }
     set model [lindex $words 2]
+    switch -- $class {
+        msubckt {
+            set kind mos
+            set count 10
+        }
+        rsubckt - csubckt {
+            if {![dict exists $::unitModels $model]} {
+                bad "$where is an $class device $model, only [join [dict keys $::unitModels] { and }] are checked"
+            }
+            set kind [dict get $::unitModels $model]
+            set count [expr {$class eq "rsubckt" ? 10 : 7}]
+        }
+        default {
+            bad "$where is a device of class $class, only msubckt, rsubckt and csubckt devices are checked"
+        }
+    }
     if {![is_integer {*}[lrange $words 3 6]]} {
         bad "$where has a bad device position"
     }
@@ -415,8 +440,9 @@ proc read_device {words where} {
         incr index
     }
     set terminals [lrange $words $index end]
-    if {[llength $terminals] != 10} {
-        bad "$where has [llength $words] fields, a MOS device line needs [expr {$index + 10}]"
+    if {[llength $terminals] != $count} {
+        set noun [dict get {mos MOS res resistor cap capacitor} $kind]
+        bad "$where has [llength $words] fields, a $noun device line needs [expr {$index + $count}]"
     }
     foreach key {l w} {
         if {![dict exists $parameters $key] || ![is_integer [dict get $parameters $key]]} {
@@ -430,17 +456,34 @@ proc read_device {words where} {
             bad "$where has a bad $key"
         }
     }
-    lassign $terminals substrate gate glength gattributes one length1 attributes1 two length2 attributes2
-    if {![is_integer $glength $length1 $length2]} {
+
+    # A capacitor has no gate, and Magic gives its substrate as None
+    if {$class eq "csubckt"} {
+        lassign $terminals substrate one length1 attributes1 two length2 attributes2
+        set gate ""
+        set lengths [list $length1 $length2]
+        set attributeList [list $attributes1 $attributes2]
+    } else {
+        lassign $terminals substrate gate glength gattributes one length1 attributes1 two length2 attributes2
+        set gate [net_name $gate $where]
+        set lengths [list $glength $length1 $length2]
+        set attributeList [list $gattributes $attributes1 $attributes2]
+    }
+    if {![is_integer {*}$lengths]} {
         bad "$where has a bad terminal length"
     }
-    foreach attributes [list $gattributes $attributes1 $attributes2] {
+    foreach attributes $attributeList {
         terminal_attributes $attributes $where
     }
-    dict create model $model x $x1 y $y1 x2 $x2 y2 $y2 \
+    if {$class eq "csubckt" && $substrate eq "\"None\""} {
+        set substrate ""
+    } else {
+        set substrate [net_name $substrate $where]
+    }
+    dict create kind $kind model $model x $x1 y $y1 x2 $x2 y2 $y2 \
         l [dict get $parameters l] w [dict get $parameters w] \
         nf [dict get $parameters nf] m [dict get $parameters m] \
-        substrate [net_name $substrate $where] gate [net_name $gate $where] \
+        substrate $substrate gate $gate \
         one [net_name $one $where] two [net_name $two $where]
 }
 
@@ -473,7 +516,7 @@ proc touches {a b} {
 
 proc gate_regions {layers} {
     set regions {}
-    foreach polarity {nmos pmos} {
+    foreach polarity {nmos pmos res cap} {
         set rects {}
         foreach {layer kind} $::gateLayers {
             if {$kind eq $polarity && [dict exists $layers $layer]} {
@@ -545,11 +588,14 @@ proc place_devices {regions devices diffusion} {
     set placed {}
     foreach device $devices {
         set model [dict get $device model]
-        set polarity ""
-        if {[string match -nocase *nmos* $model]} {
-            set polarity nmos
-        } elseif {[string match -nocase *pmos* $model]} {
-            set polarity pmos
+        set polarity [dict get $device kind]
+        if {$polarity eq "mos"} {
+            set polarity ""
+            if {[string match -nocase *nmos* $model]} {
+                set polarity nmos
+            } elseif {[string match -nocase *pmos* $model]} {
+                set polarity pmos
+            }
         }
         set x1 [dict get $device x]
         set y1 [dict get $device y]
@@ -558,7 +604,8 @@ proc place_devices {regions devices diffusion} {
         set found -1
         set index 0
         foreach region $regions {
-            if {$polarity eq "" || [dict get $region polarity] eq $polarity} {
+            if {[dict get $region polarity] eq $polarity
+                    || ($polarity eq "" && [dict get $region polarity] in {nmos pmos})} {
                 foreach rect [dict get $region rects] {
                     lassign $rect rx1 ry1 rx2 ry2
                     if {$rx1 <= $x1 && $x2 <= $rx2 && $ry1 <= $y1 && $y2 <= $ry2} {
@@ -581,6 +628,7 @@ proc place_devices {regions devices diffusion} {
         dict set device cx [dict get $region x]
         dict set device cy [dict get $region y]
         dict set device rects [dict get $region rects]
+        dict set device polarity [dict get $region polarity]
         dict set device axis [unit_axis $device $region $diffusion $label]
         lappend placed $device
     }
@@ -597,24 +645,33 @@ proc place_devices {regions devices diffusion} {
 }
 
 # The .ext sizes must be the drawn gate, l along the current and w across it.
-# Units lie in a row along their current, so the axis of the row is returned.
+# MOS units lie in a row along their current, rppd strips side by side across
+# it, and cap_cmim units in lines both ways (axis xy).
 proc unit_axis {device region diffusion label} {
     set l [dict get $device l]
     set w [dict get $device w]
+    set kind [dict get $device kind]
     lassign [dict get $region box] x1 y1 x2 y2
     set dx [expr {$x2 - $x1}]
     set dy [expr {$y2 - $y1}]
+    set turn [dict create x y y x]
     if {$dx * $dy == [dict get $region area]} {
-        if {$dx == $l && $dy == $w && $l == $w} {
-            return [square_axis [dict get $region box] $diffusion $label]
+        if {$kind eq "cap" && (($dx == $l && $dy == $w) || ($dx == $w && $dy == $l))} {
+            return xy
         }
-        if {$dx == $l && $dy == $w} {
-            return x
+        if {$dx == $l && $dy == $w && $l == $w && $kind ne "cap"} {
+            set axis [square_axis [dict get $region box] [dict get $diffusion $kind] $label]
+        } elseif {$dx == $l && $dy == $w} {
+            set axis x
+        } elseif {$dx == $w && $dy == $l} {
+            set axis y
+        } else {
+            bad "device $label has l $l w $w in the .ext but a [dict get {mos gate res body cap plate} $kind] of $dx by $dy in the .mag"
         }
-        if {$dx == $w && $dy == $l} {
-            return y
-        }
-        bad "device $label has l $l w $w in the .ext but a gate of $dx by $dy in the .mag"
+        return [expr {$kind eq "res" ? [dict get $turn $axis] : $axis}]
+    }
+    if {$kind ne "mos"} {
+        bad "device $label has a [dict get {res body cap plate} $kind] that is no rectangle in the .mag"
     }
     if {$l * $w != [dict get $region area]} {
         bad "device $label has l $l w $w in the .ext but a gate of area [dict get $region area] in the .mag"
@@ -664,31 +721,96 @@ proc device_place {device} {
     return "([um [dict get $device cx]], [um [dict get $device cy]]) um"
 }
 
-# Off is a gate on the bulk, or gate and both diffusions on one net
+# Off is a MOS gate on the bulk, or gate and both diffusions on one net, and
+# an rppd or cap_cmim with both terminals on one net
 proc is_off {device nets} {
-    foreach role {substrate gate one two} {
+    foreach role {one two} {
+        set root($role) [dict get $nets [dict get $device $role]]
+    }
+    if {[dict get $device kind] ne "mos"} {
+        return [expr {$root(one) eq $root(two)}]
+    }
+    foreach role {substrate gate} {
         set root($role) [dict get $nets [dict get $device $role]]
     }
     expr {$root(gate) eq $root(substrate) || ($root(gate) eq $root(one) && $root(gate) eq $root(two))}
 }
 
-proc check_centroid {group devices nets} {
-    set roots {}
-    foreach member $group {
-        if {[dict exists $nets $member]} {
-            lappend roots [dict get $nets $member]
-        } else {
-            lappend roots ""
+# Nets joined through resistor bodies, as net to root of its chain
+proc chains {devices nets} {
+    set parent [dict create]
+    foreach root [lsort -unique [dict values $nets]] {
+        dict set parent $root $root
+    }
+    foreach device $devices {
+        if {[dict get $device kind] ne "res"} {
+            continue
+        }
+        set a [net_root parent [dict get $nets [dict get $device one]]]
+        set b [net_root parent [dict get $nets [dict get $device two]]]
+        if {$a ne $b} {
+            dict set parent $b $a
         }
     }
+    set chain [dict create]
+    dict for {name root} $nets {
+        dict set chain $name [net_root parent $root]
+    }
+    return $chain
+}
 
-    # Shorted members
+# Indices of the members that a device belongs to: the member of its chain
+# for a resistor, the members on its drain and source or its plates otherwise
+proc member_hits {device roots chainRoots chain nets} {
+    set hits {}
+    if {[dict get $device kind] eq "res"} {
+        set index [lsearch -exact $chainRoots [dict get $chain [dict get $device one]]]
+        if {$index >= 0} {
+            lappend hits $index
+        }
+    }
+    foreach terminal {one two} {
+        set index [lsearch -exact $roots [dict get $nets [dict get $device $terminal]]]
+        if {$index >= 0 && $index ni $hits} {
+            lappend hits $index
+        }
+    }
+    return $hits
+}
+
+proc check_centroid {group devices nets} {
+    set names {}
+    set ratios {}
+    foreach member $group {
+        lassign [split $member :] name ratio
+        lappend names $name
+        lappend ratios [expr {$ratio eq "" ? 1 : $ratio}]
+    }
+    set chain [chains $devices $nets]
+    set roots {}
+    set chainRoots {}
+    foreach name $names {
+        if {[dict exists $nets $name]} {
+            lappend roots [dict get $nets $name]
+            lappend chainRoots [dict get $chain $name]
+        } else {
+            lappend roots ""
+            lappend chainRoots ""
+        }
+    }
+    set group $names
+
+    # Shorted members, or members joined through resistors
     set count [llength $group]
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set pair "[lindex $group $i] and [lindex $group $j]"
             if {[lindex $roots $i] ne "" && [lindex $roots $i] eq [lindex $roots $j]} {
-                set pair "[lindex $group $i] and [lindex $group $j]"
                 return [list "centroid $group: $pair are one net, FAIL" "centroid $group, $pair are one net"]
+            }
+            if {[lindex $chainRoots $i] ne "" && [lindex $chainRoots $i] eq [lindex $chainRoots $j]} {
+                return [list "centroid $group: $pair are joined through resistors, FAIL" \
+                    "centroid $group, $pair are joined through resistors"]
             }
         }
     }
@@ -699,13 +821,7 @@ proc check_centroid {group devices nets} {
     set units [lrepeat $count 0]
     set sizes [lrepeat $count {}]
     foreach device $devices {
-        set hits {}
-        foreach terminal {one two} {
-            set index [lsearch -exact $roots [dict get $nets [dict get $device $terminal]]]
-            if {$index >= 0 && $index ni $hits} {
-                lappend hits $index
-            }
-        }
+        set hits [member_hits $device $roots $chainRoots $chain $nets]
         if {[llength $hits] > 1} {
             set names [lmap index [lsort -integer $hits] {lindex $group $index}]
             lappend problems "device at [device_place $device] has terminals on [join $names { and }]"
@@ -728,7 +844,7 @@ proc check_centroid {group devices nets} {
     set means {}
     foreach member $group sum $sums number $units {
         if {$number == 0} {
-            return [list "centroid $group: $member has no device with a drain or source on it, FAIL" "centroid $group, $member has no unit"]
+            return [list "centroid $group: $member has no unit device on it, FAIL" "centroid $group, $member has no unit"]
         }
         lassign $sum sumX sumY
         set mean [list [fraction [lindex $sumX 0] [expr {[lindex $sumX 1] * $number}]] \
@@ -737,10 +853,18 @@ proc check_centroid {group devices nets} {
         lappend figures "$member ([um [lindex $mean 0]], [um [lindex $mean 1]]) um [plural $number unit]"
     }
 
-    # Equal units of one size
-    if {[llength [lsort -unique $units]] > 1} {
+    # Units in the stated ratio, equal where none is stated, and of one size
+    set share {}
+    foreach number $units ratio $ratios {
+        lappend share [fraction $number $ratio]
+    }
+    if {[llength [lsort -unique $share]] > 1} {
         set counts [lmap member $group number $units {string cat "$member " [plural $number unit]}]
-        lappend problems "unequal units, [join $counts {, }]"
+        if {[llength [lsort -unique $ratios]] > 1} {
+            lappend problems "units not in the ratio [join $ratios :], [join $counts {, }]"
+        } else {
+            lappend problems "unequal units, [join $counts {, }]"
+        }
     }
     if {[llength [lsort -unique [concat {*}$sizes]]] > 1} {
         set texts [lmap member $group size $sizes {
@@ -880,14 +1004,19 @@ proc check_dummies {devices nets members} {
         set off [is_off $device $nets]
         set touched 0
         foreach role {gate one two} {
-            if {[dict get $nets [dict get $device $role]] in $members} {
+            set net [dict get $device $role]
+            if {$net ne "" && [dict get $nets $net] in $members} {
                 set touched 1
             }
         }
-        set along [expr {[dict get $device axis] eq "x" ? "cx" : "cy"}]
-        set cross [expr {$along eq "cx" ? "cy" : "cx"}]
-        lappend marked [dict merge $device [dict create index $index off $off dummy [expr {$off && !$touched}] \
-            along [dict get $device $along] cross [dict get $device $cross]]]
+
+        # A cap_cmim unit stands in a line each way
+        foreach axis [split [dict get $device axis] ""] {
+            set along [expr {$axis eq "x" ? "cx" : "cy"}]
+            set cross [expr {$along eq "cx" ? "cy" : "cx"}]
+            lappend marked [dict merge $device [dict create axis $axis index $index off $off \
+                dummy [expr {$off && !$touched}] along [dict get $device $along] cross [dict get $device $cross]]]
+        }
         incr index
     }
 
@@ -951,6 +1080,10 @@ proc check_dummies {devices nets members} {
                 lappend problems "$place is a unit, the dummy beyond it has [join $mismatch {, }]"
                 continue
             }
+            if {[dict get $end kind] ne "mos"} {
+                lappend problems "$place is a unit, its terminals [dict get $end one] and [dict get $end two] are not tied together"
+                continue
+            }
             set gate [dict get $end gate]
             lappend problems "$place has gate $gate tied to neither its bulk [dict get $end substrate]\
                 nor both diffusions ([dict get $end one], [dict get $end two])"
@@ -975,6 +1108,88 @@ proc check_dummies {devices nets members} {
         return [list "$line, [join $problems {, }], FAIL" "dummies, [lindex $problems 0]"]
     }
     list "$line, every row ends in an off dummy of its size one pitch from its last unit, pass" ""
+}
+
+# UNIT ORDER CHECK
+
+# Letters of the devices of the members' unit size, rows from the bottom and
+# units from the left, against the pattern that the cell claims. A device of
+# that size on no member, or on two, is a question mark.
+proc check_order {map devices nets properties} {
+    set letters {}
+    set roots {}
+    set chainRoots {}
+    set chain [chains $devices $nets]
+    foreach item $map {
+        lassign [split $item :] letter name
+        lappend letters $letter
+        if {[dict exists $nets $name]} {
+            lappend roots [dict get $nets $name]
+            lappend chainRoots [dict get $chain $name]
+        } else {
+            return [list "unit order: $name is no net of the cell, FAIL" "unit order, $name is no net of the cell"]
+        }
+    }
+    if {![dict exists $properties pattern]} {
+        return [list "unit order: the cell claims no order, it has no pattern property, FAIL" \
+            "unit order, the cell has no pattern property"]
+    }
+    set claim [join [dict get $properties pattern] ""]
+    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $claim]} {
+        return [list "unit order: the pattern property '$claim' is not rows of capital letters, FAIL" \
+            "unit order, pattern '$claim' is garbled"]
+    }
+    foreach letter [lsort -unique [split [string map {/ ""} $claim] ""]] {
+        if {$letter ne "D" && $letter ni $letters} {
+            return [list "unit order: the pattern '$claim' holds $letter, which -order does not name, FAIL" \
+                "unit order, pattern letter $letter is not named"]
+        }
+    }
+
+    # Units of the members and off devices of their size
+    set placed {}
+    set size ""
+    foreach device $devices {
+        set hits [member_hits $device $roots $chainRoots $chain $nets]
+        if {[llength $hits] == 1} {
+            lappend placed [dict merge $device [dict create letter [lindex $letters [lindex $hits 0]]]]
+            set size [unit_size $device]
+        } elseif {[llength $hits] > 1} {
+            lappend placed [dict merge $device [dict create letter ?]]
+        }
+    }
+    if {$placed eq {}} {
+        return [list "unit order: no unit on [join $letters {, }], FAIL" "unit order, no units found"]
+    }
+    foreach device $devices {
+        if {[unit_size $device] eq $size && [member_hits $device $roots $chainRoots $chain $nets] eq {}} {
+            lappend placed [dict merge $device [dict create letter [expr {[is_off $device $nets] ? "D" : "?"}]]]
+        }
+    }
+
+    # Rows within one grid step in y
+    set rows {}
+    set row {}
+    set start {}
+    foreach device [sort_by cy $placed] {
+        set y [dict get $device cy]
+        if {$row ne {} && [fraction_compare [fraction_difference $y $start] [list $::limit 1]] > 0} {
+            lappend rows $row
+            set row {}
+        }
+        if {$row eq {}} {
+            set start $y
+        }
+        lappend row $device
+    }
+    lappend rows $row
+    set found [join [lmap row $rows {join [lmap device [sort_by cx $row] {dict get $device letter}] ""}] /]
+
+    set line "unit order: the layout has $found, the cell claims $claim"
+    if {$found ne $claim} {
+        return [list "$line, FAIL" "unit order $found in the layout against $claim claimed"]
+    }
+    list "$line, pass" ""
 }
 
 # RING CHECK
@@ -1041,6 +1256,15 @@ proc check_ring {side layers devices} {
     }
 
     set line "ring $side: [llength $taps] $names rectangles, grid ${nx}x$ny"
+    set kinds [expr {$side eq "p" ? {nmos res cap} : {pmos}}]
+    set inside [lmap device $devices {
+        expr {[dict get $device polarity] in $kinds ? $device : [continue]}
+    }]
+    if {$devices ne {} && $inside eq {}} {
+        return [list "$line, none of the [plural [llength $devices] device] is [join $kinds { or }], FAIL" \
+            "ring $side has no [join $kinds { or }] device to enclose"]
+    }
+    set devices $inside
     if {$devices eq {}} {
         set enclosed [llength [lsearch -all -exact $cells 0]]
         if {$enclosed == 0} {
@@ -1090,13 +1314,14 @@ proc usage_error {message} {
 set magPath ""
 set extPath ""
 set groups {}
+set order {}
 set dummies 0
 set rings {}
 set arguments $argv
 while {$arguments ne {}} {
     set arguments [lassign $arguments option]
     switch -- $option {
-        -mag - -ext - -centroid - -ring {
+        -mag - -ext - -centroid - -order - -ring {
             if {$arguments eq {}} {
                 usage_error "$option needs a value"
             }
@@ -1105,10 +1330,35 @@ while {$arguments ne {}} {
                 -mag {set magPath $value}
                 -ext {set extPath $value}
                 -centroid {
-                    if {[catch {llength $value} size] || $size < 2 || [llength [lsort -unique $value]] != $size} {
+                    if {[catch {llength $value} size] || $size < 2} {
                         usage_error "-centroid needs two or more different nets, got '$value'"
                     }
+                    set names [lmap member $value {lindex [split $member :] 0}]
+                    set stated [llength [lsearch -all $value *:*]]
+                    if {[llength [lsort -unique $names]] != $size || ($stated != 0 && $stated != $size)} {
+                        usage_error "-centroid needs two or more different nets, each with a count or none, got '$value'"
+                    }
+                    foreach member $value {
+                        if {$stated && ![regexp {^[^:]+:[1-9][0-9]*$} $member]} {
+                            usage_error "-centroid member '$member' needs NET:COUNT with a whole count"
+                        }
+                    }
                     lappend groups $value
+                }
+                -order {
+                    if {[catch {llength $value} size] || $size < 1} {
+                        usage_error "-order needs LETTER:NET pairs, got '$value'"
+                    }
+                    foreach item $value {
+                        if {![regexp {^[A-CE-Z]:[^:]+$} $item]} {
+                            usage_error "-order takes LETTER:NET with a capital letter other than D, got '$item'"
+                        }
+                    }
+                    set letters [lmap item $value {string index $item 0}]
+                    if {[llength [lsort -unique $letters]] != $size} {
+                        usage_error "-order names a letter twice in '$value'"
+                    }
+                    set order $value
                 }
                 -ring {
                     if {$value ni {p n}} {
@@ -1129,7 +1379,7 @@ while {$arguments ne {}} {
 if {$magPath eq "" || $extPath eq ""} {
     usage_error "both -mag and -ext are needed"
 }
-if {$groups eq {} && !$dummies && $rings eq {}} {
+if {$groups eq {} && $order eq {} && !$dummies && $rings eq {}} {
     usage_error "no check chosen"
 }
 
@@ -1143,10 +1393,13 @@ if {[catch {
         bad "the .ext has timestamp [dict get $extraction timestamp] and the .mag [dict get $layout timestamp], not one extraction of this layout"
     }
     set regions [gate_regions $layers]
-    set diffusion {}
-    foreach layer $diffusionLayers {
-        if {[dict exists $layers $layer]} {
-            lappend diffusion {*}[dict get $layers $layer]
+    set diffusion [dict create]
+    dict for {kind names} $diffusionLayers {
+        dict set diffusion $kind {}
+        foreach layer $names {
+            if {[dict exists $layers $layer]} {
+                dict lappend diffusion $kind {*}[dict get $layers $layer]
+            }
         }
     }
     set devices [place_devices $regions [dict get $extraction devices] $diffusion]
@@ -1167,10 +1420,17 @@ foreach group $groups {
         lappend reasons $reason
     }
 }
+if {$order ne {}} {
+    lassign [check_order $order $devices $nets [dict get $layout properties]] line reason
+    puts $line
+    if {$reason ne ""} {
+        lappend reasons $reason
+    }
+}
 if {$dummies} {
     set members {}
     foreach group $groups {
-        foreach member $group {
+        foreach member [lmap member $group {lindex [split $member :] 0}] {
             if {[dict exists $nets $member]} {
                 lappend members [dict get $nets $member]
             }

@@ -6,8 +6,14 @@ proc flatten_cell {cell} {
     units internal
     path search [concat $root/build/layout [path search]]
     load $root/build/layout/$cell
+    set claim [property pattern]
     flatten ${cell}_flat
     load ${cell}_flat
+
+    # Flatten drops cell properties, and the checker reads the claimed unit order
+    if {$claim ne ""} {
+        property pattern $claim
+    }
     cd $out
     save ${cell}_flat
 

@@ -434,4 +434,202 @@ test layout-usage-no-check {no check chosen is a usage error} -body {
     list $status $last
 } -result {2 {layout check FAIL: no check chosen}}
 
+# RESISTOR ARRAYS
+
+set resistor {-centroid {A1 B1} -order {A:A1 B:B1} -dummies -ring p}
+
+test layout-res-good {rppd row DABBAABBAD with series chains and its claim passes} -body {
+    lassign [case res_good {*}$resistor] status last output
+    list $status [verdict $output centroid] [verdict $output {unit order}] [verdict $output dummies] [verdict $output ring]
+} -result {0 pass pass pass pass}
+
+test layout-res-chain-members {each series chain of four units is one member} -body {
+    lassign [case res_good {*}$resistor] status last output
+    regexp {centroid A1 B1: A1 \(\S+, \S+\) um 4 units, B1 \(\S+, \S+\) um 4 units} $output
+} -result 1
+
+test layout-res-swapped {two units swapped fail the unit order and the centroid} -body {
+    lassign [case res_swapped {*}$resistor] status last
+    list $status [string match "*centroid A1 B1 off by dx 1000.000 nm*unit order DBABAABBAD in the layout against DABBAABBAD claimed" $last]
+} -result {1 1}
+
+test layout-res-order-only {a mirrored order with coinciding centroids fails the unit order alone} -body {
+    lassign [case res_mirrored {*}$resistor] status last output
+    list $status [verdict $output centroid] $last
+} -result {1 pass {layout check FAIL: unit order DBAABBAABD in the layout against DABBAABBAD claimed}}
+
+test layout-res-no-claim {a cell without a pattern property fails the unit order} -body {
+    lassign [case res_no_claim {*}$resistor] status last
+    list $status [string match "*unit order, the cell has no pattern property" $last]
+} -result {1 1}
+
+test layout-res-claim-garbled {a pattern property with a question mark fails} -body {
+    lassign [case res_claim_garbled {*}$resistor] status last
+    list $status [string match "*unit order, pattern 'DAB?AABBAD' is garbled" $last]
+} -result {1 1}
+
+test layout-res-claim-letter {a pattern letter that -order does not name fails} -body {
+    lassign [case res_claim_letter {*}$resistor] status last
+    list $status [string match "*unit order, pattern letter C is not named" $last]
+} -result {1 1}
+
+test layout-res-claim-short {a claim one dummy short fails} -body {
+    lassign [case res_claim_short {*}$resistor] status last
+    list $status [string match "*unit order DABBAABBAD in the layout against DABBAABBA claimed" $last]
+} -result {1 1}
+
+test layout-res-joined {a B unit ending on an inner net of A joins the chains and fails} -body {
+    lassign [case res_joined {*}$resistor] status last
+    list $status [string match "*A1 and B1 are joined through resistors, unit order DA??AA??AD*" $last]
+} -result {1 1}
+
+test layout-res-shorted-unit {a unit shorted in metal inside a chain is off and fails} -body {
+    lassign [case res_shorted_unit {*}$resistor] status last
+    list $status [string match "*device at (10.50000, 2.00000) um on A1 is off*" $last]
+} -result {1 1}
+
+test layout-res-dummy-open {a dummy with its ends on two nets fails the dummy check} -body {
+    lassign [case res_dummy_open -dummies] status last
+    list $status [string match "*left end at x 0.50000 um is a unit, its terminals B and R1 are not tied together" $last]
+} -result {1 1}
+
+test layout-res-long-unit {one B unit 4.1 um long against 4 um fails the unit size} -body {
+    lassign [case res_long_b -centroid {A1 B1}] status last
+    list $status [string match "*unit sizes differ, A1 rppd W 1.00000 L 4.00000 um, B1 rppd W 1.00000 L 4.00000 um and rppd W 1.00000 L 4.10000 um" $last]
+} -result {1 1}
+
+test layout-res-two-rows {two rows, chains running through both, pass with a two-row claim} -body {
+    lassign [case res_two_rows {*}$resistor] status last output
+    list $status [verdict $output {unit order}] [verdict $output dummies]
+} -result {0 pass pass}
+
+test layout-res-turned {the rppd row turned by 90 degrees keeps its rows across the current} -body {
+    lassign [case res_turned -centroid {A1 B1} -dummies -ring p] status last
+    list $status $last
+} -result {0 {layout check PASS}}
+
+test layout-res-cut-line {an rppd line cut after its body net fails} -body {
+    lassign [check -mag [file join $cases res_good.mag] -ext [file join $cases res_cut_line.ext] -dummies] status last
+    list $status [string match "*has 11 fields, a resistor device line needs 19" $last]
+} -result {1 1}
+
+test layout-res-other-model {a resistor model that is not checked fails} -body {
+    lassign [check -mag [file join $cases res_good.mag] -ext [file join $cases res_rhigh.ext] -dummies] status last
+    list $status [string match "*is an rsubckt device rhigh, only rppd and cap_cmim are checked" $last]
+} -result {1 1}
+
+test layout-usage-order {-order with D, a lower-case letter or a letter twice is a usage error} -body {
+    lmap value {{D:A1} {a:A1} {A:A1 A:B1}} {
+        lindex [case res_good -order $value] 0
+    }
+} -result {2 2 2}
+
+# CAPACITOR ARRAYS
+
+set capacitor {-centroid {TA TB} -centroid {BA BB} -dummies -ring p}
+
+test layout-cap-good {cap_cmim core ABBA/BAAB twice in a ring of dummies passes} -body {
+    lassign [case cap_good {*}$capacitor] status last output
+    list $status [verdict $output {centroid TA}] [verdict $output {centroid BA}] [verdict $output dummies] [verdict $output ring]
+} -result {0 pass pass pass pass}
+
+test layout-cap-lines {cap_cmim units are checked in lines both ways, six and six} -body {
+    lassign [case cap_good -dummies] status last output
+    string match "dummies: 12 rows, 36 devices*" [lindex [split $output "\n"] 1]
+} -result 1
+
+test layout-cap-ring-top {the ring of dummies missing its top side fails the dummy check} -body {
+    lassign [case cap_ring_top {*}$capacitor] status last output
+    list $status [verdict $output {centroid TA}] \
+        [string match "*dummies, row at x 9.50000 um, top end at y 30.50000 um is a unit, its terminals TB and BB are not tied together" $last]
+} -result {1 pass 1}
+
+test layout-cap-ring-left {the ring of dummies missing its left side fails the dummy check} -body {
+    lassign [case cap_ring_left {*}$capacitor] status last
+    list $status [string match "*dummies, row at y 9.50000 um, left end at x 2.50000 um is a unit*" $last]
+} -result {1 1}
+
+test layout-cap-swapped {one A and one B unit swapped fail the centroid} -body {
+    lassign [case cap_swapped {*}$capacitor] status last
+    list $status [string match "*centroid TA TB off by dx 1750.000 nm dy 0.000 nm (TA-TB)*" $last]
+} -result {1 1}
+
+test layout-cap-dummy-on-plate {a corner dummy with its top plate on TA fails both checks} -body {
+    lassign [case cap_dummy_on_ta {*}$capacitor] status last
+    list $status [string match "*unequal units, TA 9 units, TB 8 units*left end at x 2.50000 um is a unit, its terminals TA and B*" $last]
+} -result {1 1}
+
+test layout-cap-bottom-plate {an A unit with its bottom plate on BB passes the top plates and fails the bottom} -body {
+    lassign [case cap_bridge {*}$capacitor] status last output
+    list $status [verdict $output {centroid TA}] $last
+} -result {1 pass {layout check FAIL: centroid BA BB, unequal units, BA 7 units, BB 9 units}}
+
+test layout-cap-no-ring {a cap array without a tap ring fails the ring check} -body {
+    lassign [case cap_unring {*}$capacitor] status last
+    list $status $last
+} -result {1 {layout check FAIL: ring p, no psubdiff/psubdiffcont in the cell}}
+
+test layout-cap-cut-line {a cap_cmim line without its last field fails} -body {
+    lassign [check -mag [file join $cases cap_good.mag] -ext [file join $cases cap_cut_line.ext] -dummies] status last
+    list $status [string match "*has 15 fields, a capacitor device line needs 16" $last]
+} -result {1 1}
+
+test layout-cap-wide {a cap_cmim given w 6 um on a 5 um plate fails} -body {
+    lassign [check -mag [file join $cases cap_good.mag] -ext [file join $cases cap_wide.ext] -dummies] status last
+    list $status [string match "*has l 1000 w 1200 in the .ext but a plate of 1000 by 1000 in the .mag" $last]
+} -result {1 1}
+
+# MIRRORS
+
+test layout-mirror-good {one reference unit centred among 20 outputs passes at 1:20} -body {
+    lassign [case mirror_good -centroid {G:1 DA:20} -dummies -ring p] status last output
+    list $status [verdict $output centroid] [verdict $output dummies]
+} -result {0 pass pass}
+
+test layout-mirror-order {the ratio is read per member, in either order} -body {
+    list [lindex [case mirror_good -centroid {DA:20 G:1}] 0] [lindex [case mirror_good -centroid {G:20 DA:1}] 0]
+} -result {0 1}
+
+test layout-mirror-moved {one output unit moved to the row end fails the centroid} -body {
+    lassign [case mirror_moved -centroid {G:1 DA:20} -dummies] status last output
+    list $status [verdict $output dummies] [string match "*centroid G DA off by dx 2100.000 nm dy 0.000 nm (G-DA)" $last]
+} -result {1 pass 1}
+
+test layout-mirror-19 {19 outputs against a stated 1:20 fail the ratio} -body {
+    lassign [case mirror_19 -centroid {G:1 DA:20}] status last
+    list $status [string match "*units not in the ratio 1:20, G 1 unit, DA 19 units*" $last]
+} -result {1 1}
+
+test layout-mirror-three-refs {three reference units and 18 outputs pass at 1:6 and fail at 1:20} -body {
+    list [lindex [case mirror_two_refs -centroid {G:1 DA:6}] 0] [lindex [case mirror_two_refs -centroid {G:1 DA:20}] 0]
+} -result {0 1}
+
+test layout-mirror-unstated {without counts the 1:20 mirror fails as unequal units} -body {
+    lassign [case mirror_good -centroid {G DA}] status last
+    list $status [string match "*unequal units, G 1 unit, DA 20 units" $last]
+} -result {1 1}
+
+test layout-usage-ratio {a count on one member only, a zero or a fraction is a usage error} -body {
+    lmap value {{G:1 DA} {G:0 DA:20} {G:1 DA:2.5}} {
+        lindex [case mirror_good -centroid $value] 0
+    }
+} -result {2 2 2}
+
+# TRANSMISSION GATES
+
+test layout-tg-good {NMOS in a p ring and PMOS in an n ring pass both ring checks} -body {
+    lassign [case tg_good -dummies -ring p -ring n] status last output
+    list $status [verdict $output {ring p}] [verdict $output {ring n}]
+} -result {0 pass pass}
+
+test layout-tg-swapped {rings of the wrong polarity around each half fail both} -body {
+    lassign [case tg_swapped -ring p -ring n] status last
+    list $status [string match "*ring p open, gate at (0.25000, 2.50000) um*ring n open, gate at (0.25000, 17.50000) um*" $last]
+} -result {1 1}
+
+test layout-tg-no-pmos {an n ring with no PMOS to enclose fails} -body {
+    lassign [case tg_nmos_only -ring p -ring n] status last output
+    list $status [verdict $output {ring p}] $last
+} -result {1 pass {layout check FAIL: ring n has no pmos device to enclose}}
+
 cleanupTests

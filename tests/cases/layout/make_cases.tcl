@@ -80,13 +80,23 @@ proc ring_of {devices} {
     ring_layers [dict values [ring_sides [box_of $devices]]]
 }
 
+# MOS current runs along x, rppd current along y, cap_cmim plates are square
 proc gate_rects {device} {
     if {[dict exists $device rects]} {
         return [dict get $device rects]
     }
+    if {[kind $device] eq "res"} {
+        dict with device {
+            return [list [list $x $y [expr {$x + $w}] [expr {$y + $l}]]]
+        }
+    }
     dict with device {
         list [list $x $y [expr {$x + $l}] [expr {$y + $w}]]
     }
+}
+
+proc kind {device} {
+    expr {[dict exists $device kind] ? [dict get $device kind] : "mos"}
 }
 
 # RINGS
@@ -149,7 +159,7 @@ proc pieces {rect} {
     list $taps $contacts
 }
 
-proc ring_layers {sides} {
+proc ring_layers {sides {side p}} {
     set taps {}
     set contacts {}
     foreach rect $sides {
@@ -157,7 +167,7 @@ proc ring_layers {sides} {
         lappend taps {*}$t
         lappend contacts {*}$c
     }
-    dict create psubdiff $taps psubdiffcont $contacts
+    dict create ${side}subdiff $taps ${side}subdiffcont $contacts
 }
 
 # WRITERS
@@ -166,7 +176,7 @@ proc nets_of {devices} {
     set nets {}
     foreach device $devices {
         foreach key {gate one two} {
-            if {[dict get $device $key] ni $nets} {
+            if {[dict get $device $key] ne "" && [dict get $device $key] ni $nets} {
                 lappend nets [dict get $device $key]
             }
         }
@@ -181,16 +191,31 @@ proc write_file {name text} {
     close $f
 }
 
-proc mag_text {devices rings} {
+proc mag_text {devices rings {properties {}}} {
     set text "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp $::stamp\n"
-    set layers [dict create nmos {} ndiff {} poly {}]
+    set layers [dict create nmos {} ndiff {} pmos {} pdiff {} poly {} ppolyres {} mimcap {} mimcapcontact {}]
     foreach device $devices {
-        dict lappend layers nmos {*}[gate_rects $device]
+        lassign [lindex [gate_rects $device] 0] x1 y1 x2 y2
+        switch -- [kind $device] {
+            res {
+                dict lappend layers ppolyres [list $x1 $y1 $x2 $y2]
+                dict lappend layers poly [list $x1 [expr {$y1 - 100}] $x2 $y1] [list $x1 $y2 $x2 [expr {$y2 + 100}]]
+                continue
+            }
+            cap {
+                dict lappend layers mimcap [list $x1 $y1 $x2 [expr {$y1 + 20}]] [list $x1 [expr {$y2 - 20}] $x2 $y2] \
+                    [list $x1 [expr {$y1 + 20}] [expr {$x1 + 20}] [expr {$y2 - 20}]] \
+                    [list [expr {$x2 - 20}] [expr {$y1 + 20}] $x2 [expr {$y2 - 20}]]
+                dict lappend layers mimcapcontact [list [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]]
+                continue
+            }
+        }
+        set type [expr {[string match *pmos* [dict get $device model]] ? "p" : "n"}]
+        dict lappend layers ${type}mos {*}[gate_rects $device]
         if {[dict exists $device rects]} {
             continue
         }
-        lassign [lindex [gate_rects $device] 0] x1 y1 x2 y2
-        dict lappend layers ndiff [list [expr {$x1 - 60}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2 + 60}] $y2]
+        dict lappend layers ${type}diff [list [expr {$x1 - 60}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2 + 60}] $y2]
         dict lappend layers poly [list $x1 [expr {$y1 - 74}] $x2 $y1] [list $x1 $y2 $x2 [expr {$y2 + 74}]]
     }
     set layers [dict merge $layers $rings]
@@ -210,6 +235,12 @@ proc mag_text {devices rings} {
         append text "rlabel metal1 [expr {-200 - 40 * $number}] -400 [expr {-170 - 40 * $number}] -370 0 $net\n"
         append text "port $number nsew\n"
     }
+    if {$properties ne {}} {
+        append text "<< properties >>\n"
+        dict for {key value} $properties {
+            append text "string $key $value\n"
+        }
+    }
     append text "<< end >>\n"
 }
 
@@ -217,6 +248,14 @@ proc ext_text {devices} {
     set text "timestamp $::stamp\nversion 8.3\ntech ihp-sg13g2\nstyle ngspice()\nscale 1000 1 0.5\n"
     append text "resistclasses 3000000 67000 110 88 88 88 88 18 11 7000 260000 1360000\n"
     append text "parameters sg13_lv_nmos l=l w=w a1=as p1=ps a2=ad p2=pd\n"
+    set models [lsort -unique [lmap device $devices {dict get $device model}]]
+    foreach {model line} {
+        sg13_lv_pmos "sg13_lv_pmos l=l w=w a1=as p1=ps a2=ad p2=pd" rppd "rppd w=w l=l" cap_cmim "cap_cmim w=w l=l"
+    } {
+        if {$model in $models} {
+            append text "parameters $line\n"
+        }
+    }
     set nets [nets_of $devices]
     set number 0
     foreach net $nets {
@@ -235,16 +274,29 @@ proc ext_text {devices} {
         append text "cap \"$a\" \"$b\" 12.5\n"
     }
     foreach device $devices {
+        set kind [kind $device]
         dict with device {
-            append text "device msubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] l=$l w=$w\
-                \"B\" \"$gate\" 200 0 \"$one\" 1000 68000,2136 \"$two\" 1000 68000,2136\n"
+            switch -- $kind {
+                res {
+                    append text "device rsubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] w=$w l=$l\
+                        \"sub!\" \"$gate\" 0 0 \"$one\" 200 17200,572 \"$two\" 200 17200,572\n"
+                }
+                cap {
+                    append text "device csubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] w=$w l=$l\
+                        \"None\" \"$one\" 0 0 \"$two\" 0 1000000,4000\n"
+                }
+                default {
+                    append text "device msubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] l=$l w=$w\
+                        \"B\" \"$gate\" 200 0 \"$one\" 1000 68000,2136 \"$two\" 1000 68000,2136\n"
+                }
+            }
         }
     }
     return $text
 }
 
-proc cell {name purpose devices {rings {}}} {
-    write_file $name.mag [mag_text $devices $rings]
+proc cell {name purpose devices {rings {}} {properties {}}} {
+    write_file $name.mag [mag_text $devices $rings $properties]
     write_file $name.ext [ext_text $devices]
     lappend ::cases $name $purpose
 }
@@ -389,6 +441,152 @@ foreach x {800 1700 2500 2900} {
 }
 cell hand "A centroid worked by hand in layout.test" $hand
 
+# RESISTOR ARRAYS
+
+# rppd strips 200 wide and 800 long at a pitch of 400. Each member is a series
+# chain from X1 to X2 through inner nets Xn1, Xn2 and so on, dummies tied to B.
+proc resistor_row {pattern {y 0} {pitch 400}} {
+    set devices {}
+    set x 0
+    set next [dict create]
+    set count [dict create]
+    foreach letter [split $pattern ""] {
+        dict incr count $letter
+    }
+    set body 0
+    foreach letter [split $pattern ""] {
+        incr body
+        set unit [dict create kind res model rppd x $x y $y w 200 l 800 gate R$body]
+        if {$letter eq "D"} {
+            lappend devices [dict merge $unit {one B two B}]
+        } else {
+            set index [expr {[dict exists $next $letter] ? [dict get $next $letter] : 0}]
+            set total [dict get $count $letter]
+            set one [expr {$index == 0 ? "${letter}1" : "${letter}n$index"}]
+            set two [expr {$index == $total - 1 ? "${letter}2" : "${letter}n[expr {$index + 1}]"}]
+            dict set next $letter [expr {$index + 1}]
+            lappend devices [dict merge $unit [dict create one $one two $two]]
+        }
+        incr x $pitch
+    }
+    return $devices
+}
+
+set resistors [resistor_row DABBAABBAD]
+set claim [dict create pattern DABBAABBAD]
+cell res_good "rppd row DABBAABBAD, A and B four units in series each, claim DABBAABBAD" \
+    $resistors [ring_of $resistors] $claim
+cell res_swapped "rppd row DBABAABBAD, the first A and B swapped, claim DABBAABBAD" \
+    [resistor_row DBABAABBAD] [ring_of $resistors] $claim
+cell res_mirrored "rppd row DBAABBAABD, centroids still together, claim DABBAABBAD" \
+    [resistor_row DBAABBAABD] [ring_of $resistors] $claim
+cell res_no_claim "res_good without its pattern property" $resistors [ring_of $resistors]
+cell res_claim_garbled "res_good claiming DAB?AABBAD" $resistors [ring_of $resistors] [dict create pattern DAB?AABBAD]
+cell res_claim_letter "res_good claiming DACBAABBAD, C named nowhere" $resistors [ring_of $resistors] [dict create pattern DACBAABBAD]
+cell res_claim_short "res_good claiming DABBAABBA, one dummy short" $resistors [ring_of $resistors] [dict create pattern DABBAABBA]
+set joined [retie $resistors 2 two An1]
+cell res_joined "second unit of B ends on the inner net An1 of A, joining the chains" $joined [ring_of $joined] $claim
+set shorted [retie $resistors 5 one An2 two An2]
+cell res_shorted_unit "third A unit with both ends on An2, shorted in metal" $shorted [ring_of $shorted] $claim
+set open [retie $resistors 0 one B two R1]
+cell res_dummy_open "left dummy with one end on B and the other on its body net" $open [ring_of $open] $claim
+set long [resistor_row DABBAABBAD]
+set long [lreplace $long 3 3 [dict merge [lindex $long 3] {l 820 y -10}]]
+cell res_long_b "one B unit 820 long against 800, centre kept" $long [ring_of $long] $claim
+set stacked [resistor_row DABBADDBAABD]
+for {set index 6} {$index < 12} {incr index} {
+    set stacked [move $stacked $index -2400 1200]
+}
+cell res_two_rows "rows DABBAD and DBAABD above it, each member one chain of four units through both rows" $stacked [ring_of $stacked] [dict create pattern DABBAD/DBAABD]
+
+# CAPACITOR ARRAYS
+
+# cap_cmim squares of 1000 at a pitch of 1400, plates TX and BX, dummies on B
+proc capacitor_grid {rows} {
+    set devices {}
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach letter [split $row ""] {
+            set unit [dict create kind cap model cap_cmim x $x y $y w 1000 l 1000 gate ""]
+            if {$letter eq "D"} {
+                lappend devices [dict merge $unit {one B two B}]
+            } else {
+                lappend devices [dict merge $unit [dict create one T$letter two B$letter]]
+            }
+            incr x 1400
+        }
+        incr y 1400
+    }
+    return $devices
+}
+
+set grid {DDDDDD DABBAD DBAABD DABBAD DBAABD DDDDDD}
+set capacitors [capacitor_grid $grid]
+cell cap_good "cap_cmim 4 by 4 core ABBA/BAAB/ABBA/BAAB in a ring of dummies" $capacitors [ring_of $capacitors]
+set topless [capacitor_grid [lrange $grid 0 end-1]]
+cell cap_ring_top "cap_good without the top row of dummies" $topless [ring_of $capacitors]
+set leftless [capacitor_grid [lmap row $grid {string range $row 1 end}]]
+cell cap_ring_left "cap_good without the left column of dummies" $leftless [ring_of $capacitors]
+cell cap_swapped "second row DBABAD, one A and one B swapped" [capacitor_grid {DDDDDD DBABAD DBAABD DABBAD DBAABD DDDDDD}] \
+    [ring_of $capacitors]
+set plate [retie $capacitors 0 one TA]
+cell cap_dummy_on_ta "corner dummy with its top plate on TA" $plate [ring_of $capacitors]
+set bridged [retie $capacitors 7 two BB]
+cell cap_bridge "one A unit with its bottom plate on BB" $bridged [ring_of $capacitors]
+cell cap_unring "cap_good without a tap ring" $capacitors
+
+# MIRRORS
+
+# Reference units R are diode-connected on G, output units T drain into DA
+proc mirror_grid {rows} {
+    set devices {}
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach letter [split $row ""] {
+            switch -- $letter {
+                D {lappend devices [unit $x $y B B B]}
+                R {lappend devices [unit $x $y G G]}
+                T {lappend devices [unit $x $y G DA]}
+            }
+            incr x $::pitch
+        }
+        incr y 1500
+    }
+    return $devices
+}
+
+set mirror [mirror_grid {DTTTTTTTD DTTTRTTTD DTTTTTTTD}]
+cell mirror_good "mirror rows TTTTTTT, TTTRTTT, TTTTTTT with dummies, 1 reference unit and 20 outputs" $mirror [ring_of $mirror]
+cell mirror_moved "middle row DTTRTTTTD, one output unit moved from its left side to its right end" \
+    [mirror_grid {DTTTTTTTD DTTRTTTTD DTTTTTTTD}] [ring_of $mirror]
+cell mirror_19 "mirror rows TTTTTTT, TTTRTTT, TTTTTTT with the centre unit of the top row a dummy" \
+    [mirror_grid {DTTTTTTTD DTTTRTTTD DTTTDTTTD}] [ring_of $mirror]
+cell mirror_two_refs "rows TTTTTTT, TTRRRTT, TTTTTTT, three reference units and 18 outputs, 1:6" \
+    [mirror_grid {DTTTTTTTD DTTRRRTTD DTTTTTTTD}] [ring_of $mirror]
+
+# TRANSMISSION GATES
+
+# NMOS row in a p ring below a PMOS row in an n ring
+proc gate_rows {} {
+    set nmos [list [unit 0 0 B B B] [unit 400 0 CK A Z] [unit 800 0 CK Z A] [unit 1200 0 B B B]]
+    set pmos {}
+    foreach device [list [unit 0 3000 V V V] [unit 400 3000 CKB A Z] [unit 800 3000 CKB Z A] [unit 1200 3000 V V V]] {
+        lappend pmos [dict merge $device {model sg13_lv_pmos}]
+    }
+    list $nmos $pmos
+}
+lassign [gate_rows] nmos pmos
+set pring [ring_layers [dict values [ring_sides [box_of $nmos]]] p]
+set nring [ring_layers [dict values [ring_sides [box_of $pmos]]] n]
+cell tg_good "transmission gate, NMOS in a p ring, PMOS above in an n ring" [concat $nmos $pmos] [dict merge $pring $nring]
+set pswap [ring_layers [dict values [ring_sides [box_of $pmos]]] p]
+set nswap [ring_layers [dict values [ring_sides [box_of $nmos]]] n]
+cell tg_swapped "transmission gate with the p ring around the PMOS and the n ring around the NMOS" \
+    [concat $nmos $pmos] [dict merge $pswap $nswap]
+cell tg_nmos_only "tg_good without its PMOS devices, both rings kept" $nmos [dict merge $pring $nring]
+
 # DAMAGED COPIES
 
 damage good.mag good_no_end.mag "good.mag without its last three lines" {
@@ -473,6 +671,22 @@ damage good.ext good_stale.ext "timestamp one second later than the .mag" {
     string map [list "timestamp $::stamp" "timestamp [expr {$::stamp + 1}]"] $text
 }
 
+damage res_good.ext res_cut_line.ext "last rppd line cut after its body net, newline kept" {
+    set lines [split [string trimright $text "\n"] "\n"]
+    set last [lindex $lines end]
+    set cut [string first " 0 0 " $last]
+    string cat [join [lrange $lines 0 end-1] "\n"] "\n" [string range $last 0 $cut-1] "\n"
+}
+damage cap_good.ext cap_cut_line.ext "last cap_cmim line without its bottom plate area, newline kept" {
+    regsub { 1000000,4000\n$} $text "\n"
+}
+damage cap_good.ext cap_wide.ext "every cap_cmim given w 1200 while the .mag draws 1000" {
+    string map {"w=1000 l=1000" "w=1200 l=1000"} $text
+}
+damage res_good.ext res_rhigh.ext "first rppd line renamed rhigh" {
+    regsub {rsubckt rppd} $text {rsubckt rhigh}
+}
+
 # TURNED COPIES
 
 # Quarter turn anticlockwise, (x, y) to (-y, x)
@@ -509,6 +723,9 @@ damage square.mag square_no_diffusion.mag "square.mag without its ndiff" {
 }
 damage square.mag square_turned.mag "square.mag turned by 90 degrees" {turn_mag $text}
 damage square.ext square_turned.ext "square.ext turned by 90 degrees" {turn_ext $text}
+
+damage res_good.mag res_turned.mag "res_good.mag turned by 90 degrees" {turn_mag $text}
+damage res_good.ext res_turned.ext "res_good.ext turned by 90 degrees" {turn_ext $text}
 
 # README
 

@@ -47,6 +47,32 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | square | row DABBAD of square 1000 by 1000 gates at a pitch of 1400 |
 | two_blocks | row DABBAD and, on the same gate centre line, a row DCEECD of 100 by 400 units |
 | hand | A centroid worked by hand in layout.test |
+| res_good | rppd row DABBAABBAD, A and B four units in series each, claim DABBAABBAD |
+| res_swapped | rppd row DBABAABBAD, the first A and B swapped, claim DABBAABBAD |
+| res_mirrored | rppd row DBAABBAABD, centroids still together, claim DABBAABBAD |
+| res_no_claim | res_good without its pattern property |
+| res_claim_garbled | res_good claiming DAB?AABBAD |
+| res_claim_letter | res_good claiming DACBAABBAD, C named nowhere |
+| res_claim_short | res_good claiming DABBAABBA, one dummy short |
+| res_joined | second unit of B ends on the inner net An1 of A, joining the chains |
+| res_shorted_unit | third A unit with both ends on An2, shorted in metal |
+| res_dummy_open | left dummy with one end on B and the other on its body net |
+| res_long_b | one B unit 820 long against 800, centre kept |
+| res_two_rows | rows DABBAD and DBAABD above it, each member one chain of four units through both rows |
+| cap_good | cap_cmim 4 by 4 core ABBA/BAAB/ABBA/BAAB in a ring of dummies |
+| cap_ring_top | cap_good without the top row of dummies |
+| cap_ring_left | cap_good without the left column of dummies |
+| cap_swapped | second row DBABAD, one A and one B swapped |
+| cap_dummy_on_ta | corner dummy with its top plate on TA |
+| cap_bridge | one A unit with its bottom plate on BB |
+| cap_unring | cap_good without a tap ring |
+| mirror_good | mirror rows TTTTTTT, TTTRTTT, TTTTTTT with dummies, 1 reference unit and 20 outputs |
+| mirror_moved | middle row DTTRTTTTD, one output unit moved from its left side to its right end |
+| mirror_19 | mirror rows TTTTTTT, TTTRTTT, TTTTTTT with the centre unit of the top row a dummy |
+| mirror_two_refs | rows TTTTTTT, TTRRRTT, TTTTTTT, three reference units and 18 outputs, 1:6 |
+| tg_good | transmission gate, NMOS in a p ring, PMOS above in an n ring |
+| tg_swapped | transmission gate with the p ring around the PMOS and the n ring around the NMOS |
+| tg_nmos_only | tg_good without its PMOS devices, both rings kept |
 | good_no_end.mag | good.mag without its last three lines |
 | good_garbled.mag | one rect line with a letter in a number |
 | good_magscale.mag | magscale 1 1 |
@@ -70,8 +96,14 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | good_bad_nf.ext | first device given nf=0 |
 | good_nf2.ext | A units given nf=2, B units none |
 | good_stale.ext | timestamp one second later than the .mag |
+| res_cut_line.ext | last rppd line cut after its body net, newline kept |
+| cap_cut_line.ext | last cap_cmim line without its bottom plate area, newline kept |
+| cap_wide.ext | every cap_cmim given w 1200 while the .mag draws 1000 |
+| res_rhigh.ext | first rppd line renamed rhigh |
 | rotated.mag | good.mag turned by 90 degrees |
 | rotated.ext | good.ext turned by 90 degrees |
 | square_no_diffusion.mag | square.mag without its ndiff |
 | square_turned.mag | square.mag turned by 90 degrees |
 | square_turned.ext | square.ext turned by 90 degrees |
+| res_turned.mag | res_good.mag turned by 90 degrees |
+| res_turned.ext | res_good.ext turned by 90 degrees |
