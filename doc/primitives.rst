@@ -58,26 +58,52 @@ every gate region must hold one device, so a cut or stale extraction fails.
 A diffusion terminal whose perimeter is below twice the square root of its
 area marks a device line cut inside its last field.
 
-* Centroid: the units of a member are the devices with a diffusion terminal
-  on its net. All members have the same number of units, and every unit has
-  the same model, W, L and finger count. Two members on one net, or one
-  device on two members, fail. The gate centroids of all members then
-  coincide within 5 nm in x and in y.
-* Dummies: a row is a line of units of one size along their current (x for
-  vertical gate stripes, y for horizontal ones, and for a square gate the
-  direction of the sides that its diffusion abuts), so a block of another
-  size on the same line is a row of its own. A row is cut wherever a spacing
-  exceeds twice the smallest one, and within a row every spacing must equal
-  the pitch within 5 nm. Both ends must be off devices (gate on the bulk, or
-  gate and both diffusions on one net) with no terminal on a net named in a
-  centroid group. A diode-connected unit is therefore never a dummy.
-* Ring: the tap layer is flood-filled from outside (8-connected, so a corner
-  touch leaks), and no gate may be reached.
+Besides MOS devices the checker reads rppd resistors (the ppolyres body is
+their region) and cap_cmim capacitors (the mimcap plate with its contact).
+Any other resistor or capacitor model fails, so a device the checker cannot
+judge is never passed over.
 
-``make check-layout`` runs it on ``pair``, ``pair_p1``, ``ring_p`` and
-``ring_n``. Magic writes a flattened cell in lambda (10 nm) and leaves out the
-``magscale`` line when every coordinate is even, and the checker doubles such
-coordinates.
+* Centroid: the units of a MOS member are the devices with a diffusion
+  terminal on its net, and those of a cap_cmim member the units with a plate
+  on it. An rppd member is every resistor joined to its net through
+  resistors, so a series chain counts as one member. All members have the
+  same number of units, or the ratio given as ``NET:COUNT`` (a mirror is
+  checked as ``-centroid "G:1 DA:20"``), and every unit has the same model,
+  W, L and finger count. Two members on one net, two rppd members joined
+  through resistors, or one device on two members fail, as does a member
+  unit that is off. The centroids of all members then coincide within 5 nm
+  in x and in y. For a capacitor array both plate groups are given, because
+  a unit with its top plate right and its bottom plate on the other
+  capacitor shows only in the bottom group.
+* Unit order: ``-order "A:NET B:NET"`` reads the cell property ``pattern``,
+  which the generator writes with the letters of its members, D for a dummy
+  and ``/`` between rows from the bottom. The checker reads the letters of
+  every device of the unit size, rows from the bottom and units from the
+  left, and the two strings must be equal. A cell with no such property, a
+  pattern with other characters, or a pattern letter that the option does
+  not name fails. ``layout/flatten.tcl`` copies the property to the
+  flattened cell, because Magic's flatten drops it.
+* Dummies: a row is a line of units of one size. MOS units line up along
+  their current (x for vertical gate stripes, y for horizontal ones, and for
+  a square gate the direction of the sides that its diffusion abuts), rppd
+  strips across it, and cap_cmim units both ways, so a capacitor array needs
+  a whole ring of dummy units. A block of another size on the same line is a
+  row of its own. A row is cut wherever a spacing exceeds twice the smallest
+  one, and within a row every spacing must equal the pitch within 5 nm. Both
+  ends must be off devices with no terminal on a net named in a centroid
+  group. A MOS device is off with its gate on the bulk, or with gate and both
+  diffusions on one net, so a diode-connected unit is never a dummy. An rppd
+  or cap_cmim is off with both terminals on one net.
+* Ring: the tap layer is flood-filled from outside (8-connected, so a corner
+  touch leaks), and no gate may be reached. The p ring must enclose every
+  NMOS, rppd and cap_cmim, and the n ring every PMOS. A transmission gate is
+  therefore checked with ``-ring p -ring n``, and a ring with no device of
+  its kind inside the cell fails.
+
+``make check-layout`` runs the checker on every cell of
+``signoff/primitives.toml``. Magic writes a flattened cell in lambda (10 nm)
+and leaves out the ``magscale`` line when every coordinate is even, and the
+checker doubles such coordinates.
 
 Characterisation
 ----------------
