@@ -10,7 +10,7 @@ CHECK_pair   = -centroid "DA DB" -dummies -ring p
 CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
-CHECK_cint   = -centroid "TA TB" -dummies -ring p
+CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
 CHECKED_CELLS = pair pair_p1 ring_p ring_n cint
 
 .PHONY: all layout check-layout signoff test clean
