@@ -230,7 +230,7 @@ test capacitor_array-long {a unit over the kit's 30 um stops the build} -body {
 
 test capacitor_array-garbled-size {a size that is not a number stops the build} -body {
     lassign [run_magic {capacitor_array::build odd 10u 10 ABBA}] code output
-    list $code [string match "*unit w '10u' is outside*" $output]
+    list $code [string match "*unit w '10u' is not a size in um*" $output]
 } -result {1 1}
 
 test capacitor_array-off-grid {a size off the 10 nm grid stops the build} -body {

@@ -8,7 +8,7 @@ namespace eval capacitor_array {
     variable tab_reach 285      ;# dummy tab beyond the Metal5 plate edge
     variable clearance 400      ;# tabs to spines and everything to the ring, 2 um
     variable hop_room 1000      ;# below the first spine where an outer strap changes layer
-    variable width_range {2.0 30.0}
+    variable width_range {2.0 30.0}  ;# kit limits of a cap_cmim side, um
 }
 
 # PATTERN
@@ -79,17 +79,18 @@ proc capacitor_array::top_via {x y} {
 }
 
 # Dummy tie: a TopMetal1 tab out of the top plate and a Metal5 tab out of
-# the bottom plate, joined by TopVia1 beyond the MIM edge. direction is
-# the unit vector outwards.
+# the bottom plate, joined by TopVia1 1.3 um beyond the MIM edge. dx dy
+# point outwards.
 proc capacitor_array::tie_dummy {cx cy dx dy half_plate half_mim} {
     variable tab
     variable tab_reach
-    set top_half [expr {$half_mim - 40}]
+    set top_half [expr {$half_mim - 40}]   ;# top plate inside the MIM by 0.2 um
     set reach [expr {$half_plate + $tab_reach}]
     set via_centre [expr {$half_mim + 260}]
     foreach {layer from} [list metal6 [expr {$top_half - 10}] metal5 [expr {$half_plate - 10}]] {
         paint_along $layer $cx $cy $dx $dy $from $reach $tab
     }
+    # TopVia1 of 0.42 um with its 0.1 um Metal5 enclosure
     paint_along via5 $cx $cy $dx $dy [expr {$via_centre - 62}] [expr {$via_centre + 62}] 62
 }
 
@@ -124,7 +125,10 @@ proc capacitor_array::build {name w l pattern} {
 
     lassign $width_range low high
     foreach {value side} [list $w w $l l] {
-        if {![string is double -strict $value] || $value < $low || $value > $high} {
+        if {![string is double -strict $value]} {
+            error "capacitor_array: unit $side '$value' is not a size in um"
+        }
+        if {$value < $low || $value > $high} {
             error "capacitor_array: unit $side '$value' is outside $low to $high um"
         }
         if {abs(round($value * 100) - $value * 100) > 1e-6} {
@@ -146,7 +150,7 @@ proc capacitor_array::build {name w l pattern} {
     set half_plate_x [expr {$half_mim_x + 120}]
     set half_plate_y [expr {$half_mim_y + 120}]
     set half_top_x [expr {$half_mim_x - 40}]
-    set margin_y [expr {$half_mim_y + 60}]
+    set margin_y [expr {$half_mim_y + 60}]   ;# middle of the Metal5 margin round the MIM
     set pitch_x [expr {((2 * $half_plate_x + $plate_gap + 9) / 10) * 10}]
     set pitch_y [expr {((2 * $half_plate_y + $plate_gap + 9) / 10) * 10}]
 
@@ -163,7 +167,7 @@ proc capacitor_array::build {name w l pattern} {
         incr index
     }
     set widest [tcl::mathfunc::max {*}[lmap letter $letters {expr {abs([dict get $offset $letter])}}]]
-    if {$widest + $strap_via / 2 + 100 > $half_top_x} {
+    if {$widest + $strap_via / 2 + 100 > $half_top_x} {   ;# 0.5 um of TopMetal1 round TopVia2
         error "capacitor_array: $count capacitors do not fit their TopVia2 on a unit $w um wide"
     }
 
