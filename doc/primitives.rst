@@ -46,6 +46,146 @@ schematic would hold nothing. The cells ``ring_p`` and ``ring_n`` are
 therefore a ring around one 2/0.5 um device whose terminals are ports (D, G,
 S and the ring as B).
 
+Capacitor array
+---------------
+
+``capacitor_array::build NAME W L PATTERN`` draws kit cap_cmim units of
+W x L um (``sg13g2::cap_cmim_draw`` with ``guard 0``, because ``guard 1``
+makes a cap_rfcmim) in a grid with a ring of dummy units around it.
+
+* The pattern holds one capital letter for each capacitor and ``/`` between
+  rows, first row at the bottom. D is kept for the dummies. The generator
+  adds the ring and writes the whole grid to the cell property ``pattern``,
+  so ``ABBA/BAAB/ABBA/BAAB`` is claimed as
+  ``DDDDDD/DABBAD/DBAABD/DABBAD/DBAABD/DDDDDD``.
+* Capacitor X has the ports ``TX`` (top plate) and ``BX`` (bottom plate), and
+  the dummies and the guard ring are ``VSS``. The subcircuit lists the units
+  in grid order, top plate first, dummies included.
+* Units sit at the bottom plate width plus 0.65 um in x and in y (12 um for
+  10.15 um units), so the array has no routing channels. Each top plate has
+  a TopVia2 to a 2 um TopMetal2 strap along its column, and each bottom plate
+  a Via4 in the Metal5 margin above and below the MIM to a Metal4 strap.
+  Every capacitor has its own pair of straps in each column, with the Metal4
+  strap on the other side of the column centre from the TopMetal2 one.
+* The straps end on spines outside the ring of dummies: the first capacitor
+  above the array, the second below, a third above beyond the first. Straps
+  to an outer spine pass under the inner ones on TopMetal1 and Metal3.
+* A dummy has a TopMetal1 tab out of its top plate and a Metal5 tab out of
+  its bottom plate, both pointing away from the array and joined by TopVia1
+  1.3 um beyond the MIM edge. The dummy bottom plates are joined across the
+  gaps all round the ring, and each corner goes down to the guard ring's
+  metal1 through a Via4 to Via1 stack.
+* A p guard ring encloses everything, 2 um clear of the spines and tabs.
+
+For ``ABBA/BAAB/ABBA/BAAB`` a half turn about the array centre takes every
+A unit onto a B unit, and the straps, spines and ties are drawn so that the
+same half turn takes the wiring of A onto that of B. The wiring between the
+two plates of A is therefore the same as that of B, and the extraction gives
+equal values.
+
+More capacitors need wider units, because every column carries two straps
+for each capacitor. Three fit on units of about 13.5 um or more, and the
+generator stops with a message where they do not fit.
+
+The integrating capacitors are drawn as ``cint`` (8 units of 10.15 x
+10.15 um a side, ``ABBA/BAAB/ABBA/BAAB``, 78.9 x 86.9 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - TA, BA
+     - TopMetal2, Metal4
+     - spines above the array
+   * - TB, BB
+     - TopMetal2, Metal4
+     - spines below the array
+   * - VSS
+     - Metal1
+     - guard ring, dummy units
+
+The kit's cmim_core model has 1.5 fF/um2 at the typical corner (0.9 and 1.1
+times that at bcs and wcs) and 40 aF/um of perimeter. One unit is therefore
+154.53 + 1.62 = 156.16 fF, and a side 1.2493 pF.
+
+Metal5 covers 69 % of the cell (the MIM alone 54 %), TopMetal1 51 %,
+TopMetal2 14 % and Metal1 to Metal4 at most 5 %. The kit's density limits
+are global, so the Metal5 of the array has to be balanced by the rest of the
+chip (at most 60 %), and the lower metals need fill. The sign-off does not run
+the density rules on this cell.
+
+``make check-cint`` runs the layout checker with
+``-centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p``.
+The fault ``cint_ring_side`` leaves out the dummy units of the right side,
+and the dummy check then fails on the rows that end in a unit.
+
+``benches/cint.sp`` holds two copies of ``cint``. In each, one side's top
+plate is driven with 1 V at 1 MHz and its bottom plate is held at ground
+through a 0 V source, while the other side and VSS are grounded. The
+capacitance is the imaginary part of that current over 2 pi f, so coupling to
+the substrate and to the other side is not counted. The reference is 8 kit
+units of the same size at the same corner. The deck prints ``c_err_pct`` for
+A and then for B, and ``c_match_pct`` = (C_A - C_B) over their mean, and it
+ends with an error when any capacitance is zero or below. The cell is
+extracted with ``parasitics = "c"``, so the figure does not depend on the
+frequency.
+
+``tests/capacitor_array.test`` covers the pattern and size errors of the
+generator, the subcircuit, ports, symbol and pattern property of ``cint``, a
+three-capacitor build, one kit unit against the hand value above, and the
+bench on stand-ins in ``tests/cases/capacitor_array/`` (equal sides, one side
+1 % and 4 % high in both orders, a side with both plates on one net, and no
+cell).
+
+All figures below come from one ``signoff run signoff/primitives.toml`` at
+commit 7552e50, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
+faults passed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - c_err_pct of each side, tt
+     - +0.551 %
+     - within +/- 3 %
+   * - c_err_pct of each side, wcs and bcs capacitor corners
+     - +0.501 % and +0.611 %
+     - within +/- 3 %
+   * - c_match_pct, every corner
+     - 0 (below 1e-13 %)
+     - within +/- 0.2 %
+   * - side capacitance, tt
+     - 1.2561 pF (1.2493 pF drawn)
+     -
+   * - wiring between the plates of one side (TA-BA, TB-BB)
+     - 6.88 fF each
+     -
+   * - TA-TB, BA-BB, TA-BB and TB-BA
+     - 26.5, 36.2, 1.92 and 1.92 fF
+     -
+   * - TA-VSS, BA-VSS (and the same for B)
+     - 18.7, 34.7 fF
+     -
+   * - cint area, all wiring capacitance
+     - 6853 um2, 187.2 fF
+     -
+
+By hand, a lone unit extracts 0.98 fF between its plates (TopMetal1 edge to
+the Metal5 margin), so 8 units give at most 7.8 fF. Its neighbours shield
+part of it and the array gives 6.88 fF, which is 0.551 % of 1.2493 pF, the
+tt figure. The wiring capacitance is not scaled with the capacitor corner,
+so the error is lower at wcs and higher at bcs.
+
+The straps of one side run over units of the other, and neighbouring plates
+of A and B face each other across 0.65 um of Metal5 and 2.25 um of
+TopMetal1. This gives 26.5 fF between the top plates and 36.2 fF between the
+bottom plates. The rows do not see it, because the bench holds the other
+side at ground, but the integrator does, as a load across its two halves.
+
 Layout checker
 --------------
 
