@@ -207,6 +207,19 @@ test capacitor_array-symbol {the symbol's pins follow the subcircuit order} -bod
     lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} $text] {set name}
 } -result {TA BA TB BB VSS}
 
+test capacitor_array-symbol-xschem {xschem netlists the symbol with the subcircuit's pins} -body {
+    set folder [file join $scratch xschem]
+    file mkdir $folder
+    file copy -force [file join $built cint.sym] $folder
+    set channel [open [file join $folder top.sch] w]
+    puts $channel "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+    puts $channel "C {cint.sym} 0 0 0 0 {name=x1}"
+    close $channel
+    file mkdir [file join $::env(HOME) .xschem]
+    exec -ignorestderr env -C $folder xschem -n -s -q -x -o $folder -N top.spice top.sch 2>@1
+    regexp -line -inline {^x1 .*$} [read_text [file join $folder top.spice]]
+} -result {{x1 net1 net2 net3 net4 net5 cint}}
+
 test capacitor_array-three-build {three capacitors on wider units build with their own ports} -body {
     lassign [run_magic {capacitor_array::build three 14 14 ABC/CAB/BCA}] code output folder
     if {$code != 0} {
@@ -216,16 +229,29 @@ test capacitor_array-three-build {three capacitors on wider units build with the
     list [regexp -line -inline {^\.subckt .*$} $text] [regexp -all -line {^XC\d+ TC BC } $text]
 } -result {{{.subckt three TA BA TB BB TC BC VSS}} 3}
 
-# GENERATOR FAILURES
+# SIZE LIMITS
 
-test capacitor_array-narrow {a unit under the kit's 2 um stops the build with status 1} -body {
-    lassign [run_magic {capacitor_array::build narrow 1.5 10 ABBA}] code output
-    list $code [string match "*unit w '1.5' is outside 2.0 to 30.0 um*" $output]
+test capacitor_array-side-just-past {a side of 30.01 um, just past the kit's 30 um, stops the build} -body {
+    lassign [run_magic {capacitor_array::build long 10 30.01 ABBA}] code output
+    list $code [string match "*unit l '30.01' is outside*" $output]
 } -result {1 1}
 
-test capacitor_array-long {a unit over the kit's 30 um stops the build} -body {
-    lassign [run_magic {capacitor_array::build long 10 31 ABBA}] code output
-    list $code [string match "*unit l '31' is outside*" $output]
+test capacitor_array-side-just-inside {units of 30 um, the kit's largest, build} -body {
+    lassign [run_magic {capacitor_array::build large 30 30 AB/BA}] code output folder
+    list $code [regexp -all -line {^XA\d+ TA BA cap_cmim w=30u l=30u m=1$} \
+        [read_text [file join $folder build layout large.spice]]]
+} -result {0 2}
+
+test capacitor_array-smallest {a 2 um unit passes the size check and stops on its straps} -body {
+    lassign [run_magic {capacitor_array::build small 2 2 AB/BA}] code output
+    list $code [string match "*2 capacitors do not fit their straps*" $output]
+} -result {1 1}
+
+# GENERATOR FAILURES
+
+test capacitor_array-narrow {a side of 1.99 um, just under the kit's 2 um, stops the build with status 1} -body {
+    lassign [run_magic {capacitor_array::build narrow 1.99 10 ABBA}] code output
+    list $code [string match "*unit w '1.99' is outside 2.0 to 30.0 um*" $output]
 } -result {1 1}
 
 test capacitor_array-garbled-size {a size that is not a number stops the build} -body {
@@ -306,6 +332,19 @@ test capacitor_array-bench-b-4pct {side B 4 % high reads +4 % on B and a match o
     set result [bench b_4pct]
     list [near [dict get $result a] 0 0.001] [near [dict get $result b] 4.000 0.001] \
         [near [dict get $result match] -3.921569 0.001]
+} -result {ok ok ok}
+
+# Either side of the 0.2 % match limit, (1.0015 - 1)/1.00075 and (1.0025 - 1)/1.00125
+test capacitor_array-bench-a-0p15pct {side A 0.15 % high reads a match of +0.1499 %, inside the limit} -body {
+    set result [bench a_0p15pct]
+    list [near [dict get $result a] 0.150 0.001] [near [dict get $result b] 0 0.001] \
+        [near [dict get $result match] 0.149892 0.001]
+} -result {ok ok ok}
+
+test capacitor_array-bench-b-0p25pct {side B 0.25 % high reads a match of -0.2497 %, past the limit} -body {
+    set result [bench b_0p25pct]
+    list [near [dict get $result a] 0 0.001] [near [dict get $result b] 0.250 0.001] \
+        [near [dict get $result match] -0.249691 0.001]
 } -result {ok ok ok}
 
 # BENCH FAILURES
