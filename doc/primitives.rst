@@ -132,12 +132,13 @@ ends with an error when any capacitance is zero or below. The cell is
 extracted with ``parasitics = "c"``, so the figure does not depend on the
 frequency.
 
-``tests/capacitor_array.test`` covers the pattern and size errors of the
-generator, the subcircuit, ports, symbol and pattern property of ``cint``, a
-three-capacitor build, one kit unit against the hand value above, and the
-bench on stand-ins in ``tests/cases/capacitor_array/`` (equal sides, one side
-1 % and 4 % high in both orders, a side with both plates on one net, and no
-cell).
+``tests/capacitor_array.test`` covers the pattern errors and size limits of
+the generator, the subcircuit, ports, symbol and pattern property of
+``cint``, a three-capacitor build, one kit unit against the hand value above,
+and the bench on stand-ins in ``tests/cases/capacitor_array/``. The stand-ins
+have equal sides, one side 1 % and 4 % high in both orders (either side of
+the value limit), one side 0.15 % and 0.25 % high (either side of the match
+limit) and a side with both plates on one net, and one run has no cell.
 
 All figures below come from one ``signoff run signoff/primitives.toml`` at
 commit 7552e50, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
