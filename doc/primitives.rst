@@ -141,7 +141,7 @@ the value limit), one side 0.15 % and 0.25 % high (either side of the match
 limit) and a side with both plates on one net, and one run has no cell.
 
 All figures below come from one ``signoff run signoff/primitives.toml`` at
-commit 7552e50, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
+commit f6839b2, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
 faults passed).
 
 .. list-table::
