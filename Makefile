@@ -10,7 +10,8 @@ CHECK_pair   = -centroid "DA DB" -dummies -ring p
 CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
-CHECKED_CELLS = pair pair_p1 ring_p ring_n
+CHECK_rin    = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
+CHECKED_CELLS = pair pair_p1 ring_p ring_n rin
 
 .PHONY: all layout check-layout signoff test clean
 .SECONDARY:

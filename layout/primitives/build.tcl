@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {common guard_ring pair} {
+foreach part {common guard_ring pair resistor_array} {
     source [file join $here $part.tcl]
 }
 
@@ -18,6 +18,9 @@ proc build_all {} {
     # RINGS ON THEIR OWN
     guard_ring::build ring_p p sg13_lv_nmos 2 0.5
     guard_ring::build ring_n n sg13_lv_pmos 2 0.5
+
+    # INPUT RESISTORS OF THE INTEGRATOR
+    resistor_array::build rin 2 3.6 {{A A1 A2 series} {B B1 B2 series}} ABBAABBA
 }
 
 # Magic ends a script with status 0 whatever failed, so report and exit here

@@ -1,0 +1,323 @@
+namespace eval resistor_array {
+    variable gap 100            ;# poly to poly between strips, 0.5 um
+    variable track_pitch 120    ;# metal2 tracks, 0.3 um wide at 0.6 um
+    variable track_clearance 100 ;# contact metal to the first track centre
+    variable extblock_margin 40 ;# EXTBlock beyond the poly, 0.2 um against 0.18 um (Rppd.d)
+    variable margin 200         ;# content to the inner edge of the ring, 1 um
+}
+
+# ARGUMENTS
+
+# Member list as a dict letter -> {first last kind}, checked against the pattern
+proc resistor_array::members {members pattern ring} {
+    if {![regexp {^[A-Z]+$} $pattern]} {
+        error "resistor_array: pattern '$pattern' must be capital letters only, the dummies are added"
+    }
+    if {[string first D $pattern] >= 0} {
+        error "resistor_array: pattern '$pattern' holds D, which is kept for the dummies"
+    }
+    if {[llength $members] == 0} {
+        error "resistor_array: no members given"
+    }
+
+    if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $ring]} {
+        error "resistor_array: ring net name '$ring' is not a plain name"
+    }
+    set result [dict create]
+    set nets [list $ring]
+    foreach member $members {
+        if {[llength $member] != 4} {
+            error "resistor_array: member '$member' needs a letter, two end nets and series or parallel"
+        }
+        lassign $member letter first last kind
+        if {![regexp {^[A-Z]$} $letter] || $letter eq "D"} {
+            error "resistor_array: member letter '$letter' must be one capital letter other than D"
+        }
+        if {[dict exists $result $letter]} {
+            error "resistor_array: member $letter is given twice"
+        }
+        if {$kind ni {series parallel}} {
+            error "resistor_array: member $letter must be series or parallel, not '$kind'"
+        }
+        foreach net [list $first $last] {
+            if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $net]} {
+                error "resistor_array: net name '$net' of member $letter is not a plain name"
+            }
+            if {$net in $nets} {
+                error "resistor_array: net $net is used twice"
+            }
+            lappend nets $net
+        }
+        if {[string first $letter $pattern] < 0} {
+            error "resistor_array: member $letter has no unit in pattern '$pattern'"
+        }
+        dict set result $letter [list $first $last $kind]
+    }
+    foreach letter [split $pattern ""] {
+        if {![dict exists $result $letter]} {
+            error "resistor_array: pattern letter $letter is no member"
+        }
+    }
+    return $result
+}
+
+proc resistor_array::size {name value} {
+    if {![string is double -strict $value] || $value < 0.5} {
+        error "resistor_array: $name '$value' must be a number of at least 0.5 um"
+    }
+
+    # Units are drawn about their centre, so half of each size must sit on the 5 nm grid
+    set steps [expr {$value * 100}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "resistor_array: $name $value um is not a multiple of 10 nm"
+    }
+    format %g [expr {round($steps) / 100.0}]
+}
+
+# CONNECTIONS
+
+# Bottom and top net of every column, dummies first and last. A series member
+# runs up its first unit, down the next and so on. Its link nets are named
+# after its first end with _1, _2 and so on, which no end name can take.
+proc resistor_array::connections {letters members ring} {
+    set count [dict create]
+    set result {}
+    foreach letter [split $letters ""] {
+        if {$letter eq "D"} {
+            lappend result [list $ring $ring]
+            continue
+        }
+        lassign [dict get $members $letter] first last kind
+        set total [regexp -all $letter $letters]
+        dict incr count $letter
+        set k [expr {[dict get $count $letter] - 1}]
+        if {$kind eq "parallel"} {
+            lappend result [list $first $last]
+            continue
+        }
+        set in [expr {$k == 0 ? $first : "${first}_$k"}]
+        set out [expr {$k == $total - 1 ? $last : "${first}_[expr {$k + 1}]"}]
+        if {$k % 2 == 0} {
+            lappend result [list $in $out]
+        } else {
+            lappend result [list $out $in]
+        }
+    }
+    return $result
+}
+
+# Track index of every net on one side. Ends take their own tracks from the
+# left edge, links share tracks where their spans do not overlap.
+proc resistor_array::tracks {nets ends} {
+    set spans [dict create]
+    set column 0
+    foreach net $nets {
+        if {[dict exists $spans $net]} {
+            dict set spans $net [list [lindex [dict get $spans $net] 0] $column]
+        } else {
+            dict set spans $net [list $column $column]
+        }
+        incr column
+    }
+    foreach net [dict keys $spans] {
+        if {$net in $ends} {
+            dict set spans $net [list -1 [lindex [dict get $spans $net] 1]]
+        }
+    }
+
+    set order [lsort -integer -index 1 [lmap net [dict keys $spans] {
+        list $net [lindex [dict get $spans $net] 0]
+    }]]
+    set ends_of_tracks {}
+    set result [dict create]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [dict get $spans $net] start stop
+        set index 0
+        foreach end $ends_of_tracks {
+            if {$end < $start} {
+                break
+            }
+            incr index
+        }
+        if {$index == [llength $ends_of_tracks]} {
+            lappend ends_of_tracks $stop
+        } else {
+            lset ends_of_tracks $index $stop
+        }
+        dict set result $net $index
+    }
+    list $result [llength $ends_of_tracks]
+}
+
+# UNIT
+
+# Rectangles of one layer in internal units. Magic saves a cell whose
+# coordinates are all even in lambda and leaves out the magscale line.
+proc resistor_array::unit_rects {path layer} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set factor [expr {[regexp -line {^magscale 1 2$} $text] ? 1 : 2}]
+    lmap rect [prim::mag_rects $path [list $layer]] {
+        lmap value $rect {expr {$factor * $value}}
+    }
+}
+
+# Kit rppd strip drawn straight about the origin, contacts without vias
+proc resistor_array::unit_cell {name w l} {
+    set parameters [dict merge [sg13g2::rppd_defaults] [dict create w $w l $l m 1 nx 1 \
+        guard 0 bar 0 vias 0 snake 0 doports 0]]
+    set parameters [sg13g2::rppd_check $parameters]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sg13g2::rppd_draw $parameters
+    prim::save_cell $name
+    return $name
+}
+
+# ARRAY
+
+# Resistor array cell: one row of rppd strips side by side in pattern order,
+# an end dummy on either side tied to the ring net, the members wired in
+# series or in parallel as listed, inside a p guard ring
+proc resistor_array::build {name w l members pattern {ring SUB}} {
+    variable gap
+    variable track_pitch
+    variable track_clearance
+    variable extblock_margin
+    variable margin
+
+    set w [size w $w]
+    set l [size l $l]
+    set member_dict [members $members $pattern $ring]
+    set letters "D${pattern}D"
+    set columns [connections $letters $member_dict $ring]
+
+    # UNIT
+    set unit ${name}_unit
+    unit_cell $unit $w $l
+    set path [file join $prim::outdir $unit.mag]
+    lassign [prim::bbox [unit_rects $path poly]] px1 py1 px2 py2
+    set contacts [unit_rects $path polycont]
+    set contact_top [lindex [prim::bbox [lmap r $contacts {if {[lindex $r 1] > 0} {set r} else continue}]] 3]
+    set contact_bottom [lindex [prim::bbox [lmap r $contacts {if {[lindex $r 3] < 0} {set r} else continue}]] 1]
+    set pitch [expr {$px2 - $px1 + $gap}]
+    set x_last [expr {([string length $letters] - 1) * $pitch}]
+
+    # TRACKS
+    set ends {}
+    dict for {letter member} $member_dict {
+        lappend ends {*}[lrange $member 0 1]
+    }
+    set bottom_nets [lmap column $columns {lindex $column 0}]
+    set top_nets [lmap column $columns {lindex $column 1}]
+    lassign [tracks [lrange $bottom_nets 1 end-1] $ends] bottom_tracks bottom_count
+    lassign [tracks [lrange $top_nets 1 end-1] $ends] top_tracks top_count
+    set bottom_first [expr {$contact_bottom - $track_clearance}]
+    set top_first [expr {$contact_top + $track_clearance}]
+    dict set bottom_tracks $ring $bottom_count
+    dict set top_tracks $ring $top_count
+
+    cellname create $name
+    load $name
+
+    # UNITS AND STUBS
+    set x_left [expr {$px1 - $extblock_margin}]
+    set column 0
+    foreach pins $columns {
+        set x [expr {$column * $pitch}]
+        prim::place $unit $x 0
+        lassign $pins bottom top
+        foreach net [list $bottom $top] side {bottom top} {
+            if {$side eq "bottom"} {
+                set y [expr {$bottom_first - [dict get $bottom_tracks $net] * $track_pitch}]
+                prim::paint_box metal1 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] $contact_bottom
+            } else {
+                set y [expr {$top_first + [dict get $top_tracks $net] * $track_pitch}]
+                prim::paint_box metal1 [expr {$x - 30}] $contact_top [expr {$x + 30}] [expr {$y + 30}]
+            }
+            prim::via via1 $x $y
+            lappend stubs($side,$net) $x
+        }
+        incr column
+    }
+
+    # Track of each net between its outer stubs, ends from the left edge
+    foreach key [array names stubs] {
+        lassign [split $key ,] side net
+        if {$net eq $ring} {
+            continue
+        }
+        set xs [lsort -integer $stubs($key)]
+        set x1 [expr {$net in $ends ? $x_left : [lindex $xs 0] - 30}]
+        set x2 [expr {[lindex $xs end] + 30}]
+        if {$side eq "bottom"} {
+            set y [expr {$bottom_first - [dict get $bottom_tracks $net] * $track_pitch}]
+        } else {
+            set y [expr {$top_first + [dict get $top_tracks $net] * $track_pitch}]
+        }
+        prim::paint_box metal2 $x1 [expr {$y - 30}] $x2 [expr {$y + 30}]
+        set port_place($net) [list $x1 $y]
+    }
+
+    # EXTBLOCK
+    # Magic writes rppd without EXTBlock (111/0), so the kit's decks see no resistor.
+    # Give it one rectangle over every strip through the EXTBLOCK mask hint.
+    set e_x1 $x_left
+    set e_y1 [expr {$py1 - $extblock_margin}]
+    set e_x2 [expr {$x_last + $px2 + $extblock_margin}]
+    set e_y2 [expr {$py2 + $extblock_margin}]
+    property MASKHINTS_EXTBLOCK $e_x1 $e_y1 $e_x2 $e_y2
+
+    # RING
+    set y_low [expr {$bottom_first - $bottom_count * $track_pitch - 30}]
+    set y_high [expr {$top_first + $top_count * $track_pitch + 30}]
+    set clear_x1 [expr {$e_x1 - $margin}]
+    set clear_x2 [expr {$e_x2 + $margin}]
+    set clear_y1 [expr {$y_low - $margin}]
+    set clear_y2 [expr {$y_high + $margin}]
+    set ring_cell ${name}_ring
+    guard_ring::draw $ring_cell p $clear_x1 $clear_y1 $clear_x2 $clear_y2 $ring
+    load $name
+    prim::place $ring_cell 0 0
+
+    # Ring net tracks run into both sides of the ring
+    set ring_x1 [expr {$clear_x1 - $guard_ring::width / 2}]
+    set ring_x2 [expr {$clear_x2 + $guard_ring::width / 2}]
+    foreach y [list [expr {$y_low + 30}] [expr {$y_high - 30}]] {
+        prim::paint_box metal2 [expr {$ring_x1 - 30}] [expr {$y - 30}] [expr {$ring_x2 + 30}] [expr {$y + 30}]
+        prim::via via1 $ring_x1 $y
+        prim::via via1 $ring_x2 $y
+    }
+    set port_place($ring) [list [expr {$ring_x1 + 30}] [expr {$y_low + 30}]]
+
+    # PORTS
+    set ports [concat $ends [list $ring]]
+    set index 1
+    foreach net $ports {
+        lassign $port_place($net) x y
+        prim::port_label $net metal2 $x [expr {$y - 30}] [expr {$x + 60}] [expr {$y + 30}] $index
+        incr index
+    }
+
+    property pattern $letters
+    prim::save_cell $name
+    write_views $name $w $l $letters $columns $ports
+    return $name
+}
+
+# Schematic subcircuit as drawn, dummies included, and the symbol
+proc resistor_array::write_views {name w l letters columns ports} {
+    set ring [lindex $ports end]
+    set text "* written by layout/primitives/resistor_array.tcl\n"
+    append text ".subckt $name [join $ports]\n"
+    foreach letter [split $letters ""] pins $columns {
+        incr count($letter)
+        append text "X$letter$count($letter) [join $pins] $ring rppd w=${w}u l=${l}u b=0 m=1\n"
+    }
+    append text ".ends\n"
+    prim::write_file [file join $prim::outdir $name.spice] $text
+    prim::write_symbol $name $ports
+}
