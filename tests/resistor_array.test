@@ -329,6 +329,34 @@ test rin-symbol {the symbol's pins follow the subcircuit order} -body {
     lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} $text] {set name}
 } -result {A1 A2 B1 B2 SUB}
 
+test mixed-wiring {a parallel pair and an odd series chain wire as listed and pass the layout checks} -body {
+    lassign [run_magic {
+        resistor_array::build mixed 1 2 {{A P N parallel} {B Q R series}} ABBBA
+        load mixed
+        # Carry the pattern over, flatten drops cell properties
+        set claim [property pattern]
+        flatten mixed_flat
+        load mixed_flat
+        property pattern $claim
+        save mixed_flat
+        extract style ngspice()
+        extract path [pwd]
+        extract all
+    }] code output folder
+    if {$code != 0} {
+        error "magic run failed: $output"
+    }
+    set units [ext_units [file join $folder mixed_flat.ext]]
+    set parallel [lsearch -all -inline -index 1 [lsearch -all -inline -index 2 $units N] P]
+    lappend parallel {*}[lsearch -all -inline -index 1 [lsearch -all -inline -index 2 $units P] N]
+    catch {
+        exec [info nameofexecutable] [file join $::root checks layout.tcl] \
+            -mag [file join $folder mixed_flat.mag] -ext [file join $folder mixed_flat.ext] \
+            -order "A:P B:Q" -dummies -ring p 2>@1
+    } result
+    list [llength $units] [llength $parallel] [chain $units Q R] [lindex [split $result "\n"] end]
+} -result {7 2 3 {layout check PASS}}
+
 # GENERATOR FAILURES IN MAGIC
 
 test rin-narrow {a strip under 0.5 um stops the build with status 1} -body {
