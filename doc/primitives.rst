@@ -46,6 +46,106 @@ schematic would hold nothing. The cells ``ring_p`` and ``ring_n`` are
 therefore a ring around one 2/0.5 um device whose terminals are ports (D, G,
 S and the ring as B).
 
+Resistor array
+--------------
+
+``resistor_array::build NAME W L MEMBERS PATTERN ?RING?`` draws kit rppd
+strips of W by L um (``sg13g2::rppd_draw``, straight, ``bar 0``, no vias)
+side by side in one row. The current runs along the strips and the row runs
+across them.
+
+* ``MEMBERS`` holds one entry a member: its letter, its two end nets and
+  ``series`` or ``parallel``. A series member runs up its first unit in
+  pattern order, down the next and so on, and its links are named after the
+  first end (``A1_1``, ``A1_2``). Parallel units share both ends.
+* ``PATTERN`` holds the member letters from left to right. The generator adds
+  a dummy at each end and writes the whole order as the top cell's property
+  ``pattern`` (``DABBAABBAD`` for rin), which ``-order`` compares with the
+  drawing.
+* The dummies have the size of the units and sit one pitch (strip width plus
+  0.5 um) from the last unit. Both of their ends are tied to the ring net.
+* Every strip end has a metal1 stub to a metal2 track, below the row for the
+  bottom ends and above it for the top ends. End nets get tracks of their own
+  from the left edge of the array, where their port labels are placed. Links
+  share a track where their spans do not overlap. The ring net has the
+  outermost track on each side, and both run into the ring at each end.
+* A p guard ring encloses the array 1 um away. Its net is the last port.
+
+Magic writes rppd without EXTBlock (111/0) in its GDS, and signoff's lvs then
+finds no resistor at all. The generator therefore puts one rectangle over all
+strips into the cell property ``MASKHINTS_EXTBLOCK``. The EXTBLOCK rule of
+the kit's Magic technology ends in ``mask-hints EXTBLOCK`` and adds it to
+that layer. It reaches 0.2 um beyond the poly of
+every strip (the kit asks for 0.18 um, Rppd.d). One rectangle a strip would
+leave gaps of 0.2 um, under the 0.31 um EXTBlock spacing.
+
+The input resistors of the integrator are drawn as ``rin``::
+
+    resistor_array::build rin 2 3.6 {{A A1 A2 series} {B B1 B2 series}} ABBAABBA
+
+Each side is four 2/3.6 um units in series, and the two sides are interleaved
+so that their centroids coincide. The ports are ``A1 A2 B1 B2 SUB``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - unit, 260 Ohm/sq x 3.6/2.012 + 2 x 35 Ohm um / 2 um
+     - 500.2 Ohm at the typical corner
+   * - side, four units
+     - 1814.8, 2000.8 and 2186.9 Ohm (bcs, typical, wcs)
+   * - area
+     - 327 um2
+
+The kit's rppd subcircuit adds 6 nm to w and its model another 6 nm (xw),
+and each end adds 35 Ohm um over w. ``tests/resistor_array.test`` compares an
+ngspice operating point of one unit at the typical corner with this sum
+within 0.2 %.
+
+``benches/rin.sp`` holds 50 mV across each side (0.725 V to 0.675 V, the
+substrate at 0 V) and across a chain of four kit rppd units of the same size,
+the schematic's own units, as the reference. R = V/I for each chain.
+``r_err_pct`` is printed for side A and then for side B against the
+reference, and ``r_match_pct`` is the difference of the sides over their mean.
+A current under 1 nA or a reversed one stops the run with status 1 and no
+figure. The test runs the bench on stand-ins with equal sides and with either
+side 1 % or 3 % high (``tests/cases/resistor_array/``).
+
+All rin figures below come from one ``signoff run signoff/primitives.toml``
+at commit f9e6634, which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - rin_value, worst of 7 corners (ss_slowrc)
+     - -3.0e-11 %
+     - within +/- 2 %
+   * - rin_match, every corner
+     - 0 %
+     - within +/- 0.2 %
+   * - lvs
+     - 10 devices and 5 ports match
+     -
+   * - wiring capacitance (c extraction)
+     - 29.7 fF
+     -
+   * - fault rin_units_swapped
+     - ``make check-rin`` fails with "unit order DBABAABBAD in the layout"
+     -
+
+Both rows read zero because the c extraction gives every strip its drawn w
+and l and no wire resistance. They show that the strips have the schematic's
+size and that both sides have the same units, but not the wiring. A trial
+with ``parasitics = "rc"`` (``signoff sim`` at the typical corner, not kept)
+read r_err_pct of 4.43 and 4.48 % and r_match_pct of 0.049 %. Magic added 13
+to 19 Ohm between each port and its strip and about 25 Ohm across each link,
+on top of the model's own end term. The substrate net of that trial held
+resistors of 1e9 Ohm and more, so we keep c for this cell.
+
 Layout checker
 --------------
 
