@@ -73,11 +73,11 @@ across them.
 
 Magic writes rppd without EXTBlock (111/0) in its GDS, and signoff's lvs then
 finds no resistor at all. The generator therefore puts one rectangle over all
-strips into the cell property ``MASKHINTS_EXTBLOCK``. The EXTBLOCK rule of
-the kit's Magic technology ends in ``mask-hints EXTBLOCK`` and adds it to
-that layer. It reaches 0.2 um beyond the poly of
-every strip (the kit asks for 0.18 um, Rppd.d). One rectangle a strip would
-leave gaps of 0.2 um, under the 0.31 um EXTBlock spacing.
+strips into the cell property ``MASKHINTS_EXTBLOCK``, and the EXTBLOCK rule
+of the kit's Magic technology (which ends in ``mask-hints EXTBLOCK``) writes
+it to that layer. The rectangle reaches 0.2 um beyond the poly of every strip
+(the kit asks for 0.18 um, Rppd.d). One rectangle a strip would leave gaps of
+0.2 um, under the 0.31 um EXTBlock spacing.
 
 The input resistors of the integrator are drawn as ``rin``::
 

@@ -128,26 +128,26 @@ proc resistor_array::tracks {nets ends} {
     set order [lsort -integer -index 1 [lmap net [dict keys $spans] {
         list $net [lindex [dict get $spans $net] 0]
     }]]
-    set ends_of_tracks {}
+    set track_stops {}
     set result [dict create]
     foreach item $order {
         set net [lindex $item 0]
         lassign [dict get $spans $net] start stop
         set index 0
-        foreach end $ends_of_tracks {
-            if {$end < $start} {
+        foreach stop_before $track_stops {
+            if {$stop_before < $start} {
                 break
             }
             incr index
         }
-        if {$index == [llength $ends_of_tracks]} {
-            lappend ends_of_tracks $stop
+        if {$index == [llength $track_stops]} {
+            lappend track_stops $stop
         } else {
-            lset ends_of_tracks $index $stop
+            lset track_stops $index $stop
         }
         dict set result $net $index
     }
-    list $result [llength $ends_of_tracks]
+    list $result [llength $track_stops]
 }
 
 # UNIT
@@ -200,9 +200,17 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
     unit_cell $unit $w $l
     set path [file join $prim::outdir $unit.mag]
     lassign [prim::bbox [unit_rects $path poly]] px1 py1 px2 py2
-    set contacts [unit_rects $path polycont]
-    set contact_top [lindex [prim::bbox [lmap r $contacts {if {[lindex $r 1] > 0} {set r} else continue}]] 3]
-    set contact_bottom [lindex [prim::bbox [lmap r $contacts {if {[lindex $r 3] < 0} {set r} else continue}]] 1]
+    set upper {}
+    set lower {}
+    foreach rect [unit_rects $path polycont] {
+        if {[lindex $rect 1] > 0} {
+            lappend upper $rect
+        } else {
+            lappend lower $rect
+        }
+    }
+    set contact_top [lindex [prim::bbox $upper] 3]
+    set contact_bottom [lindex [prim::bbox $lower] 1]
     set pitch [expr {$px2 - $px1 + $gap}]
     set x_last [expr {([string length $letters] - 1) * $pitch}]
 
@@ -219,6 +227,12 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
     set top_first [expr {$contact_top + $track_clearance}]
     dict set bottom_tracks $ring $bottom_count
     dict set top_tracks $ring $top_count
+    dict for {net index} $bottom_tracks {
+        set track_y(bottom,$net) [expr {$bottom_first - $index * $track_pitch}]
+    }
+    dict for {net index} $top_tracks {
+        set track_y(top,$net) [expr {$top_first + $index * $track_pitch}]
+    }
 
     cellname create $name
     load $name
@@ -231,11 +245,10 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
         prim::place $unit $x 0
         lassign $pins bottom top
         foreach net [list $bottom $top] side {bottom top} {
+            set y $track_y($side,$net)
             if {$side eq "bottom"} {
-                set y [expr {$bottom_first - [dict get $bottom_tracks $net] * $track_pitch}]
                 prim::paint_box metal1 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] $contact_bottom
             } else {
-                set y [expr {$top_first + [dict get $top_tracks $net] * $track_pitch}]
                 prim::paint_box metal1 [expr {$x - 30}] $contact_top [expr {$x + 30}] [expr {$y + 30}]
             }
             prim::via via1 $x $y
@@ -253,11 +266,7 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
         set xs [lsort -integer $stubs($key)]
         set x1 [expr {$net in $ends ? $x_left : [lindex $xs 0] - 30}]
         set x2 [expr {[lindex $xs end] + 30}]
-        if {$side eq "bottom"} {
-            set y [expr {$bottom_first - [dict get $bottom_tracks $net] * $track_pitch}]
-        } else {
-            set y [expr {$top_first + [dict get $top_tracks $net] * $track_pitch}]
-        }
+        set y $track_y($side,$net)
         prim::paint_box metal2 $x1 [expr {$y - 30}] $x2 [expr {$y + 30}]
         set port_place($net) [list $x1 $y]
     }
@@ -272,8 +281,8 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
     property MASKHINTS_EXTBLOCK $e_x1 $e_y1 $e_x2 $e_y2
 
     # RING
-    set y_low [expr {$bottom_first - $bottom_count * $track_pitch - 30}]
-    set y_high [expr {$top_first + $top_count * $track_pitch + 30}]
+    set y_low [expr {$track_y(bottom,$ring) - 30}]
+    set y_high [expr {$track_y(top,$ring) + 30}]
     set clear_x1 [expr {$e_x1 - $margin}]
     set clear_x2 [expr {$e_x2 + $margin}]
     set clear_y1 [expr {$y_low - $margin}]
