@@ -113,7 +113,7 @@ figure. The test runs the bench on stand-ins with equal sides and with either
 side 1 % or 3 % high (``tests/cases/resistor_array/``).
 
 All rin figures below come from one ``signoff run signoff/primitives.toml``
-at commit f9e6634, which ended in SIGNOFF PASS.
+at commit 5d1af11, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
