@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {common guard_ring pair} {
+foreach part {common guard_ring pair mirror} {
     source [file join $here $part.tcl]
 }
 
@@ -14,6 +14,9 @@ proc build_all {} {
 
     # PMOS PAIR IN ONE ROW
     pair::build pair_p1 sg13_lv_pmos 4 1 4 ABBA
+
+    # OP-AMP TAIL MIRROR, 20 uA TO 400 uA
+    mirror::build tail_mirror sg13_lv_nmos 5 1 {R 1 A 20} AAAAAAA/AAARAAA/AAAAAAA
 
     # RINGS ON THEIR OWN
     guard_ring::build ring_p p sg13_lv_nmos 2 0.5

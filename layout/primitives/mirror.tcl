@@ -1,0 +1,265 @@
+namespace eval mirror {
+    variable space 60           ;# metal2 and metal3 spacing between wires, 0.3 um
+    variable narrow 60          ;# gate, reference drain and bulk wires, 0.3 um
+    variable source_track 240   ;# row source track, 1.2 um
+    variable source_strap 300   ;# source strap, 1.5 um
+    variable drain_track 120    ;# row track of an output drain, 0.6 um
+    variable drain_strap 200    ;# strap of an output drain, 1 um
+    variable margin 200         ;# content to the inner edge of the ring, 1 um
+}
+
+# Output letters of a pattern in alphabetical order
+proc mirror::outputs {pattern} {
+    lsort -unique [regexp -all -inline {[A-CE-QS-Z]} $pattern]
+}
+
+# Letters of each row: every row of the pattern repeated so that each
+# letter gets the unit count that counts gives it
+proc mirror::rows {pattern counts} {
+    if {![regexp {^[A-CE-Z]+(/[A-CE-Z]+)*$} $pattern]} {
+        error "mirror: pattern '$pattern' may hold only R, output letters other than D and R, and / between rows"
+    }
+    set rows [split $pattern /]
+    foreach row $rows {
+        if {[string length $row] != [string length [lindex $rows 0]]} {
+            error "mirror: rows of pattern '$pattern' differ in length"
+        }
+    }
+    if {[regexp -all R $pattern] == 0 || [outputs $pattern] eq {}} {
+        error "mirror: pattern '$pattern' needs R and at least one output letter"
+    }
+
+    if {[catch {dict size $counts}]} {
+        error "mirror: counts '$counts' is not a list of letters and unit counts"
+    }
+    set letters [lsort [list R {*}[outputs $pattern]]]
+    if {[lsort [dict keys $counts]] ne $letters} {
+        error "mirror: counts name [lsort [dict keys $counts]] but pattern '$pattern' holds $letters"
+    }
+
+    # One repeat for every letter, or the counts do not fill the pattern
+    set repeat {}
+    dict for {letter count} $counts {
+        if {![string is entier -strict $count] || $count < 1} {
+            error "mirror: unit count '$count' of $letter is not a whole number above 0"
+        }
+        set per_pattern [regexp -all $letter $pattern]
+        if {$count % $per_pattern != 0} {
+            error "mirror: $count units of $letter do not fill pattern '$pattern'"
+        }
+        lappend repeat [expr {$count / $per_pattern}]
+    }
+    if {[llength [lsort -unique $repeat]] != 1} {
+        error "mirror: counts '$counts' do not fill pattern '$pattern' evenly"
+    }
+
+    set result {}
+    foreach row $rows {
+        lappend result [string repeat $row [lindex $repeat 0]]
+    }
+    return $result
+}
+
+# Current mirror cell: reference R (drain and every gate on G) and outputs
+# A, B ... (drains DA, DB ...) with a common source S, dummies on B at each
+# row end, inside a ring
+proc mirror::build {name device w l counts pattern} {
+    variable space
+    variable narrow
+    variable source_track
+    variable source_strap
+    variable drain_track
+    variable drain_strap
+    variable margin
+
+    switch -- $device {
+        sg13_lv_nmos {set gate nmos}
+        sg13_lv_pmos {set gate pmos}
+        default {error "mirror: device must be sg13_lv_nmos or sg13_lv_pmos, not '$device'"}
+    }
+    if {$w > 5} {
+        error "mirror: unit finger width $w um is over 5 um"
+    }
+    set kind [expr {$gate eq "nmos" ? "p" : "n"}]
+    set rows [rows $pattern $counts]
+    set outputs [outputs $pattern]
+
+    # UNIT
+    set unit ${name}_unit
+    prim::unit_cell $unit $device $w $l
+    set shapes [prim::unit_shapes [file join $prim::outdir $unit.mag] $gate]
+    lassign [dict get $shapes centre] ucx ucy
+    lassign [dict get $shapes left] lx1 ly1 lx2 ly2
+    lassign [dict get $shapes right] rx1 ry1 rx2 ry2
+    lassign [dict get $shapes pad] px1 py1 px2 py2
+
+    set pitch [expr {(($rx2 - $lx1 + 92 + 9) / 10) * 10}]
+    set gate_bottom [lindex [dict get $shapes gate] 1]
+
+    # Tracks of one row as {net low high} relative to its gate centre line.
+    # The reference drain has its own track, so the gate wires carry no current.
+    set widths [list S $source_track G $narrow]
+    foreach letter $outputs {
+        lappend widths D$letter $drain_track
+    }
+    lappend widths B $narrow
+    set top [expr {min($ly1, $gate_bottom) - 130}]
+    set tracks {}
+    foreach {net width} $widths {
+        lappend tracks [list $net [expr {$top - $width}] $top]
+        set top [expr {$top - $width - $space}]
+    }
+    set gate_low [expr {$py2 + 90 + $narrow / 2}]
+    set gate_track [list G $gate_low [expr {$gate_low + $narrow}]]
+    set row_pitch [expr {$gate_low + $narrow + 2 * $space - ($top + $space)}]
+
+    # Straps from the array outwards, the high-current ones wide
+    set straps [list S $source_strap]
+    foreach letter $outputs {
+        lappend straps D$letter $drain_strap
+    }
+    lappend straps G $narrow B $narrow
+    set right [expr {$lx1 - $margin}]
+    foreach {net width} $straps {
+        set strap($net) [list [expr {$right - $width}] $right]
+        set right [expr {$right - $width - $space}]
+    }
+
+    cellname create $name
+    load $name
+
+    set columns [expr {[string length [lindex $rows 0]] + 2}]
+    set x_last [expr {($columns - 1) * $pitch}]
+    set x_end [expr {$x_last + $rx2}]
+
+    set row_index 0
+    foreach row $rows {
+        set y0 [expr {$row_index * $row_pitch}]
+        foreach track $tracks {
+            lassign $track net low high
+            set centre($net) [expr {$y0 + ($low + $high) / 2}]
+        }
+        set letters "D${row}D"
+        for {set column 0} {$column < $columns} {incr column} {
+            set cx [expr {$column * $pitch}]
+            set letter [string index $letters $column]
+            prim::place $unit [expr {$cx - $ucx}] [expr {$y0 - $ucy}]
+
+            if {$letter eq "D"} {
+                # Dummy: strips and gate shorted in metal1, taken down to B
+                prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$y0 + $ly1}] \
+                    [expr {$cx + $rx2}] [expr {$y0 + $py2}]
+                prim::paint_box metal1 [expr {$cx - 30}] [expr {$centre(B) - 30}] \
+                    [expr {$cx + 30}] [expr {$y0 + $ly1}]
+                prim::via via1 $cx $centre(B)
+                continue
+            }
+
+            # Drain strip down to G for the reference, to its own track for an output
+            set drain [expr {$letter eq "R" ? "G" : "D$letter"}]
+            set strip_x [expr {$cx + ($lx1 + $lx2) / 2}]
+            prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$centre($drain) - 30}] \
+                [expr {$cx + $lx2}] [expr {$y0 + $ly1}]
+            prim::via via1 $strip_x $centre($drain)
+
+            # Source strip down to S
+            set strip_x [expr {$cx + ($rx1 + $rx2) / 2}]
+            prim::paint_box metal1 [expr {$cx + $rx1}] [expr {$centre(S) - 30}] \
+                [expr {$cx + $rx2}] [expr {$y0 + $ry1}]
+            prim::via via1 $strip_x $centre(S)
+
+            # Gate pad up to the gate track
+            set gate_y [expr {$y0 + $gate_low + $narrow / 2}]
+            prim::paint_box metal1 [expr {$cx - 30}] [expr {$y0 + $py1}] \
+                [expr {$cx + 30}] [expr {$gate_y + 30}]
+            prim::via via1 $cx $gate_y
+        }
+
+        # Tracks of this row, each from its strap to the last column
+        foreach track [list {*}$tracks $gate_track] {
+            lassign $track net low high
+            lassign $strap($net) sx1 sx2
+            set y1 [expr {$y0 + $low}]
+            set y2 [expr {$y0 + $high}]
+            prim::paint_box metal2 $sx1 $y1 $x_end $y2
+            junction $sx1 $y1 $sx2 $y2
+        }
+        incr row_index
+    }
+
+    # STRAPS
+    set y_low [expr {[lindex $tracks end 1]}]
+    set y_high [expr {($row_index - 1) * $row_pitch + [lindex $gate_track 2]}]
+    foreach {net width} $straps {
+        lassign $strap($net) sx1 sx2
+        prim::paint_box metal3 $sx1 $y_low $sx2 $y_high
+    }
+
+    # RING
+    set clear_x1 [expr {[lindex $strap(B) 0] - $margin}]
+    set clear_x2 [expr {$x_end + $margin}]
+    set clear_y1 [expr {$y_low - $margin}]
+    set clear_y2 [expr {$y_high + $margin}]
+    set ring ${name}_ring
+    guard_ring::draw $ring $kind $clear_x1 $clear_y1 $clear_x2 $clear_y2 B
+    load $name
+    prim::place $ring 0 0
+
+    # B tracks run on into the ring's right side
+    set ring_x [expr {$clear_x2 + $guard_ring::width / 2}]
+    lassign [lsearch -inline -index 0 $tracks B] - low high
+    for {set row 0} {$row < $row_index} {incr row} {
+        set y [expr {$row * $row_pitch + ($low + $high) / 2}]
+        prim::paint_box metal2 $x_end [expr {$y - 30}] [expr {$ring_x + 30}] [expr {$y + 30}]
+        prim::via via1 $ring_x $y
+    }
+
+    # PORTS
+    # Labels sit halfway up the straps, so the extracted port nodes lie
+    # between the rows and no row is fed from the far end alone
+    set order [list G {*}[lmap letter $outputs {string cat D $letter}] S B]
+    set y_mid [expr {(($y_low + $y_high) / 2 / 10) * 10}]
+    foreach net $order {
+        lassign $strap($net) sx1 sx2
+        prim::port_label $net metal3 $sx1 [expr {$y_mid - 30}] $sx2 [expr {$y_mid + 30}] \
+            [expr {[lsearch -exact $order $net] + 1}]
+    }
+
+    # Claimed order for the layout checker, rows from the bottom up
+    property pattern [join [lmap row $rows {string cat D $row D}] /]
+
+    prim::save_cell $name
+    write_views $name $device $w $l $rows $order
+    return $name
+}
+
+# Via2 between a track and a strap over their overlap: one via for a
+# narrow crossing, a cut array wherever both are wide
+proc mirror::junction {x1 y1 x2 y2} {
+    if {$x2 - $x1 <= 60 || $y2 - $y1 <= 60} {
+        prim::via via2 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+        return
+    }
+    prim::paint_box metal3 $x1 $y1 $x2 $y2
+    prim::paint_box via2 [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]
+}
+
+# Schematic subcircuit as drawn, dummies included, and the symbol
+proc mirror::write_views {name device w l rows order} {
+    set text "* written by layout/primitives/mirror.tcl\n"
+    append text ".subckt $name $order\n"
+    set size "$device w=${w}u l=${l}u ng=1 m=1"
+    foreach row $rows {
+        foreach letter [split "D${row}D" ""] {
+            incr count($letter)
+            switch $letter {
+                R {append text "XR$count(R) G G S B $size\n"}
+                D {append text "XD$count(D) B B B B $size\n"}
+                default {append text "X$letter$count($letter) D$letter G S B $size\n"}
+            }
+        }
+    }
+    append text ".ends\n"
+    prim::write_file [file join $prim::outdir $name.spice] $text
+    prim::write_symbol $name $order
+}
