@@ -10,7 +10,7 @@ CHECK_pair   = -centroid "DA DB" -dummies -ring p
 CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
-CHECK_tail_mirror = -centroid "G:1 DA:20" -dummies -ring p
+CHECK_tail_mirror = -centroid "G:1 DA:20" -order "R:G A:DA" -dummies -ring p
 CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror
 
 .PHONY: all layout check-layout signoff test clean

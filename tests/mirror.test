@@ -141,8 +141,8 @@ proc configured {row key} {
 }
 
 set run_count 0
-lassign [run_magic {mirror::build tail_mirror sg13_lv_nmos 5 1 {R 1 A 20} AAAAAAA/AAARAAA/AAAAAAA}] status output folder
-set built [file join $folder build layout]
+lassign [run_magic {mirror::build tail_mirror sg13_lv_nmos 5 1 {R 1 A 20} AAAAAAA/AAARAAA/AAAAAAA}] status output tail_folder
+set built [file join $tail_folder build layout]
 if {$status != 0} {
     puts "generator run failed: $output"
 }
@@ -227,26 +227,22 @@ test tail-ports {ports and symbol pins follow the subcircuit order} -body {
         [lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} $symbol] {set name}]
 } -result {{G DA S B} {G DA S B}}
 
-test tail-checks {the flattened tail mirror passes the dummy and ring checks} -body {
-    lassign [run_magic {
-        mirror::build tail_mirror sg13_lv_nmos 5 1 {R 1 A 20} AAAAAAA/AAARAAA/AAAAAAA
-        flatten tail_flat
-        load tail_flat
-        save tail_flat
-        extract style ngspice()
-        extract path [pwd]
-        extract all
-    }] code output folder
-    if {$code != 0} {
-        error "magic run failed: $output"
+test tail-checks {the flattened tail mirror passes the centroid, order, dummy and ring checks} -body {
+    set script [file join $::root layout flatten.tcl]
+    if {[catch {
+        exec -ignorestderr env -C $::tail_folder CELL=tail_mirror magic -dnull -noconsole -rcfile $::rcfile $script 2>@1
+    } output]} {
+        error "flatten failed: $output"
     }
+    set flat [file join $::tail_folder build check tail_mirror]
     catch {
         exec [info nameofexecutable] [file join $::root checks layout.tcl] \
-            -mag [file join $folder tail_flat.mag] -ext [file join $folder tail_flat.ext] \
-            -dummies -ring p 2>@1
+            -mag [file join $flat tail_mirror_flat.mag] -ext [file join $flat tail_mirror_flat.ext] \
+            -centroid {G:1 DA:20} -order {R:G A:DA} -dummies -ring p 2>@1
     } result
-    list [regexp {dummies: 3 rows, 27 devices} $result] [lindex [split $result "\n"] end]
-} -result {1 {layout check PASS}}
+    list [regexp {centroid G DA: .* dx 0.000 nm dy 0.000 nm} $result] \
+        [regexp {dummies: 3 rows, 27 devices} $result] [lindex [split $result "\n"] end]
+} -result {1 1 {layout check PASS}}
 
 test two-outputs-build {a mirror of 2 R, 4 A and 4 B has its units, ports and drains} -body {
     lassign [run_magic {mirror::build pair_out sg13_lv_nmos 5 1 {R 2 A 4 B 4} BARAB}] code output folder
