@@ -11,7 +11,8 @@ CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
 CHECK_tail_mirror = -centroid "G:1 DA:20" -order "R:G A:DA" -dummies -ring p
-CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror
+CHECK_mirror_p1 = -centroid "G:2 DA:4 DB:4" -order "R:G A:DA B:DB" -dummies -ring n
+CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1
 
 .PHONY: all layout check-layout signoff test clean
 .SECONDARY:

@@ -46,6 +46,121 @@ schematic would hold nothing. The cells ``ring_p`` and ``ring_n`` are
 therefore a ring around one 2/0.5 um device whose terminals are ports (D, G,
 S and the ring as B).
 
+Current mirror
+--------------
+
+``mirror::build NAME DEVICE W L COUNTS PATTERN`` draws a reference R and one
+or more outputs A, B and so on from one unit device, with a common source.
+
+* ``COUNTS`` gives the units of each letter (``{R 1 A 20}``). The pattern
+  holds R and the output letters (any capital but D and R), with ``/``
+  between rows. Every row is repeated the same number of times until each
+  letter has its count, and counts that do not fill the pattern that way
+  stop the build.
+* The reference drain and every gate are the net G, the output drains DA, DB
+  and so on, the sources S and the dummies and ring B. The ports follow in
+  that order.
+* Every row ends in a dummy unit on B, as in the pair.
+* Each row has a metal2 gate track above it and, below it, tracks for S, the
+  reference drain, each output drain and B. The reference drain has a track
+  of its own, so no DC current flows in the gate wiring and every gate sees
+  one voltage.
+* The wires that carry the output current are wide. The row source tracks
+  are 1.2 um and the output drain tracks 0.6 um, their metal3 straps 1.5 um
+  and 1 um, and they meet through via2 arrays. The port labels sit halfway
+  up the straps.
+* The cell property ``pattern`` holds the drawn order with D for the
+  dummies, rows from the bottom, for the checker's unit order.
+
+The op-amp tail mirror is drawn as ``tail_mirror`` (sg13_lv_nmos, 5/1 um
+units, 1 reference unit and 20 output units in ``AAAAAAA/AAARAAA/AAAAAAA``),
+so 20 uA in gives 400 uA out of a 100/1 um tail. The tail count divides by
+4 for the quarter-tail fault. The single reference unit sits in the middle
+of the 3 by 7 block, so both centroids fall on one point.
+``make check-tail_mirror`` runs the checker with ``-centroid "G:1 DA:20"
+-order "R:G A:DA" -dummies -ring p``.
+``mirror_p1`` (sg13_lv_pmos, 4/1 um units, 2 reference units and 4 units each
+of A and B in one ``BARABBARAB`` row) exercises the PMOS, single-row and
+two-output paths and is checked for drc, lvs and our own layout checks only.
+
+``benches/mirror_ratio.sp`` feeds 20 uA from VDD into G and holds DA at
+v(G) with a controlled source, so the reference and the output have the
+same Vds and the figure is the layout's ratio error rather than
+channel-length modulation. One DC sweep gives three points: the nominal
+one, the output drain 10 mV higher, and the reference current 1 % higher.
+
+* ``error_pct`` is 100 (I_out / (20 I_ref) - 1) at the nominal point.
+* The output gds comes from the drain step, and its gm from the current step
+  less gds. The run fails unless gm/gds is at least 10, which the unit
+  reaches near Vds = 2 ID/gm = 0.17 V at all five MOS corners (the bench
+  holds it at 0.34 to 0.43 V).
+* ``gm_id`` is the reference's gm/ID, from the current step less a
+  twentieth of the output gds.
+* The deck runs with reltol = 1e-6, because the default of 1e-3 leaves the
+  small steps unresolved.
+
+``tests/mirror.test`` runs the bench on stand-ins of the kit unit (two
+reference units read -50 %, 21 output units +5 %) and on square-law sources
+whose gm/ID and gm/gds have a closed form, and checks that gm/gds of 10.5
+passes and 9.5 fails.
+
+The limit of the mismatch row follows from A_VT = 3.9 mV um and gm/ID =
+11.2 of the reference at tt (``gm_id`` of the bench, 11.23 on the schematic
+and 11.14 after extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Value
+   * - sigma(dI/I) = 11.2 x 3.9 mV um x sqrt(1/5 um2 + 1/100 um2)
+     - 2.00 %
+   * - 3 sigma
+     - 6.00 %
+   * - upper bound of a 40-sample sigma at 99 % confidence, sqrt(62.43/39)
+       from the chi-square quantile of 39 degrees of freedom
+     - 1.265
+   * - limit, 6.00 % x 1.265
+     - 7.6 %
+
+Mirror figures
+~~~~~~~~~~~~~~
+
+All figures below come from one ``signoff run signoff/primitives.toml`` at
+commit e4df266, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
+faults passed, lock, lef, rebuilt and goals were not applicable).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - tail_mirror systematic ratio error, worst of 7 corners (ff_fastrc)
+     - -0.085 %
+     - within +/- 0.5 %
+   * - tail_mirror systematic ratio error, best of 7 corners (ss_slowrc)
+     - -0.079 %
+     -
+   * - tail_mirror ratio error, mean +/- 3 sigma over 40 samples at tt
+     - -6.55 to +6.80 %
+     - within +/- 7.6 %
+   * - tail_mirror area
+     - 895 um2
+     -
+   * - tail_mirror wiring capacitance (rc extraction)
+     - 104.8 fF
+     -
+
+The 40 samples give a sigma of 2.23 % about a mean of 0.13 %, 11 % above
+the 2.00 % from A_VT by hand. Output gm/gds lies between 24.9 and 26.9 over
+the corners (``signoff sim signoff/primitives.toml mirror_ratio``).
+
+The systematic error comes from the wiring. An operating point of the
+extracted netlist at tt puts the unit sources 0.53 to 0.68 mV above the S
+pin. The mean output Vgs lies 41 uV below the reference's, and the mean
+output Vds 0.69 mV below it, which gives about -0.05 % and -0.03 %.
+
 Layout checker
 --------------
 

@@ -18,6 +18,9 @@ proc build_all {} {
     # OP-AMP TAIL MIRROR, 20 uA TO 400 uA
     mirror::build tail_mirror sg13_lv_nmos 5 1 {R 1 A 20} AAAAAAA/AAARAAA/AAAAAAA
 
+    # PMOS MIRROR WITH TWO OUTPUTS IN ONE ROW
+    mirror::build mirror_p1 sg13_lv_pmos 4 1 {R 2 A 4 B 4} BARAB
+
     # RINGS ON THEIR OWN
     guard_ring::build ring_p p sg13_lv_nmos 2 0.5
     guard_ring::build ring_n n sg13_lv_pmos 2 0.5

@@ -111,7 +111,7 @@ proc mirror::build {name device w l counts pattern} {
     }
     set gate_low [expr {$py2 + 90 + $narrow / 2}]
     set gate_track [list G $gate_low [expr {$gate_low + $narrow}]]
-    set row_pitch [expr {$gate_low + $narrow + 2 * $space - ($top + $space)}]
+    set row_pitch [expr {[lindex $gate_track 2] - [lindex $tracks end 1] + 2 * $space}]
 
     # Straps from the array outwards, the high-current ones wide
     set straps [list S $source_strap]
@@ -215,8 +215,8 @@ proc mirror::build {name device w l counts pattern} {
     }
 
     # PORTS
-    # Labels sit halfway up the straps, so the extracted port nodes lie
-    # between the rows and no row is fed from the far end alone
+    # Labels halfway up the straps, so the rows above and below the middle
+    # one draw their current over equal lengths of strap
     set order [list G {*}[lmap letter $outputs {string cat D $letter}] S B]
     set y_mid [expr {(($y_low + $y_high) / 2 / 10) * 10}]
     foreach net $order {
