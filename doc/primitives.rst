@@ -127,7 +127,7 @@ Mirror figures
 ~~~~~~~~~~~~~~
 
 All figures below come from one ``signoff run signoff/primitives.toml`` at
-commit e4df266, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
+commit d8768a7, which ended in SIGNOFF PASS (drc, lvs, pex, spec and the four
 faults passed, lock, lef, rebuilt and goals were not applicable).
 
 .. list-table::
@@ -151,14 +151,17 @@ faults passed, lock, lef, rebuilt and goals were not applicable).
    * - tail_mirror wiring capacitance (rc extraction)
      - 104.8 fF
      -
+   * - mirror_p1 area
+     - 455 um2
+     -
 
 The 40 samples give a sigma of 2.23 % about a mean of 0.13 %, 11 % above
 the 2.00 % from A_VT by hand. Output gm/gds lies between 24.9 and 26.9 over
 the corners (``signoff sim signoff/primitives.toml mirror_ratio``).
 
-The systematic error comes from the wiring. An operating point of the
-extracted netlist at tt puts the unit sources 0.53 to 0.68 mV above the S
-pin. The mean output Vgs lies 41 uV below the reference's, and the mean
+The systematic error comes from the wiring. An ngspice operating point of
+``build/extracted/tail_mirror.spice`` at tt, with 20 uA into G and DA held at
+v(G), puts the unit sources 0.53 to 0.68 mV above the S pin. The mean output Vgs lies 41 uV below the reference's, and the mean
 output Vds 0.69 mV below it, which gives about -0.05 % and -0.03 %.
 
 Layout checker
