@@ -161,8 +161,9 @@ the corners (``signoff sim signoff/primitives.toml mirror_ratio``).
 
 The systematic error comes from the wiring. An ngspice operating point of
 ``build/extracted/tail_mirror.spice`` at tt, with 20 uA into G and DA held at
-v(G), puts the unit sources 0.53 to 0.68 mV above the S pin. The mean output Vgs lies 41 uV below the reference's, and the mean
-output Vds 0.69 mV below it, which gives about -0.05 % and -0.03 %.
+v(G), puts the unit sources 0.53 to 0.68 mV above the S pin. The mean
+output Vgs lies 41 uV below the reference's, and the mean output Vds
+0.69 mV below it, which gives about -0.05 % and -0.03 %.
 
 Layout checker
 --------------
