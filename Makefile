@@ -10,8 +10,12 @@ CHECK_pair   = -centroid "DA DB" -dummies -ring p
 CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
+CHECK_tail_mirror = -centroid "G:1 DA:20" -order "R:G A:DA" -dummies -ring p
+CHECK_mirror_p1 = -centroid "G:2 DA:4 DB:4" -order "R:G A:DA B:DB" -dummies -ring n
+CHECK_rin    = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
+CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
 CHECK_reset_switch = -dummies -ring p -ring n
-CHECKED_CELLS = pair pair_p1 ring_p ring_n reset_switch
+CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
 .PHONY: all layout check-layout signoff test clean
 .SECONDARY:

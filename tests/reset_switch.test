@@ -247,14 +247,15 @@ test switch-symbol-xschem {xschem netlists the symbol with the subcircuit's pins
     regexp -line -inline {^x1 .*$} [read_text [file join $schematic top.spice]]
 } -result {{x1 net1 net2 net3 net4 net5 net6 reset_switch}}
 
-test switch-dummies {the flattened switch passes the dummy check} -body {
+test switch-layout-check {the flattened switch passes the dummy check and both ring checks} -body {
     catch {
         exec [info nameofexecutable] [file join $::root checks layout.tcl] \
             -mag [file join $folder reset_switch_flat.mag] -ext [file join $folder reset_switch_flat.ext] \
-            -dummies 2>@1
+            -dummies -ring p -ring n 2>@1
     } result
-    list [regexp {dummies: 2 rows, 27 devices} $result] [lindex [split $result "\n"] end]
-} -result {1 {layout check PASS}}
+    list [regexp {dummies: 2 rows, 27 devices} $result] [regexp {ring p: .* 12 gates enclosed} $result] \
+        [regexp {ring n: .* 15 gates enclosed} $result] [lindex [split $result "\n"] end]
+} -result {1 1 1 {layout check PASS}}
 
 # ON-RESISTANCE
 
