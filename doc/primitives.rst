@@ -544,7 +544,7 @@ Switch figures
 ~~~~~~~~~~~~~~
 
 All figures below come from one ``signoff run signoff/primitives.toml`` at
-commit b39fdd3, which ended in SIGNOFF PASS (drc, lvs, pex, spec and faults
+commit e9c0cd0, which ended in SIGNOFF PASS (drc, lvs, pex, spec and faults
 passed, lock, lef, rebuilt and goals were not applicable).
 
 .. list-table::
