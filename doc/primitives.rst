@@ -484,11 +484,11 @@ corners.
 
 We chose 10/13. Its R_on stays at a quarter of the limit at ss, and the net
 injection stays within 1.5 fC at every corner. Doubling the switch about
-halves the residue, but it nearly doubles the corner spread of the injection and
-doubles the junction capacitance on both op-amp nodes. R_on at ss then falls
-only to 133 Ohm, of which the wiring is 18 Ohm (115 Ohm with the extracted
-wiring resistors shorted). The integrator's simulation of the held-input
-case makes the final choice. The 5/7 and 20/26 rows come from
+halves the residue, but it nearly doubles the corner spread of the
+injection and doubles the junction capacitance on both op-amp nodes. R_on at
+ss then falls only to 133 Ohm, of which the wiring is 18 Ohm (115 Ohm with
+the extracted wiring resistors shorted). The integrator's simulation of the
+held-input case makes the final choice. The 5/7 and 20/26 rows come from
 ``signoff sim signoff/primitives.toml reset_switch`` at commit b39fdd3, with
 the unit counts in ``build.tcl`` changed for the run and not kept.
 
