@@ -1168,21 +1168,7 @@ proc check_order {map devices nets properties} {
     }
 
     # Rows within one grid step in y
-    set rows {}
-    set row {}
-    set start {}
-    foreach device [sort_by cy $placed] {
-        set y [dict get $device cy]
-        if {$row ne {} && [fraction_compare [fraction_difference $y $start] [list $::limit 1]] > 0} {
-            lappend rows $row
-            set row {}
-        }
-        if {$row eq {}} {
-            set start $y
-        }
-        lappend row $device
-    }
-    lappend rows $row
+    set rows [lines [lmap device $placed {dict set device cross [dict get $device cy]}]]
     set found [join [lmap row $rows {join [lmap device [sort_by cx $row] {dict get $device letter}] ""}] /]
 
     set line "unit order: the layout has $found, the cell claims $claim"

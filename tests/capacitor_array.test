@@ -17,8 +17,9 @@ set kit [file join $pdk_root ihp-sg13g2 libs.tech ngspice]
 set scratch [exec mktemp -d -t capacitor_array.XXXXXX]
 set runs 0
 
-namespace eval prim {}
-source [file join $primitives capacitor_array.tcl]
+foreach part {common capacitor_array} {
+    source [file join $primitives $part.tcl]
+}
 
 # MAGIC RUNS
 

@@ -9,10 +9,12 @@ if {![info exists env(PDK_ROOT)]} {
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
 # Magic runs in a scratch folder, never in the repository
-configure -tmpdir [exec mktemp -d -t generators.XXXXXX]
+set scratch [exec mktemp -d -t generators.XXXXXX]
+configure -tmpdir $scratch
 
-namespace eval prim {}
-source [file join $primitives pair.tcl]
+foreach part {common pair} {
+    source [file join $primitives $part.tcl]
+}
 
 # MAGIC RUNS
 
@@ -189,3 +191,4 @@ test ring-kind {a ring kind other than p or n stops the build} -body {
 } -result {1 1}
 
 cleanupTests
+file delete -force $scratch

@@ -14,8 +14,9 @@ set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 # Magic and ngspice run in a scratch folder, never in the repository
 configure -tmpdir [exec mktemp -d -t mirror.XXXXXX]
 
-namespace eval prim {}
-source [file join $primitives mirror.tcl]
+foreach part {common mirror} {
+    source [file join $primitives $part.tcl]
+}
 
 # HELPERS
 

@@ -16,8 +16,9 @@ set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magic
 configure -tmpdir [exec mktemp -d -t reset_switch.XXXXXX]
 set runs 0
 
-namespace eval prim {}
-source [file join $primitives reset_switch.tcl]
+foreach part {common reset_switch} {
+    source [file join $primitives $part.tcl]
+}
 
 # MAGIC RUNS
 

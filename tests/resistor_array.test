@@ -15,7 +15,6 @@ set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 # Magic and ngspice run in a scratch folder, never in the repository
 configure -tmpdir [exec mktemp -d -t resistor_array.XXXXXX]
 
-namespace eval prim {}
 foreach part {common resistor_array} {
     source [file join $primitives $part.tcl]
 }

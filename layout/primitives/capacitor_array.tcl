@@ -15,17 +15,9 @@ namespace eval capacitor_array {
 
 # Core rows from the pattern, checked, first row at the bottom
 proc capacitor_array::rows {pattern} {
-    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
-        error "capacitor_array: pattern '$pattern' may hold only capital letters and / between rows"
-    }
+    set rows [prim::pattern_rows capacitor_array $pattern A-Z "capital letters"]
     if {[string first D $pattern] >= 0} {
         error "capacitor_array: pattern '$pattern' uses D, the letter of the dummy ring"
-    }
-    set rows [split $pattern /]
-    foreach row $rows {
-        if {[string length $row] != [string length [lindex $rows 0]]} {
-            error "capacitor_array: rows of pattern '$pattern' differ in length"
-        }
     }
     if {[llength [letters $rows]] < 2} {
         error "capacitor_array: pattern '$pattern' needs two or more capacitors"

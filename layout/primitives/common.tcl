@@ -100,6 +100,41 @@ proc prim::unit_shapes {path gate} {
         [expr {$gx2 - $cx}] [expr {$gy2 - $cy}]]]
 }
 
+# Gate layer of a unit device, whose finger width the gm/ID tables must cover
+proc prim::unit_gate {who device w} {
+    switch -- $device {
+        sg13_lv_nmos {set gate nmos}
+        sg13_lv_pmos {set gate pmos}
+        default {error "$who: device must be sg13_lv_nmos or sg13_lv_pmos, not '$device'"}
+    }
+    if {$w > 5} {
+        error "$who: unit finger width $w um is over 5 um"
+    }
+    return $gate
+}
+
+# Rows of a pattern, each of the same length, after its letters are checked
+proc prim::pattern_rows {who pattern letters text} {
+    set expression [string map [list @ $letters] {^[@]+(/[@]+)*$}]
+    if {![regexp $expression $pattern]} {
+        error "$who: pattern '$pattern' may hold only $text and / between rows"
+    }
+    set rows [split $pattern /]
+    foreach row $rows {
+        if {[string length $row] != [string length [lindex $rows 0]]} {
+            error "$who: rows of pattern '$pattern' differ in length"
+        }
+    }
+    return $rows
+}
+
+# Unit pitch: outer strip edges plus 0.46 um, rounded up to 50 nm
+proc prim::unit_pitch {shapes} {
+    lassign [dict get $shapes left] lx1
+    lassign [dict get $shapes right] - - rx2
+    expr {(($rx2 - $lx1 + 92 + 9) / 10) * 10}
+}
+
 proc prim::save_cell {name} {
     variable outdir
     file mkdir $outdir

@@ -16,15 +16,7 @@ proc mirror::outputs {pattern} {
 # Letters of each row: every row of the pattern repeated so that each
 # letter gets the unit count that counts gives it
 proc mirror::rows {pattern counts} {
-    if {![regexp {^[A-CE-Z]+(/[A-CE-Z]+)*$} $pattern]} {
-        error "mirror: pattern '$pattern' may hold only R, output letters other than D and R, and / between rows"
-    }
-    set rows [split $pattern /]
-    foreach row $rows {
-        if {[string length $row] != [string length [lindex $rows 0]]} {
-            error "mirror: rows of pattern '$pattern' differ in length"
-        }
-    }
+    set rows [prim::pattern_rows mirror $pattern A-CE-Z "R, output letters other than D and R,"]
     if {[regexp -all R $pattern] == 0 || [outputs $pattern] eq {}} {
         error "mirror: pattern '$pattern' needs R and at least one output letter"
     }
@@ -72,14 +64,7 @@ proc mirror::build {name device w l counts pattern} {
     variable drain_strap
     variable margin
 
-    switch -- $device {
-        sg13_lv_nmos {set gate nmos}
-        sg13_lv_pmos {set gate pmos}
-        default {error "mirror: device must be sg13_lv_nmos or sg13_lv_pmos, not '$device'"}
-    }
-    if {$w > 5} {
-        error "mirror: unit finger width $w um is over 5 um"
-    }
+    set gate [prim::unit_gate mirror $device $w]
     set kind [expr {$gate eq "nmos" ? "p" : "n"}]
     set rows [rows $pattern $counts]
     set outputs [outputs $pattern]
@@ -93,7 +78,7 @@ proc mirror::build {name device w l counts pattern} {
     lassign [dict get $shapes right] rx1 ry1 rx2 ry2
     lassign [dict get $shapes pad] px1 py1 px2 py2
 
-    set pitch [expr {(($rx2 - $lx1 + 92 + 9) / 10) * 10}]
+    set pitch [prim::unit_pitch $shapes]
     set gate_bottom [lindex [dict get $shapes gate] 1]
 
     # Tracks of one row as {net low high} relative to its gate centre line.

@@ -8,15 +8,7 @@ namespace eval pair {
 # Letters of each row: the pattern's rows repeated until each device has
 # its units
 proc pair::rows {pattern units} {
-    set rows [split $pattern /]
-    if {![regexp {^[AB]+(/[AB]+)*$} $pattern]} {
-        error "pair: pattern '$pattern' may hold only A, B and / between rows"
-    }
-    foreach row $rows {
-        if {[string length $row] != [string length [lindex $rows 0]]} {
-            error "pair: rows of pattern '$pattern' differ in length"
-        }
-    }
+    set rows [prim::pattern_rows pair $pattern AB "A, B"]
     set per_pattern [regexp -all A $pattern]
     if {$per_pattern == 0 || [regexp -all B $pattern] != $per_pattern} {
         error "pair: pattern '$pattern' must hold as many A as B"
@@ -40,14 +32,7 @@ proc pair::build {name device w l units pattern} {
     variable margin
     variable nets
 
-    switch -- $device {
-        sg13_lv_nmos {set gate nmos}
-        sg13_lv_pmos {set gate pmos}
-        default {error "pair: device must be sg13_lv_nmos or sg13_lv_pmos, not '$device'"}
-    }
-    if {$w > 5} {
-        error "pair: unit finger width $w um is over 5 um"
-    }
+    set gate [prim::unit_gate pair $device $w]
     set kind [expr {$gate eq "nmos" ? "p" : "n"}]
     set rows [rows $pattern $units]
 
@@ -60,7 +45,7 @@ proc pair::build {name device w l units pattern} {
     lassign [dict get $shapes right] rx1 ry1 rx2 ry2
     lassign [dict get $shapes pad] px1 py1 px2 py2
 
-    set pitch [expr {(($rx2 - $lx1 + 92 + 9) / 10) * 10}]
+    set pitch [prim::unit_pitch $shapes]
     set strip_bottom [expr {min($ly1, $ry1)}]
     set gate_bottom [lindex [dict get $shapes gate] 1]
     set bottom_first [expr {min($strip_bottom, $gate_bottom) - 100 - $track_pitch / 2}]

@@ -114,9 +114,7 @@ proc reset_switch::build {name w l nmos_units pmos_units} {
         set unit($kind) ${name}_${kind}unit
         prim::unit_cell $unit($kind) $device $w $l
         set shapes($kind) [prim::unit_shapes [file join $prim::outdir $unit($kind).mag] $gate]
-        lassign [dict get $shapes($kind) left] lx1
-        lassign [dict get $shapes($kind) right] - - rx2
-        dict set shapes($kind) pitch [expr {(($rx2 - $lx1 + 92 + 9) / 10) * 10}]
+        dict set shapes($kind) pitch [prim::unit_pitch $shapes($kind)]
     }
 
     cellname create $name
