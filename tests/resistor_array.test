@@ -460,3 +460,4 @@ test bench-not-a-number {a figure that is not a number is an error} -body {
 } -result {RIN NOT_A_NUMBER}
 
 cleanupTests
+file delete -force [configure -tmpdir]

@@ -589,6 +589,14 @@ cell tg_nmos_only "tg_good without its PMOS devices, both rings kept" $nmos [dic
 
 # DAMAGED COPIES
 
+# Last line cut where marker first appears in it, newline kept
+proc cut_last_line {text marker} {
+    set lines [split [string trimright $text "\n"] "\n"]
+    set last [lindex $lines end]
+    set cut [string first $marker $last]
+    string cat [join [lrange $lines 0 end-1] "\n"] "\n" [string range $last 0 $cut-1] "\n"
+}
+
 damage good.mag good_no_end.mag "good.mag without its last three lines" {
     string cat [join [lrange [split $text "\n"] 0 end-4] "\n"] "\n"
 }
@@ -619,10 +627,7 @@ damage good.ext good_cut_line.ext "good.ext cut in the middle of its last line" 
     string range $text 0 end-40
 }
 damage good.ext good_cut_field.ext "last device line cut after its gate net, newline kept" {
-    set lines [split [string trimright $text "\n"] "\n"]
-    set last [lindex $lines end]
-    set cut [string first "200 0" $last]
-    string cat [join [lrange $lines 0 end-1] "\n"] "\n" [string range $last 0 $cut-1] "\n"
+    cut_last_line $text "200 0"
 }
 damage good.ext good_scale.ext "scale 1000 1 1" {
     string map {"scale 1000 1 0.5" "scale 1000 1 1"} $text
@@ -672,10 +677,7 @@ damage good.ext good_stale.ext "timestamp one second later than the .mag" {
 }
 
 damage res_good.ext res_cut_line.ext "last rppd line cut after its body net, newline kept" {
-    set lines [split [string trimright $text "\n"] "\n"]
-    set last [lindex $lines end]
-    set cut [string first " 0 0 " $last]
-    string cat [join [lrange $lines 0 end-1] "\n"] "\n" [string range $last 0 $cut-1] "\n"
+    cut_last_line $text " 0 0 "
 }
 damage cap_good.ext cap_cut_line.ext "last cap_cmim line without its bottom plate area, newline kept" {
     regsub { 1000000,4000\n$} $text "\n"
