@@ -3,7 +3,7 @@ Design review
 
 This is our record of the findings of the first design review (DR1 to DR9) and of how each one is covered. Every fix below is the one adopted in the architecture plan.
 
-Today the project holds the common-centroid NMOS input pair, the guard ring, our layout checker and the pair's offset bench. The op-amp, the sizing code, the gm/ID tables and the loop, ac, noise, cmstep, startup and integrator benches are not built yet, so no finding is covered by a run so far. The last column names the test that the plan gives for each finding.
+Today the project holds the six primitives (input pair, tail mirror, R_IN and C_INT arrays, reset switch, guard ring), our layout checker and a characterisation bench for each of them. The op-amp, the sizing code, the gm/ID tables and the loop, ac, noise, cmstep, startup and integrator benches are not built yet, so no finding is covered by a run so far. The primitives prepare two fixes, as noted in the table. The last column names the test that the plan gives for each finding.
 
 Findings of the first design review
 -----------------------------------
@@ -26,7 +26,7 @@ Findings of the first design review
      - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
      - high
      - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
-     - not built yet: tail-width ``[[fault]]`` must fail spec unity_gain, and the sizing prediction of the faulted figure must lie within 10 % of the ac bench on the patched copy at tt.
+     - not built yet: tail-width ``[[fault]]`` must fail spec unity_gain, and the sizing prediction of the faulted figure must lie within 10 % of the ac bench on the patched copy at tt. The tail mirror primitive ``tail_mirror`` draws the tail as 20 units of 5/1 um against one reference unit, so a quarter of the tail is a count of 5 with the reference unchanged.
    * - DR3
      - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
      - high
@@ -83,7 +83,7 @@ A second reading of the plan found two benches that, as described, would pass a 
    * - reset, reset_residue
      - R_IN stays connected, so in reset the input current flows through the reset switches and the output rests at Vin x Ron/R_IN. A 50 mV input (full scale at gain 8) with Ron = 500 Ohm leaves 12.5 mV against the 1 mV limit. A bench whose input stops at T_INT reads almost zero with the same switch.
      - Hold the full-scale input on R_IN for the whole reset phase, in both polarities, and state what the DAC current does during reset. Size the reset switch from this case (Ron below about 40 Ohm at 0.7 V).
-     - not built yet, listed in the pending list.
+     - not built yet, listed in the pending list. The reset switch primitive has 127 Ohm at tt and 247 Ohm at ss (the signoff run of the primitives named in the primitives note), which with the input held would leave 3.2 to 6.2 mV. The reset bench must therefore choose between a 20 to 40 Ohm switch and the reference's stage-output shorts.
 
 Simulations of the two cases
 ----------------------------

@@ -35,6 +35,57 @@ The op-amp input pair is drawn as ``pair`` (sg13_lv_nmos, 8 units of
 (sg13_lv_pmos, 4 units of 4/1 um, one ``ABBA`` row) exercises the PMOS and
 single-row paths and is checked for drc and lvs only.
 
+Pair offset bench
+~~~~~~~~~~~~~~~~~
+
+``benches/pair_offset.sp`` holds both drains at 0.7 V, sinks 400 uA from the
+source and moves GB until the two drain currents are equal. The offset is
+v(GB) - v(GA). The loop's drive is clamped to 0.1 V, because an unclamped
+loop with mismatch settles near -12 V, where gate-induced drain leakage of
+side B balances the currents. ``tests/pair_offset.test`` runs the bench on
+stand-ins with a planted 1 mV offset on either side and a 3 mV offset, and
+the bench reads them within 1 uV.
+
+The limit of the mismatch row follows from A_VT = 3.9 mV um on 20 um2 a
+device: sigma of the difference is 1.23 mV and 3 sigma 3.7 mV, under the
+5 mV limit with room for the 11 % uncertainty of 40 samples.
+
+Pair figures
+~~~~~~~~~~~~
+
+All figures below come from one ``signoff run signoff/primitives.toml`` at
+commit 52083ec, which ended in SIGNOFF PASS (drc, lvs, pex, spec, lock and
+the three faults passed, lef, rebuilt and goals were not applicable).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - pair systematic offset, worst of 7 corners (ff_fastrc)
+     - -0.45 uV
+     - within +/- 100 uV
+   * - pair systematic offset, tt
+     - -0.44 uV
+     -
+   * - pair offset, mean +/- 3 sigma over 40 samples at tt
+     - -3.05 to +3.62 mV
+     - at most 5 mV
+   * - pair area
+     - 506 um2
+     -
+   * - pair wiring capacitance (rc extraction, 168 resistors)
+     - 71.6 fF
+     -
+   * - pair_p1, ring_p, ring_n area
+     - 329, 18.8, 24.1 um2
+     -
+
+The 40 samples give a sigma of 1.11 mV about a mean of 0.29 mV, against
+1.23 mV from A_VT by hand, so the sample sigma lies within 10 % of the hand
+value.
+
 Guard ring
 ----------
 
@@ -642,53 +693,3 @@ judge is never passed over.
 and leaves out the ``magscale`` line when every coordinate is even, and the
 checker doubles such coordinates.
 
-Characterisation
-----------------
-
-``benches/pair_offset.sp`` holds both drains at 0.7 V, sinks 400 uA from the
-source and moves GB until the two drain currents are equal. The offset is
-v(GB) - v(GA). The loop's drive is clamped to 0.1 V, because an unclamped
-loop with mismatch settles near -12 V, where gate-induced drain leakage of
-side B balances the currents. ``tests/pair_offset.test`` runs the bench on
-stand-ins with a planted 1 mV offset on either side and a 3 mV offset, and
-the bench reads them within 1 uV.
-
-The limit of the mismatch row follows from A_VT = 3.9 mV um on 20 um2 a
-device: sigma of the difference is 1.23 mV and 3 sigma 3.7 mV, under the
-5 mV limit with room for the 11 % uncertainty of 40 samples.
-
-Sign-off figures
-----------------
-
-All figures below come from one ``signoff run signoff/primitives.toml`` at
-commit 52083ec, which ended in SIGNOFF PASS (drc, lvs, pex, spec, lock and
-the three faults passed, lef, rebuilt and goals were not applicable).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Limit
-   * - pair systematic offset, worst of 7 corners (ff_fastrc)
-     - -0.45 uV
-     - within +/- 100 uV
-   * - pair systematic offset, tt
-     - -0.44 uV
-     -
-   * - pair offset, mean +/- 3 sigma over 40 samples at tt
-     - -3.05 to +3.62 mV
-     - at most 5 mV
-   * - pair area
-     - 506 um2
-     -
-   * - pair wiring capacitance (rc extraction, 168 resistors)
-     - 71.6 fF
-     -
-   * - pair_p1, ring_p, ring_n area
-     - 329, 18.8, 24.1 um2
-     -
-
-The 40 samples give a sigma of 1.11 mV about a mean of 0.29 mV, against
-1.23 mV from A_VT by hand, so the sample sigma lies within 10 % of the hand
-value.

@@ -2,7 +2,7 @@
 
 sontile is the gain stage of a continuous-time-input pipeline ADC on IHP SG13G2 at 1.2 V. The stage is a fully differential resetting integrator around a two-stage feed-forward op-amp. Its matched devices come from primitives that Magic Tcl generators draw on the kit's technology, and our own layout checker proves what extraction cannot (common centroid, dummies, closed guard rings).
 
-Today the repository holds the first two primitives, the common-centroid differential pair and the guard ring, with the layout checker and the pair's offset bench. Everything still to be built is listed in `signoff/pending`.
+Today the repository holds all six primitives (common-centroid differential pair, interdigitated current mirror, rppd resistor array, cap_cmim capacitor array, reset switch and guard ring), the layout checker and a characterisation bench for each characterised cell. Everything still to be built is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -21,7 +21,7 @@ The project needs the command `signoff`, which is installed on the machine and i
 
 | Configuration | Cells | Rows |
 |---|---|---|
-| `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `pair_p1` (PMOS pair in one ABBA row), `ring_p` and `ring_n` (guard rings around one device) | systematic and 3-sigma offset of the pair |
+| `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 400 uA, 1 and 20 units of 5/1 um), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
 
 The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are copies of the project's locked specification and are never edited here.
 
@@ -29,7 +29,7 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 
 | Folder | Content |
 |---|---|
-| `layout/primitives/` | generators (`pair.tcl`, `guard_ring.tcl`), shared drawing code, `build.tcl` that draws the sign-off cells |
+| `layout/primitives/` | generators (`pair.tcl`, `mirror.tcl`, `resistor_array.tcl`, `capacitor_array.tcl`, `reset_switch.tcl`, `guard_ring.tcl`), shared drawing code, `build.tcl` that draws the sign-off cells |
 | `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |
 | `checks/layout.tcl` | layout checker (tclsh) |
 | `benches/` | sign-off benches |
