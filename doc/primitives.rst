@@ -316,6 +316,14 @@ to 19 Ohm between each port and its strip and about 25 Ohm across each link,
 on top of the model's own end term. The substrate net of that trial held
 resistors of 1e9 Ohm and more, so we keep c for this cell.
 
+Much of that 4.4 % is likely counted twice. The kit's rppd subcircuit holds
+the head and contact resistance in its end term (rzspec = 35 Ohm um over w),
+and takes off only rqrc = 4.5 Ohm um over w when its postsim parameter is set
+for an extracted netlist. Magic's rc style adds its own 15 Ohm for each poly
+contact and the salicided head on top. We have not split the 25 Ohm of a link
+into contacts, heads and metal, so the wire resistance that c leaves out is
+not known to better than this bound.
+
 Capacitor array
 ---------------
 
