@@ -508,6 +508,11 @@ test layout-res-turned {the rppd row turned by 90 degrees keeps its rows across 
     list $status $last
 } -result {0 {layout check PASS}}
 
+test layout-res-turned-order {the rppd row turned by 90 degrees keeps its claimed order} -body {
+    lassign [case res_turned -order {A:A1 B:B1}] status last
+    list $status $last
+} -result {0 {layout check PASS}}
+
 test layout-res-cut-line {an rppd line cut after its body net fails} -body {
     lassign [check -mag [file join $cases res_good.mag] -ext [file join $cases res_cut_line.ext] -dummies] status last
     list $status [string match "*has 11 fields, a resistor device line needs 19" $last]
@@ -585,6 +590,13 @@ test layout-mirror-good {one reference unit centred among 20 outputs passes at 1
     lassign [case mirror_good -centroid {G:1 DA:20} -dummies -ring p] status last output
     list $status [verdict $output centroid] [verdict $output dummies]
 } -result {0 pass pass}
+
+# Gate centres at x = 400 k + 50 and y = 1500 j + 500 units. The outputs fill
+# columns 1 to 7 of three rows, so both means are x 1650, y 2000 units.
+test layout-mirror-hand {mirror centroids against the hand values} -body {
+    lassign [case mirror_good -centroid {G:1 DA:20}] status last output
+    regexp {G \(8.25000, 10.00000\) um 1 unit, DA \(8.25000, 10.00000\) um 20 units} $output
+} -result 1
 
 test layout-mirror-order {the ratio is read per member, in either order} -body {
     list [lindex [case mirror_good -centroid {DA:20 G:1}] 0] [lindex [case mirror_good -centroid {G:20 DA:1}] 0]
