@@ -83,7 +83,7 @@ A second reading of the plan found two benches that, as described, would pass a 
    * - reset, reset_residue
      - R_IN stays connected, so in reset the input current flows through the reset switches and the output rests at Vin x Ron/R_IN. A 50 mV input (full scale at gain 8) with Ron = 500 Ohm leaves 12.5 mV against the 1 mV limit. A bench whose input stops at T_INT reads almost zero with the same switch.
      - Hold the full-scale input on R_IN for the whole reset phase, in both polarities, and state what the DAC current does during reset. Size the reset switch from this case (Ron below about 40 Ohm at 0.7 V).
-     - not built yet, listed in the pending list. The reset switch primitive has 127 Ohm at tt and 247 Ohm at ss (the signoff run of the primitives named in the primitives note), which with the input held would leave 3.2 to 6.2 mV. The reset bench must therefore choose between a 20 to 40 Ohm switch and the reference's stage-output shorts.
+     - not built yet, listed in the pending list. The reset switch primitive has 127 Ohm at tt and 247 Ohm at ss (see Sign-off of the primitives in the primitives note), which with the input held would leave 3.2 to 6.2 mV. The reset bench must therefore choose between a 20 to 40 Ohm switch and the reference's stage-output shorts.
 
 Simulations of the two cases
 ----------------------------

@@ -701,3 +701,122 @@ judge is never passed over.
 and leaves out the ``magscale`` line when every coordinate is even, and the
 checker doubles such coordinates.
 
+
+Sign-off of the primitives
+--------------------------
+
+The figures below come from one ``signoff run signoff/primitives.toml`` at
+commit 99db24d, which ended in SIGNOFF PASS. drc, lvs and pex passed on all
+nine cells, the eleven spec items passed, and all eight faults were caught.
+The sections above give the figures of the runs in which each primitive was
+built, and they agree with these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst value (corner)
+     - Range over the corners or samples
+     - Limit
+   * - pair_offset_systematic
+     - -0.45 uV (ff_fastrc)
+     - -0.45 to -0.41 uV
+     - within +/- 100 uV
+   * - pair_offset_mismatch
+     - 3.62 mV (tt)
+     - mean +/- 3 sigma, -3.05 to +3.62 mV
+     - at most 5 mV
+   * - mirror_ratio_systematic
+     - -0.085 % (ff_fastrc)
+     - -0.085 to -0.079 %
+     - within +/- 0.5 %
+   * - mirror_ratio_mismatch
+     - 6.80 % (tt)
+     - mean +/- 3 sigma, -6.55 to +6.80 %
+     - within +/- 7.6 %
+   * - rin_value
+     - -3.0e-11 % (ss_slowrc)
+     - 0 at every other corner
+     - within +/- 2 %
+   * - rin_match
+     - 0 %
+     - 0 at every corner
+     - within +/- 0.2 %
+   * - cint_value
+     - 0.61 % (ff_fastrc)
+     - 0.50 to 0.61 %
+     - within +/- 3 %
+   * - cint_match
+     - -1.5e-14 %
+     - 0 to -1.5e-14 %
+     - within +/- 0.2 %
+   * - reset_ron
+     - 247 Ohm (ss_slowrc)
+     - 79 to 247 Ohm
+     - at most 1030 Ohm
+   * - reset_injection
+     - -1.43 fC (fs_lowr_highc)
+     - -1.43 to +0.43 fC
+     - within +/- 12.5 fC
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+     - Extraction
+   * - pair
+     - 506
+     - 71.6
+     - rc, 168 resistors
+   * - tail_mirror
+     - 895
+     - 104.8
+     - rc, 253 resistors
+   * - rin
+     - 327
+     - 29.7
+     - c
+   * - cint
+     - 6853
+     - 187.2
+     - c
+   * - reset_switch
+     - 576
+     - 66.2
+     - rc, 268 resistors
+   * - pair_p1, mirror_p1
+     - 329, 455
+     - 41.7, 53.4
+     - c
+   * - ring_p, ring_n
+     - 18.8, 24.1
+     - 0.7, 1.2
+     - c
+
+The rin and cint match rows read zero because each array is symmetric by
+construction and no mismatch is sampled. They would see a drawing error
+that gives one side more wiring or a different unit, not a process spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - pair_aabb
+     - ``make check-pair``, centroid DA DB off
+   * - ring_gap
+     - ``make check-ring_p``, ring p open
+   * - truncated_extraction
+     - ``make check-pair``, the .ext is truncated
+   * - mirror_unit_moved
+     - ``make check-tail_mirror``, centroid G DA off by 2.2 um in x
+   * - rin_units_swapped
+     - ``make check-rin``, unit order DBABAABBAD in the layout
+   * - cint_ring_side
+     - ``make check-cint``, the right end of a row is a unit
+   * - reset_switch_dummy_on
+     - ``make check-reset_switch``, a row ends in a unit
+   * - reset_switch_undersized
+     - spec reset_ron, 1383 Ohm at ss_slowrc
