@@ -17,7 +17,7 @@ CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -
 CHECK_reset_switch = -dummies -ring p -ring n
 CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
-.PHONY: all layout check-layout signoff test clean
+.PHONY: all layout check-layout signoff test clean gmid-check
 .SECONDARY:
 
 all: layout check-layout signoff
@@ -50,6 +50,10 @@ signoff: layout
 
 test:
 	tclsh tests/all.tcl
+
+# Table look-ups against a direct operating point of every sized device
+gmid-check:
+	tclsh gmid/check.tcl -devices build/sizing/devices.tcl -tables build/gmid
 
 clean:
 	rm -rf build
