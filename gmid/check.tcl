@@ -5,6 +5,7 @@ namespace eval check {
     variable corners {tt ss ff sf fs}
     variable models {sg13_lv_nmos sg13_lv_pmos}
     variable keys {name model w l units id vds vsb}
+    variable optional {vgs}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     # Limits of the table against the direct operating point
@@ -23,6 +24,7 @@ proc check::fail {kind message} {
 
 proc check::read_devices {path} {
     variable keys
+    variable optional
     variable models
     variable number
 
@@ -33,7 +35,7 @@ proc check::read_devices {path} {
     set text [read $f]
     close $f
 
-    # Drop comment lines, the rest is one Tcl list of dicts
+    # Drop comment lines, the rest is one Tcl list of dicts or "set devices" of one
     set kept {}
     foreach line [split $text "\n"] {
         if {[string index [string trimleft $line] 0] ne "#"} {
@@ -43,6 +45,12 @@ proc check::read_devices {path} {
     set text [join $kept "\n"]
     if {![string is list $text]} {
         fail DEVICES "$path is not a Tcl list"
+    }
+    if {[llength $text] == 3 && [lrange $text 0 1] eq "set devices"} {
+        set text [lindex $text 2]
+        if {![string is list $text]} {
+            fail DEVICES "$path sets devices to something that is not a Tcl list"
+        }
     }
     if {[llength $text] == 0} {
         fail DEVICES "$path lists no device"
@@ -57,7 +65,7 @@ proc check::read_devices {path} {
             fail DEVICES "$path device $index is not a dict: $device"
         }
         foreach key [dict keys $device] {
-            if {$key ni $keys} {
+            if {$key ni $keys && $key ni $optional} {
                 fail DEVICES "$path device $index has an unknown key $key"
             }
         }
@@ -81,7 +89,10 @@ proc check::read_devices {path} {
         if {[dict get $device model] ni $models} {
             fail DEVICES "$name has model '[dict get $device model]', not one of $models"
         }
-        foreach key {w l id vds vsb} {
+        foreach key {w l id vds vsb vgs} {
+            if {![dict exists $device $key]} {
+                continue
+            }
             set value [dict get $device $key]
             if {![regexp $number $value]} {
                 fail DEVICES "$name has $key '$value', not a number"

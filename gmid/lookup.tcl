@@ -210,8 +210,7 @@ proc gmid::load {path} {
     set rows [lrange $lines $n $last-1]
     set block [join $rows "\n"]
 
-    # Screen characters first, then let one C-level sum reject any malformed number.
-    # Tcl reads 010 as octal, so a leading zero on an integer is refused too.
+    # Refuse integers with a leading zero too, because Tcl reads 010 as octal
     if {[regexp -indices {[^-+0-9.eE \t\r\n]} $block where]} {
         set at [lindex $where 0]
         set row [expr {[regexp -all "\n" [string range $block 0 $at]] + 1}]

@@ -138,7 +138,14 @@ test gmid_check-devices-comment {comment lines are dropped} -body {
     llength [check::read_devices $path]
 } -result 1
 
+test gmid_check-devices-set {a list written as "set devices" with the sizing vgs reads} -body {
+    set path [write set.tcl "# written by a sizing run\nset devices \{\n    {name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 2.000000e-04 vds 0.200000 vsb 0.200000 vgs 0.416800}\n\}"]
+    lmap device [check::read_devices $path] {dict get $device vgs}
+} -result 0.416800
+
 foreach {label text} {
+    garbled-vgs {{name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 2e-4 vds 0.2 vsb 0.2 vgs 0.4x}}
+    set-other {set sizes {{name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 2e-4 vds 0.2 vsb 0.2}}}
     missing-key {{name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 2e-4 vds 0.2}}
     unknown-key {{name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 2e-4 vds 0.2 vsb 0.2 nf 2}}
     repeated-key {{name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 2e-4 vds 0.2 vsb 0.2 l 1}}
