@@ -17,7 +17,7 @@ CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -
 CHECK_reset_switch = -dummies -ring p -ring n
 CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
-.PHONY: all layout check-layout signoff test clean
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice
 .SECONDARY:
 
 all: layout check-layout signoff
@@ -47,6 +47,34 @@ signoff: layout
 	    signoff run signoff/$$config.toml || status=1; \
 	done; \
 	exit $$status
+
+# GM/ID TABLES
+
+# One ngspice job a device, corner and length, joined into one table a device and corner
+GMID_DEVICES = sg13_lv_nmos sg13_lv_pmos
+GMID_CORNERS = tt ss ff sf fs
+GMID_LENGTHS = 0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 5
+GMID_SOURCES = gmid/sweep.tcl gmid/sweep.sp
+GMID_TABLES = $(foreach d,$(GMID_DEVICES),$(foreach c,$(GMID_CORNERS),build/gmid/$(d)_$(c).tbl))
+
+gmid: $(GMID_TABLES)
+
+build/gmid/run/%/sweep.txt: $(GMID_SOURCES)
+	@mkdir -p build/gmid/run
+	tclsh gmid/sweep.tcl job $(subst /, ,$*) build/gmid/run
+
+define GMID_TABLE
+build/gmid/$(1)_$(2).tbl: $(foreach l,$(GMID_LENGTHS),build/gmid/run/$(1)/$(2)/$(l)/sweep.txt)
+	tclsh gmid/sweep.tcl join $(1) $(2) build/gmid/run $$@
+endef
+$(foreach d,$(GMID_DEVICES),$(foreach c,$(GMID_CORNERS),$(eval $(call GMID_TABLE,$(d),$(c)))))
+
+# Test slices, 5 um and 20 um fingers
+GMID_SLICE = -l '0.5 1' -vsb '0 0.2' -vds '0.1 0.4 0.05' -vgs '0.3 0.8 0.01'
+
+gmid-slice: $(GMID_SOURCES)
+	tclsh gmid/sweep.tcl table sg13_lv_nmos tt tests/cases/gmid/sg13_lv_nmos_tt.tbl $(GMID_SLICE)
+	tclsh gmid/sweep.tcl table sg13_lv_nmos tt tests/cases/gmid/w20/sg13_lv_nmos_tt.tbl -w 20 $(GMID_SLICE)
 
 test:
 	tclsh tests/all.tcl

@@ -1,0 +1,21 @@
+gm/ID sweep of one unit finger
+.lib @MODELS@ @SECTION@
+
+* DEVICE UNDER TEST
+XA1 d g 0 b @DEVICE@ w=@WIDTH@u l=@LENGTH@u ng=1 m=1
+
+* BIAS
+* Source terminal at 0 V. The PMOS sources are turned round, so every sweep runs over magnitudes.
+@SOURCES@
+
+.control
+set num_threads=1
+set wr_singlescale
+set appendwrite
+option numdgt=7
+save @SAVE@
+
+@STEPS@
+.endc
+
+.end
