@@ -53,7 +53,7 @@ signoff: layout
 # One ngspice job a device, corner and length, joined into one table a device and corner
 GMID_DEVICES = sg13_lv_nmos sg13_lv_pmos
 GMID_CORNERS = tt ss ff sf fs
-GMID_LENGTHS = 0.13 0.2 0.3 0.5 0.75 1 1.5 2 3 5
+GMID_LENGTHS := $(shell tclsh gmid/sweep.tcl lengths)
 GMID_SOURCES = gmid/sweep.tcl gmid/sweep.sp
 GMID_TABLES = $(foreach d,$(GMID_DEVICES),$(foreach c,$(GMID_CORNERS),build/gmid/$(d)_$(c).tbl))
 

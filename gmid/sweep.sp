@@ -1,11 +1,12 @@
 gm/ID sweep of one unit finger
 .lib @MODELS@ @SECTION@
+.temp 27
 
 * DEVICE UNDER TEST
 XA1 d g 0 b @DEVICE@ w=@WIDTH@u l=@LENGTH@u ng=1 m=1
 
 * BIAS
-* Source terminal at 0 V. The PMOS sources are turned round, so every sweep runs over magnitudes.
+* Turn the PMOS sources round, so that both devices sweep over magnitudes
 @SOURCES@
 
 .control

@@ -107,10 +107,11 @@ proc sweep::options {arguments} {
                 dict set result w [milli $value]
             }
             -l - -vsb {
-                if {[llength $value] == 0} {
-                    fail BAD_OPTION "$option needs at least one value"
+                set points [lmap v $value {milli $v}]
+                if {[llength $points] == 0 || $points ne [lsort -integer -unique $points]} {
+                    fail BAD_OPTION "$option needs rising values: $value"
                 }
-                dict set result [string range $option 1 end] [lmap v $value {milli $v}]
+                dict set result [string range $option 1 end] $points
             }
             -vds - -vgs {
                 if {[llength $value] != 3} {
@@ -276,7 +277,7 @@ proc sweep::columns {row width} {
     }
     set pi [expr {acos(-1)}]
 
-    # Flicker exponent is 1 in every lv card, so sfl/f
+    # Flicker noise as sfl/f, the lv cards set EF to 1
     set result {}
     foreach value [list \
             [expr {$ids / $width}] \
@@ -295,6 +296,10 @@ proc sweep::columns {row width} {
 
 proc sweep::join_table {device corner folder table grid} {
     variable columns
+
+    # Remove the old table first, so a failed join leaves none
+    file delete $table
+
     set width [expr {[dict get $grid w] / 1000.0}]
     set header [list \
         "gmid table" \
@@ -321,7 +326,7 @@ proc sweep::join_table {device corner folder table grid} {
     }
     lappend lines end
 
-    # Write beside the table and rename, so a failed join leaves no table
+    # Write beside the table and rename, so a cut file never carries its name
     file mkdir [file dirname $table]
     write_text $table.part "[join $lines "\n"]\n"
     file rename -force $table.part $table
@@ -346,6 +351,7 @@ proc sweep::table {device corner table grid} {
 
 proc sweep::main {arguments} {
     set usage "usage: sweep.tcl job DEVICE CORNER L FOLDER ?options?\n\
+       sweep.tcl lengths\n\
        sweep.tcl join DEVICE CORNER FOLDER TABLE ?options?\n\
        sweep.tcl table DEVICE CORNER TABLE ?options?\n\
 options: -w UM -l {UM ...} -vsb {V ...} -vds {START STOP STEP} -vgs {START STOP STEP}"
@@ -367,6 +373,10 @@ options: -w UM -l {UM ...} -vsb {V ...} -vds {START STOP STEP} -vgs {START STOP 
             lassign $arguments device corner folder table
             set rows [join_table $device $corner $folder $table $grid]
             puts "$table: $rows rows"
+        }
+        lengths {
+            variable grid
+            puts [lmap v [dict get $grid l] {plain $v}]
         }
         table {
             if {[llength $arguments] < 3} {
