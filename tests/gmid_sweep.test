@@ -67,6 +67,10 @@ proc table_row {table length vsb vds vgs} {
     return -code error -errorcode {GMID_TEST NO_POINT} "no point $key in $table"
 }
 
+proc point_row {device corner length vsb vds vgs args} {
+    table_row [point_table $device $corner $length $vsb $vds $vgs] $length $vsb $vds $vgs
+}
+
 # One ngspice run of a test deck at one bias, source at SOURCE volts
 proc second_run {deck device corner length vsb vds vgs source} {
     set s [sweep::sign $device]
@@ -91,8 +95,13 @@ proc second_run {deck device corner length vsb vds vgs source} {
 # Job outputs of a two-length grid, made once and copied for each damage
 set join_grid [sweep::options {-l {0.5 1} -vsb {0 0.2} -vds {0.1 0.2 0.05} -vgs {0.5 0.55 0.01}}]
 set join_source [file join $scratch jobs]
-foreach length {500 1000} {
-    sweep::job sg13_lv_nmos tt $length $join_source $join_grid
+set join_failure ""
+if {[catch {
+    foreach length {500 1000} {
+        sweep::job sg13_lv_nmos tt $length $join_source $join_grid
+    }
+} message]} {
+    set join_failure $message
 }
 
 proc damaged_join {damage} {
@@ -127,10 +136,8 @@ set points {
 
 foreach {name point} $points {
     lassign $point device corner length vsb vds vgs source
-    set table [point_table $device $corner $length $vsb $vds $vgs]
-    set row [table_row $table $length $vsb $vds $vgs]
-
     test gmid_sweep-direct-$name "$device id_w, gm_id and ft agree with a direct op and ac run within 1 %" -body {
+        set row [point_row {*}$point]
         set output [second_run direct.sp {*}$point]
         set id [figure $output id]
         set gm [figure $output gm]
@@ -142,6 +149,7 @@ foreach {name point} $points {
     } -result {ok ok ok}
 
     test gmid_sweep-small-signal-$name "$device gm_gds, cgg_w, cdd_w and vdsat agree with a direct op and ac run within 1 %" -body {
+        set row [point_row {*}$point]
         set output [second_run direct.sp {*}$point]
         list \
             [ratio_within [dict get $row gm_gds] [expr {[figure $output gm] / [figure $output gds]}] 0.01] \
@@ -151,6 +159,7 @@ foreach {name point} $points {
     } -result {ok ok ok ok}
 
     test gmid_sweep-noise-$name "$device drain noise at 1 MHz and 100 MHz agrees with .noise within 2 %" -body {
+        set row [point_row {*}$point]
         set output [second_run noise.sp {*}$point]
         list \
             [ratio_within [dict get $row sid_1m] [expr {[figure $output s_1m] / 5}] 0.02] \
@@ -159,8 +168,7 @@ foreach {name point} $points {
 }
 
 test gmid_sweep-noise-flicker {flicker term sets the 1 MHz and 100 MHz columns apart at the NMOS point} -body {
-    lassign [dict get $points nmos] device corner length vsb vds vgs
-    set row [table_row [point_table $device $corner $length $vsb $vds $vgs] $length $vsb $vds $vgs]
+    set row [point_row {*}[dict get $points nmos]]
     expr {[dict get $row sid_1m] > 1.5 * [dict get $row sid_100m]}
 } -result 1
 
@@ -202,6 +210,9 @@ test gmid_sweep-slice-width {committed 20 um slice carries w 20 and more current
 # JOIN
 
 test gmid_sweep-join-whole {undamaged job outputs join into every row} -body {
+    if {$join_failure ne ""} {
+        return $join_failure
+    }
     set folder [file join $scratch join[incr runs]]
     file copy $join_source $folder
     sweep::join_table sg13_lv_nmos tt $folder [file join $folder out.tbl] $join_grid
