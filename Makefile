@@ -80,7 +80,7 @@ test:
 	tclsh tests/all.tcl
 
 # Table look-ups against a direct operating point of every sized device
-gmid-check:
+gmid-check: gmid
 	tclsh gmid/check.tcl -devices build/sizing/devices.tcl -tables build/gmid
 
 clean:

@@ -19,6 +19,13 @@ proc write {name text} {
     return $path
 }
 
+proc contents {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 # Output lines and exit status of one check run
 proc run {devices tables args} {
     set command [list [info nameofexecutable] $::tool -devices $devices -tables $tables {*}$args]
@@ -164,7 +171,7 @@ foreach {label text} {
 }
 
 test gmid_check-devices-truncated {a device list cut inside a device fails} -body {
-    set text [string range [read [open $devices r]] 0 end-20]
+    set text [string range [contents $devices] 0 end-20]
     code {check::read_devices [write truncated.tcl $text]}
 } -result {GMID_CHECK DEVICES}
 
@@ -240,6 +247,27 @@ test gmid_check-wide-slice-relabelled {the 20 um slice labelled 5 um still fails
     lassign [run $devices [relabel $w20 relabelled 5] -corners tt] status lines
     list $status [verdicts $lines]
 } -result {1 {M1 tt miss M2 tt miss M3 tt miss M4 tt miss}}
+
+# Slices from the sweep code itself, NMOS only
+set sweep_w5 [file join $root tests cases gmid]
+set sweep_w20 [file join $root tests cases gmid w20]
+set nmos [write nmos.tcl [join [lrange [split [string trim [contents $devices]] "\n"] 0 1] "\n"]]
+
+test gmid_check-sweep-slice {the sweep's 5 um slice passes at tt} -body {
+    lassign [run $nmos $sweep_w5 -corners tt] status lines
+    list $status [verdicts $lines]
+} -result {0 {M1 tt pass M2 tt pass}}
+
+test gmid_check-sweep-wide-slice {the sweep's 20 um slice fails on its header and its numbers} -body {
+    lassign [run $nmos $sweep_w20 -corners tt] status lines
+    set header 0
+    set numbers 0
+    foreach line [lrange $lines 1 end-1] {
+        incr header [string match "*table finger width 20 um against 5 um drawn*" $line]
+        incr numbers [regexp {vgs outside its limit, id_w outside its limit} $line]
+    }
+    list $status $header $numbers
+} -result {1 2 2}
 
 test gmid_check-missing-corner {a corner without a table cannot be checked} -body {
     set one [write one.tcl {{name M1 model sg13_lv_nmos w 5 l 0.5 units 8 id 200e-6 vds 0.2 vsb 0.2}}]
