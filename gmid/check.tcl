@@ -210,17 +210,15 @@ proc check::direct {device corner folder} {
     puts $f [deck $device $corner]
     close $f
 
-    # Stop a run that hangs in its operating point, so it fails instead
-    set command [list env -C $folder PDK=ihp-sg13g2 PDK_ROOT=$root timeout 300 {*}$program -b deck.sp]
-    set status [catch {exec {*}$command 2>@1} output options]
+    # The gate is swept rather than closed in a loop on the current, because
+    # such a loop spun for minutes at a long PMOS. ngspice's own iteration
+    # limits end a point that does not converge, with an error.
+    set command [list env -C $folder PDK=ihp-sg13g2 PDK_ROOT=$root {*}$program -b deck.sp]
+    set status [catch {exec {*}$command 2>@1} output]
     set f [open [file join $folder run.log] w]
     puts $f $output
     close $f
     if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
-            fail NGSPICE "ngspice did not finish in 300 s"
-        }
         set tail [join [lrange [split [string trim $output] "\n"] end-2 end] " / "]
         fail NGSPICE "ngspice failed, its last lines: $tail"
     }
