@@ -1,0 +1,35 @@
+# written by sizing/ota.tcl, do not edit
+set sizes {
+    M1 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.00021 count 2}
+    M1T {model sg13_lv_nmos w 5 l 1 units 44 id 0.00044 count 1}
+    M2 {model sg13_lv_nmos w 5 l 0.5 units 12 id 0.00021 count 2}
+    M3 {model sg13_lv_pmos w 5 l 3 units 30 id 0.00021 count 2}
+    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.00056 count 2}
+    M5 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.000392 count 2}
+    M5C {model sg13_lv_nmos w 5 l 0.5 units 3 id 0.000168 count 2}
+    MB0 {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
+    MBN {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
+    MBPD {model sg13_lv_pmos w 5 l 1 units 8 id 2e-05 count 1}
+    MBP {model sg13_lv_pmos w 5 l 1 units 8 id 2e-05 count 1}
+    MB2 {model sg13_lv_nmos w 5 l 0.5 units 1 id 2e-05 count 1}
+    MR4N {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
+    MR4 {model sg13_lv_pmos w 5 l 0.3 units 2 id 2e-05 count 1}
+    MC {model sg13_lv_nmos w 5 l 0.5 units 1 id 2e-05 count 4}
+    MCT {model sg13_lv_nmos w 5 l 1 units 4 id 4e-05 count 2}
+    MCD {model sg13_lv_pmos w 5 l 3 units 6 id 4e-05 count 1}
+    MCL {model sg13_lv_pmos w 5 l 3 units 6 id 4e-05 count 1}
+    MO {model sg13_lv_nmos w 5 l 0.5 units 1 id 2e-05 count 2}
+    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 4e-05 count 1}
+    MOP {model sg13_lv_pmos w 5 l 1 units 2 id 2e-05 count 1}
+    MOM {model sg13_lv_pmos w 5 l 1 units 2 id 2e-05 count 1}
+    C_C {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
+    CF {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
+    RB {value 9500 model rppd squares 36.5385 count 1}
+    RF {value 62175.7 model rppd squares 239.137 count 2}
+    RS {value 46675.7 model rppd squares 179.522 count 2}
+    CS {value 5e-14 count 2}
+    VOCM 0.65
+    IBIAS 20e-6
+    currents {unit 1e-05 tail 0.00044 branch 2e-05 first_stage 0.00021 second_stage 0.00056 replica 2e-05 first_cmfb 4e-05 output_cmfb 4e-05}
+    mirrors {tail_mirror {MB0 2 M1T 44} bias_n {MB0 2 MBN 2 MR4N 2 MCT 4 MOT 4} bias_p {MBPD 8 MBP 8} first_cmfb {MCD 6 M3 30} output_cmfb {MOP 2 MOM 2} replica_m4 {MR4 2 M4 56}}
+}
