@@ -17,7 +17,7 @@ CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -
 CHECK_reset_switch = -dummies -ring p -ring n
 CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice sizing
 .SECONDARY:
 
 all: layout check-layout signoff
@@ -75,6 +75,13 @@ GMID_SLICE = -l '0.5 1' -vsb '0 0.2' -vds '0.1 0.4 0.05' -vgs '0.3 0.8 0.01'
 gmid-slice: $(GMID_SOURCES)
 	tclsh gmid/sweep.tcl table sg13_lv_nmos tt tests/cases/gmid/sg13_lv_nmos_tt.tbl $(GMID_SLICE)
 	tclsh gmid/sweep.tcl table sg13_lv_nmos tt tests/cases/gmid/w20/sg13_lv_nmos_tt.tbl -w 20 $(GMID_SLICE)
+
+# SIZING
+
+# Tables, then the sizes and their report, then the table check on the sized devices
+sizing: gmid
+	tclsh sizing/ota.tcl
+	$(MAKE) gmid-check
 
 test:
 	tclsh tests/all.tcl

@@ -901,7 +901,7 @@ proc ota::small_signal {sizes corner mid side} {
 }
 
 # Every figure of one sign-off corner
-proc ota::evaluate {sizes corner} {
+proc ota::evaluate {sizes corner {figures 1}} {
     variable corners
     variable stage
     variable swing
@@ -937,6 +937,9 @@ proc ota::evaluate {sizes corner} {
             lassign [headroom [dict get $p vds] [dict get $p vstar]] margin status
             lappend headroom [list $name $end [dict get $p vds] [dict get $p vstar] $margin $status]
         }
+    }
+    if {!$figures} {
+        return [dict create corner $corner headroom $headroom]
     }
 
     # GAIN
@@ -1009,6 +1012,52 @@ proc ota::evaluate {sizes corner} {
         noise_nv $noise offset_mv $offset supply_ma [expr {$supply * 1e3}] \
         cm_first_mv [expr {([dict get $mid x] - [dict get $bias vref]) * 1e3}] \
         cm_out_mv [expr {($vcm - [dict get $sizes VOCM]) * 1e3}]
+}
+
+# VOCM
+
+# Lowest headroom margin over every device and corner, and where it sits
+proc ota::lowest_margin {sizes} {
+    variable corners
+    set lowest Inf
+    set where ""
+    foreach corner [dict keys $corners] {
+        foreach entry [dict get [evaluate $sizes $corner 0] headroom] {
+            lassign $entry name end vds vstar margin
+            if {$margin < $lowest} {
+                set lowest $margin
+                set where "$name $end $corner"
+            }
+        }
+    }
+    list $lowest $where
+}
+
+# VOCM from 0.60 to 0.70 V with the largest lowest margin; returns the
+# choice and one line a candidate
+proc ota::choose_vocm {} {
+    variable design
+    set best ""
+    set lines {}
+    for {set k 60} {$k <= 70} {incr k} {
+        set vocm [expr {$k / 100.0}]
+        dict set design vocm $vocm
+        if {[catch {lowest_margin [size]} result]} {
+            lappend lines [format "  %.2f V  no operating point: %s" $vocm $result]
+            continue
+        }
+        lassign $result lowest where
+        lappend lines [format "  %.2f V  %4.0f mV at %s" $vocm [expr {$lowest * 1e3}] $where]
+        if {$best eq "" || $lowest > $best_margin} {
+            set best $vocm
+            set best_margin $lowest
+        }
+    }
+    if {$best eq ""} {
+        fail NO_VOCM "no VOCM from 0.60 to 0.70 V gives an operating point"
+    }
+    dict set design vocm $best
+    list $best $lines
 }
 
 # FAULT PREDICTIONS
@@ -1153,6 +1202,19 @@ proc ota::report {sizes results faults} {
         lappend out [line $label $values $format]
     }
     lappend out "[format %-26s {}] rules: gmf/gm1 at least 1.2, zero below 0 (left half-plane), pole ratio at least 2.5, sense ratio at least 10"
+    foreach corner $names {
+        set result [dict get $results $corner]
+        foreach {key sense bound text} {
+            gmf_ratio min 1.2 {gmf below 1.2 gm1}
+            zero_mhz max 0 {Miller zero in the right half-plane}
+            pole_ratio min 2.5 {output pole under 2.5 times the ugf}
+            sense_ratio min 10 {sense divider under ten times the output resistance}
+        } {
+            if {![meets [dict get $result $key] $sense $bound]} {
+                lappend failures "$corner: $text"
+            }
+        }
+    }
     lappend out ""
 
     # FAULTS
@@ -1250,6 +1312,7 @@ proc ota::main {arguments} {
 
     source [file join $root gmid lookup.tcl]
     gmid::use $tables
+    lassign [choose_vocm] vocm candidates
     set sizes [size]
 
     set results [dict create]
@@ -1263,7 +1326,17 @@ proc ota::main {arguments} {
             dict set faults $corner $fault $value
         }
     }
+    # Currents at tt replace the design values, mirrors carry their Vds error
+    set tt [dict get $results tt]
+    set points [dict merge [dict get $tt bias devices] [dict get $tt mid devices]]
+    dict for {name group} $sizes {
+        if {[dict exists $points $name]} {
+            dict set sizes $name id [dict get $points $name id]
+        }
+    }
+
     lassign [report $sizes $results $faults] text failures
+    set text "VOCM, lowest Vds - V* over every device and corner\n[join $candidates \n]\n\n$text"
     if {$failures eq {}} {
         append text "\nRESULT: every device in saturation and every row met at every corner\n"
     } else {

@@ -1,27 +1,27 @@
 # written by sizing/ota.tcl, do not edit
 set sizes {
-    M1 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.00021 count 2}
-    M1T {model sg13_lv_nmos w 5 l 1 units 44 id 0.00044 count 1}
-    M2 {model sg13_lv_nmos w 5 l 0.5 units 12 id 0.00021 count 2}
-    M3 {model sg13_lv_pmos w 5 l 3 units 30 id 0.00021 count 2}
-    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.00056 count 2}
-    M5 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.000392 count 2}
-    M5C {model sg13_lv_nmos w 5 l 0.5 units 3 id 0.000168 count 2}
+    M1 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.000194977 count 2}
+    M1T {model sg13_lv_nmos w 5 l 1 units 44 id 0.000413678 count 1}
+    M2 {model sg13_lv_nmos w 5 l 0.5 units 12 id 0.000194977 count 2}
+    M3 {model sg13_lv_pmos w 5 l 3 units 30 id 0.000194977 count 2}
+    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.000676 count 2}
+    M5 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.000491636 count 2}
+    M5C {model sg13_lv_nmos w 5 l 0.5 units 3 id 0.000184364 count 2}
     MB0 {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
-    MBN {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
-    MBPD {model sg13_lv_pmos w 5 l 1 units 8 id 2e-05 count 1}
-    MBP {model sg13_lv_pmos w 5 l 1 units 8 id 2e-05 count 1}
-    MB2 {model sg13_lv_nmos w 5 l 0.5 units 1 id 2e-05 count 1}
-    MR4N {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
-    MR4 {model sg13_lv_pmos w 5 l 0.3 units 2 id 2e-05 count 1}
-    MC {model sg13_lv_nmos w 5 l 0.5 units 1 id 2e-05 count 4}
-    MCT {model sg13_lv_nmos w 5 l 1 units 4 id 4e-05 count 2}
-    MCD {model sg13_lv_pmos w 5 l 3 units 6 id 4e-05 count 1}
-    MCL {model sg13_lv_pmos w 5 l 3 units 6 id 4e-05 count 1}
-    MO {model sg13_lv_nmos w 5 l 0.5 units 1 id 2e-05 count 2}
-    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 4e-05 count 1}
-    MOP {model sg13_lv_pmos w 5 l 1 units 2 id 2e-05 count 1}
-    MOM {model sg13_lv_pmos w 5 l 1 units 2 id 2e-05 count 1}
+    MBN {model sg13_lv_nmos w 5 l 1 units 2 id 2.41651e-05 count 1}
+    MBPD {model sg13_lv_pmos w 5 l 1 units 8 id 2.41651e-05 count 1}
+    MBP {model sg13_lv_pmos w 5 l 1 units 8 id 2.37238e-05 count 1}
+    MB2 {model sg13_lv_nmos w 5 l 0.5 units 1 id 2.37238e-05 count 1}
+    MR4N {model sg13_lv_nmos w 5 l 1 units 2 id 2.37921e-05 count 1}
+    MR4 {model sg13_lv_pmos w 5 l 0.3 units 2 id 2.37921e-05 count 1}
+    MC {model sg13_lv_nmos w 5 l 0.5 units 1 id 1.96033e-05 count 4}
+    MCT {model sg13_lv_nmos w 5 l 1 units 4 id 3.91516e-05 count 2}
+    MCD {model sg13_lv_pmos w 5 l 3 units 6 id 3.92066e-05 count 1}
+    MCL {model sg13_lv_pmos w 5 l 3 units 6 id 3.90966e-05 count 1}
+    MO {model sg13_lv_nmos w 5 l 0.5 units 1 id 1.90985e-05 count 2}
+    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 3.81969e-05 count 1}
+    MOP {model sg13_lv_pmos w 5 l 1 units 2 id 1.89846e-05 count 1}
+    MOM {model sg13_lv_pmos w 5 l 1 units 2 id 1.92123e-05 count 1}
     C_C {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
     CF {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
     RB {value 9500 model rppd squares 36.5385 count 1}
