@@ -1,0 +1,140 @@
+# Op-amp sizing
+
+The op-amp is the fully differential two-stage Miller amplifier of the architecture. An NMOS pair M1 on a mirrored tail M1T drives NMOS cascodes M2 into PMOS loads M3. The first-stage outputs drive the PMOS common-source devices M4, and C_C closes the Miller loop from each first-stage output to its output. The NMOS loads of the second stage carry the feed-forward. `sizing/ota.tcl` sizes every device from the gm/ID tables of `make gmid` and writes `sizing/sizes.tcl`, which the generators and netlists read.
+
+All figures below come from `make sizing` (tables, then `tclsh sizing/ota.tcl`) at commit d587285, which ended with every device in saturation and every row met at every corner.
+
+## Design
+
+### Feed-forward through the M5 loads
+
+We drive the M5 loads from the opposite inputs through cap_cmim coupling capacitors CF and take the separate NMOS pair out of the design. The choice follows from headroom at the low swing end.
+
+- A separate pair has its source on its own tail node, one Vgs below the input common mode, so at the low output end its Vds is Vgs less 0.2 V whatever VOCM is. In the ff table that leaves 18 to 28 mV over V* at L = 0.5 um and a gm/ID of 10 to 15, and 3 to -27 mV at L = 1 and 2 um, which is the DR8 case.
+- M5 at the low end sees VOCM less 0.2 V, 0.45 V at our VOCM. Its margin is 236 mV at every corner.
+- M5 is a load the output needs anyway, so the feed-forward adds no output conductance. A separate pair at L = 0.5 um has a gm/gds of 12 to 16, so its gds alone would have loaded the output about as much as M4 does.
+
+M5's gate takes its DC level through RF from the output CMFB, the same voltage that sets the M5C gates directly. The two share one gate voltage at DC, so M4's current is always split between them and the output CMFB never runs out of range. Above the RF corner of about 2 MHz, CF passes the input to M5 and only M5C stays in the common-mode loop. The coupling leaves a pole-zero pair near 2 MHz in the differential path. It is weak, because the Miller path has a gain of about 170 at 2 MHz against a feed-forward term of about 0.6.
+
+### First stage and its bias
+
+- The cascode gate comes from a replica branch. MBP sources 24 uA into the diode MB2, a unit of M2's length, which stands on RB in rppd, and RB returns into the real tail node. The M1 drains therefore sit one RB drop above the tail, and the drop follows the input common mode and the process. The branch current is part of the tail current, so M1 carries (M1T less MBP)/2.
+- The first-stage common mode comes from MR4, a diode-connected replica of M4 at M4's current density, one Vsg below VDD. The first-stage CMFB compares each first-stage output with that voltage in two NMOS pairs (MC), gates only, so nothing loads the cascoded nodes. The reference-side drains feed the diode MCD that M3 mirrors 5 to 1, and the output-side drains feed MCL.
+- The output CMFB senses each output through RS (rppd, 15 to 19 times the output resistance) with CS across it, and compares the midpoint with VOCM in the pair MO. The sense side feeds the diode MOP, its mirror MOM loads the reference side, and that drain is the M5C and RF gate node.
+- IBIAS enters two units of MB0. Every NMOS current source is a count of the same 5/1 um unit, so each unit carries 10 uA at the reference's Vds. The tail has 44 units, so the tail fault keeps 11.
+
+### Operating point at every corner
+
+The sizing code solves the node voltages of each of the seven sign-off corners from the tables, with body effect from the node voltages and each mirror at its own Vds, then sets the outputs to VOCM and to VOCM +/- 0.2 V. The NMOS mirror outputs run from 6 % below (tail) to 21 % above (MBN) their design current, because a 5/1 um NMOS has a gm/gds of only about 25. M4 therefore carries 676 uA at tt against the 560 uA of its replica ratio. The currents in `sizes.tcl` are the tt values.
+
+VOCM is chosen by the code as the value from 0.60 to 0.70 V in 10 mV steps with the largest lowest margin. The tail at ss_fastrc limits it from below and M2 at the high output end at ff_slowrc from above, and the two meet at 0.65 V.
+
+| VOCM | lowest Vds - V* | where |
+|---|---|---|
+| 0.60 V | 14 mV | M1T, ss_fastrc |
+| 0.63 V | 39 mV | M1T, ss_fastrc |
+| 0.65 V | 56 mV | M1T, ss_fastrc |
+| 0.67 V | 44 mV | M2 at the high output end, ff_slowrc |
+| 0.70 V | 15 mV | M2 at the high output end, ff_slowrc |
+
+## Sizes
+
+Every device is a count of 5 um fingers. Counts are per device, and the last column gives the number of devices of the group in the op-amp.
+
+| Group | Model | L (um) | Fingers | tt current (uA) | Devices |
+|---|---|---|---|---|---|
+| M1 (cell `pair`) | sg13_lv_nmos | 0.5 | 8 | 195 | 2 |
+| M1T (cell `tail_mirror`, with MB0) | sg13_lv_nmos | 1 | 44 | 414 | 1 |
+| M2 | sg13_lv_nmos | 0.5 | 12 | 195 | 2 |
+| M3 | sg13_lv_pmos | 3 | 30 | 195 | 2 |
+| M4 | sg13_lv_pmos | 0.3 | 56 | 676 | 2 |
+| M5 | sg13_lv_nmos | 0.5 | 8 | 492 | 2 |
+| M5C | sg13_lv_nmos | 0.5 | 3 | 184 | 2 |
+| MB0 | sg13_lv_nmos | 1 | 2 | 20 | 1 |
+| MBN, MR4N | sg13_lv_nmos | 1 | 2 | 24 | 1 each |
+| MBPD, MBP | sg13_lv_pmos | 1 | 8 | 24 | 1 each |
+| MB2 | sg13_lv_nmos | 0.5 | 1 | 24 | 1 |
+| MR4 | sg13_lv_pmos | 0.3 | 2 | 24 | 1 |
+| MC | sg13_lv_nmos | 0.5 | 1 | 20 | 4 |
+| MCT | sg13_lv_nmos | 1 | 4 | 39 | 2 |
+| MCD, MCL | sg13_lv_pmos | 3 | 6 | 39 | 1 each |
+| MO | sg13_lv_nmos | 0.5 | 1 | 19 | 2 |
+| MOT | sg13_lv_nmos | 1 | 4 | 38 | 1 |
+| MOP, MOM | sg13_lv_pmos | 1 | 2 | 19 | 1 each |
+
+| Passive | Value | Made of |
+|---|---|---|
+| C_C | 1.093 pF a side | 7 cap_cmim units of 10.15 by 10.15 um |
+| CF | 1.093 pF a side | 7 cap_cmim units |
+| RB | 9.5 kOhm | rppd, 37 squares |
+| RF | 62 kOhm a side | rppd, 239 squares |
+| RS | 47 kOhm a side | rppd, 180 squares |
+| CS | 50 fF a side | |
+
+M1 is the 40/0.5 um pair that `layout/primitives/build.tcl` already draws. The tail mirror changes from 1 and 20 units at 20 uA to 2 and 44 units at 10 uA each, so the generator must follow `sizes.tcl`.
+
+## Figures at every corner
+
+The rows as the sizing code prints them:
+
+```
+figure                             tt  ss_slowrc  ff_fastrc  ss_fastrc  ff_slowrc sf_highr_lowc fs_lowr_highc      worst           limit  margin
+dc gain dB                      70.06      70.91      68.98      70.67      69.10      70.06      69.89  ff_fastrc          60   +8.98, goal 66 +2.98
+unity gain MHz                 293.09     264.76     325.71     303.04     285.14     309.21     278.87  ss_slowrc         200  +64.76
+phase margin integrate deg      91.49      95.62      87.10      89.85      92.83      88.60      94.06  ff_fastrc          50  +37.10
+phase margin reset deg          75.62      78.74      72.16      74.47      76.54      73.42      77.53  ff_fastrc          50  +22.16
+noise 1 MHz nV/rtHz              6.50       6.68       6.31       6.69       6.29       6.58       6.40  ss_fastrc           8   +1.31
+offset 3 sigma mV                3.71       3.71       3.71       3.71       3.71       3.71       3.71  ss_fastrc           6   +2.29
+supply mA                        1.95       1.91       2.00       1.90       2.01       1.90       2.00  ff_slowrc           3   +0.99
+
+gain at the swing ends dB       69.03      69.78      68.08      69.58      68.12      69.11      68.75
+gm1/(2 pi C_C) MHz              369.2      321.8      428.3      390.4      352.8      401.4      342.9
+feed-forward term                0.57       0.55       0.60       0.60       0.55       0.60       0.55
+gmf/gm1 at the ugf               1.52       1.58       1.46       1.54       1.50       1.49       1.54
+Miller zero MHz                  -648       -592       -712       -651       -648       -673       -626
+output pole gm4/C_out MHz        1526       1497       1568       1493       1572       1512       1543
+output pole / ugf                5.21       5.65       4.81       4.93       5.51       4.89       5.53
+sense R / output R               17.2       18.8       15.6       15.3       19.2       18.5       15.8
+first-stage CM error mV          -0.2       -3.6        2.7       -3.2        2.4        2.4       -2.8
+output CM error mV               -0.8       -0.4       -1.3       -0.4       -1.3       -0.9       -0.8
+```
+
+Every device keeps at least 56 mV over V* at both swing ends and every corner. The tightest are M1T at ss (56 to 58 mV), M1 at ss_fastrc (58 mV), where the low rppd corner shortens the RB drop, and M2 at the high output end at ff_slowrc and fs_lowr_highc (61 and 63 mV). The full table is in `build/sizing/report.txt`.
+
+| Row | Binding corner | Worst figure | Limit | Margin |
+|---|---|---|---|---|
+| dc_gain | ff_fastrc | 68.98 dB | 60 dB | 8.98 dB, 2.98 dB over the 66 dB goal |
+| unity_gain | ss_slowrc | 264.8 MHz | 200 MHz | 32 % |
+| phase_margin | ff_fastrc, reset | 72.2 deg | 50 deg | 22 deg |
+| input_noise | ss_fastrc | 6.69 nV/rtHz | 8 nV/rtHz | 1.31 nV/rtHz |
+| offset | all, A_VT only | 3.71 mV | 6 mV | 2.29 mV |
+| supply_current | ff_slowrc | 2.01 mA | 3 mA | 0.99 mA |
+
+The unity-gain frequency binds where slow NMOS meets the high cap_cmim corner. The gain binds at ff, where M1 and M3 have their highest gds and the first stage its lowest output resistance (49 kOhm against 59 kOhm at tt). The noise sits near 6.5 nV/rtHz as DR9 asks. At tt M1 gives 5.6 nV/rtHz, of which flicker noise is about two thirds of the power at 1 MHz, and M3 gives 3.2 nV/rtHz. The second stage adds under 0.1 nV/rtHz. M3 runs at a gm/ID of 6 to keep its share down.
+
+## Fault predictions
+
+| Fault | Prediction | Verdict |
+|---|---|---|
+| half the width of M1 (4 fingers) | 8.50 to 9.11 nV/rtHz | caught at all seven corners |
+| a quarter of the tail's units (11), reference unchanged | 65.6 MHz at ss_slowrc, 71.6 MHz at ss_fastrc | caught at both ss corners |
+| the same, at tt, ff_fastrc, ff_slowrc, sf and fs | no figure | unknown |
+
+At the other five corners the faulted first stage leaves the tables. With a quarter of the tail, M1 carries about 45 uA and its source rises, so the M2 source passes the 0.6 V end of the Vsb axis (tt, ff_slowrc, sf) or M2 drops below the 50 mV end of the Vds axis (ff_fastrc, fs). The code reports these as having no figure rather than extrapolate. M2 in triode means the faulted gain falls as well, but that is not a computed figure.
+
+## Checks of the model
+
+- Operating point. `doc/study/ota_core_tt.sp` holds the tt core with the units above and the sizing's x, M5 gate and output voltages as sources. An ngspice operating point gives the tail, M1 drain, cascode gate, RB node and replica voltages within 0.2 mV of the sizing code, the M1 current within 0.03 %, and 0.1 uA into the held output against 676 uA through M4.
+- Small signal. `tests/sizing.test` builds the same half circuit as a fully differential ngspice deck, with the coupling network and the cascode pole, and compares the unity-gain frequency and both loop margins within 0.2 %.
+- Gain, noise and offset are compared with hand calculations in the same tests. The offset of a 40/0.5 um pair alone is 3.70 mV, the architecture's figure.
+
+## Limits of the estimate
+
+- The tables hold Cgg and Cdd only, so M4's gate-drain capacitance sits in C1 and C2 rather than across C_C. With all of M4's drain capacitance (0.22 pF) moved across C_C, the unity-gain frequency at ss_slowrc falls from 265 to 236 MHz, still above the row.
+- The reset configuration has the reset switch across C_INT (130 and 250 Ohm, the worse margin printed) and no input short, because the integrator work has not chosen that scheme yet.
+- The common-mode loops are sized at their DC balance only. Their stability is left to the cmstep bench and the Tian probes.
+- Mismatch enters the offset through A_VT alone. The CMFB amplifiers' mismatch moves the common modes, not the differential offset.
+
+## Running it
+
+`make sizing` runs `make gmid`, then `tclsh sizing/ota.tcl`, then `make gmid-check` on `build/sizing/devices.tcl`. The sizing code alone takes about 40 s on one core with the tables built. It prints the report, writes it to `build/sizing/report.txt` and exits 1 when a device leaves saturation, a row's limit or a design rule (gmf/gm1 of at least 1.2, zero in the left half-plane, output pole at least 2.5 times the unity-gain frequency, sense dividers at least ten times the output resistance) is missed at any corner. The design choices (lengths, gm/ID targets, unit counts, the unity-gain target) sit at the top of `sizing/ota.tcl`.
