@@ -60,23 +60,22 @@ namespace eval ota {
         cascode_drop 0.19
         m4_current 560e-6
         m4_replica_units 2
-        m5_share 0.7
+        m5_share 0.8
         ugf_target 370e6
-        gmf_ratio 1.3
         ff_corner 2e6
-        ff_attenuation 0.85
+        ff_attenuation 0.9
         sense_ratio 15
         sense_cap 50e-15
         M1  {l 0.5 gm_id 12 multiple 4}
         M2  {l 0.5 gm_id 15 multiple 2}
         M3  {l 3   gm_id 6 multiple 1}
         M4  {l 0.3 gm_id 12}
-        M5  {l 0.5}
+        M5  {l 0.5 gm_id 7.5}
         MB2 {units 1}
         MBP {l 1 units 8}
         MC  {l 0.5 gm_id 12 tail_units 4}
         MO  {l 0.5 gm_id 12 tail_units 4}
-        MOP {l 1 units 2}
+        MOP {l 1 units 1}
     }
 }
 
@@ -524,6 +523,7 @@ proc ota::size {} {
     variable rppd_sheet
     variable pi
     variable cap_unit
+    variable stage
     dict with design {}
 
     if {$tail_units % 4 != 0} {
@@ -545,7 +545,7 @@ proc ota::size {} {
     set p1 [point $nmos tt [dict get $M1 l] [width $m1] $i1 $cascode_drop $vt]
     set gm1 [dict get $p1 gm]
 
-    # Cascode replica at the density of M2
+    # Cascode replica: one unit of M2's length, RB takes the drop
     set mb2 [dict get $MB2 units]
     set r_drop [expr {$cascode_drop / $branch}]
 
@@ -558,27 +558,29 @@ proc ota::size {} {
     set mr4 [expr {max(1, round(double($m4_units) / $ratio))}]
     set m4 [expr {$mr4 * $ratio}]
 
-    # M5 carries most of M4's current and gives gmf through AC coupling
-    set i5 [expr {$m5_share * $i4}]
-    set gm5 [expr {$gmf_ratio * $gm1 / $ff_attenuation}]
-    set m5 [units_for $nmos [dict get $M5 l] [expr {$gm5 / $i5}] $i5 $vocm 0]
+    # M5 and M5C share one gate voltage and sink M4's current. The gm/ID of
+    # the two sets that gate voltage, which is the drain of the output
+    # CMFB's reference side. M5 gives gmf through AC coupling.
+    set m5_all [units_for $nmos [dict get $M5 l] [dict get $M5 gm_id] $i4 $vocm 0]
+    set m5 [expr {max(1, round($m5_share * $m5_all))}]
+    set i5 [expr {$i4 * $m5 / double($m5_all)}]
     set p5 [point $nmos tt [dict get $M5 l] [width $m5] $i5 $vocm 0]
-    set cg5 [expr {[dict get $p5 cgg] + [dict get $::ota::stage wiring_gate]}]
+    set cg5 [expr {[dict get $p5 cgg] + [dict get $stage wiring_gate]}]
     set cf_target [expr {$ff_attenuation / (1 - $ff_attenuation) * $cg5}]
     set cf_units [expr {max(1, round($cf_target / [cap_value 1 1.0]))}]
     set cf [cap_value $cf_units 1.0]
     set rf [expr {1.0 / (2 * $pi * $ff_corner * ($cf + $cg5))}]
 
-    # M5C takes the rest at the same gate voltage, the CMFB drives both
+    # M5C takes the rest, the CMFB drives both, M5 through RF
+    set m5c [expr {max(1, $m5_all - $m5)}]
     set i5c [expr {$i4 - $i5}]
-    set m5c [expr {max(1, round($m5 * $i5c / $i5))}]
 
     # C_C from the unity-gain target, whole cap_cmim units
     set cc_units [expr {max(1, round($gm1 / (2 * $pi * $ugf_target) / [cap_value 1 1.0]))}]
 
     # FIRST-STAGE CMFB
     # Two NMOS pairs compare each first-stage output with the replica's
-    # Vsg; the reference-side drains feed the diode MCD that M3 mirrors.
+    # level. The reference-side drains feed the diode MCD that M3 mirrors.
     set i_c [expr {[dict get $MC tail_units] * $unit}]
     set mc [units_for $nmos [dict get $MC l] [dict get $MC gm_id] [expr {$i_c / 2}] 0.4 0.25]
     set mcd [expr {max(1, round($m3 * $i_c / $i1))}]
@@ -586,7 +588,7 @@ proc ota::size {} {
     # OUTPUT CMFB
     # One NMOS pair compares the divider midpoint with VOCM. The sense side
     # feeds the diode MOP, its mirror MOM loads the reference side, and that
-    # drain drives the M5C gates directly.
+    # drain drives M5C directly and M5 through RF.
     set i_o [expr {[dict get $MO tail_units] * $unit}]
     set mo [units_for $nmos [dict get $MO l] [dict get $MO gm_id] [expr {$i_o / 2}] 0.3 0.25]
     set mop [dict get $MOP units]
@@ -678,23 +680,34 @@ proc ota::bias {sizes mos} {
 
     # PMOS bias: MBN sinks from the diode MBPD
     set vsg_bp 0.55
-    for {set k 0} {$k < 30} {incr k} {
+    set step 1.0
+    for {set k 0} {$k < 50 && $step > 1e-7} {incr k} {
         set i_bn [current $nmos $mos $lu [wof $sizes MBN] $vbn [expr {$vdd - $vsg_bp}] 0]
         set mbpd [diode $pmos $mos [get $sizes MBPD l] [wof $sizes MBPD] $i_bn 0]
+        set step [expr {abs([dict get $mbpd vgs] - $vsg_bp)}]
         set vsg_bp [dict get $mbpd vgs]
+    }
+    if {$step > 1e-7} {
+        fail NO_CONVERGENCE "$mos: PMOS bias did not settle"
     }
     set mbn [point_at $nmos $mos $lu [wof $sizes MBN] $vbn [expr {$vdd - $vsg_bp}] 0]
 
     # Replica of M4 sets the first-stage common mode
     set vref 0.7
-    for {set k 0} {$k < 30} {incr k} {
+    set step 1.0
+    for {set k 0} {$k < 50 && $step > 1e-7} {incr k} {
         set i_r4 [current $nmos $mos $lu [wof $sizes MR4N] $vbn $vref 0]
         set mr4 [diode $pmos $mos [get $sizes MR4 l] [wof $sizes MR4] $i_r4 0]
+        set step [expr {abs($vdd - [dict get $mr4 vgs] - $vref)}]
         set vref [expr {$vdd - [dict get $mr4 vgs]}]
+    }
+    if {$step > 1e-7} {
+        fail NO_CONVERGENCE "$mos: M4 replica did not settle"
     }
     set mr4n [point_at $nmos $mos $lu [wof $sizes MR4N] $vbn $vref 0]
 
-    dict create vbn $vbn vsg_bp $vsg_bp vref $vref devices [dict create MB0 $mb0 MBN $mbn MBPD $mbpd MR4N $mr4n MR4 $mr4]
+    set devices [dict create MB0 $mb0 MBN $mbn MBPD $mbpd MR4N $mr4n MR4 $mr4]
+    dict create vbn $vbn vsg_bp $vsg_bp vref $vref devices $devices
 }
 
 # Gate of a diode and its mirror that together carry total, the mirror at
@@ -775,15 +788,18 @@ proc ota::mid {sizes mos res bias} {
         set w5 [expr {[wof $sizes M5] + [wof $sizes M5C]}]
         set vgc [dict get [point $nmos $mos [get $sizes M5 l] $w5 [dict get $m4 id] $vout 0] vgs]
 
-        # Output CMFB: MOP and its mirror MOM share the tail current, and
-        # the pair's imbalance is the output common-mode error
+        # Output CMFB: MOP and its mirror MOM share the tail current. The
+        # reference side (MOX, gate at VOCM) carries MOM's current into the
+        # M5C gate node, the sense side MOP's, and the output common mode
+        # settles where the sense side takes that current.
         set i_o [current $nmos $mos $lu [wof $sizes MOT] $vbn $vto 0]
         set vsg_op [split_mirror $pmos $mos [get $sizes MOP l] [wof $sizes MOP] [wof $sizes MOM] $i_o [expr {$vdd - $vgc}]]
         set mop [point_at $pmos $mos [get $sizes MOP l] [wof $sizes MOP] $vsg_op $vsg_op 0]
         set mom [point_at $pmos $mos [get $sizes MOM l] [wof $sizes MOM] $vsg_op [expr {$vdd - $vgc}] 0]
-        set mo [point $nmos $mos [get $sizes MO l] [wof $sizes MO] [expr {$i_o / 2}] [expr {$vdd - $vsg_op - $vto}] $vto]
-        set vto [settle vto $vto [expr {$vocm - [dict get $mo vgs]}]]
-        set vout [settle vout $vout [expr {$vocm + ([dict get $mop id] - [dict get $mom id]) / [dict get $mo gm]}]]
+        set mox [point $nmos $mos [get $sizes MO l] [wof $sizes MO] [dict get $mom id] [expr {$vgc - $vto}] $vto]
+        set mo [point $nmos $mos [get $sizes MO l] [wof $sizes MO] [dict get $mop id] [expr {$vdd - $vsg_op - $vto}] $vto]
+        set vto [settle vto $vto [expr {$vocm - [dict get $mox vgs]}]]
+        set vout [settle vout $vout [expr {$vto + [dict get $mo vgs]}]]
 
         set change 0.0
         foreach old $before new [list $vt $vd1 $vb2 $x $vtc $vto $vout] {
@@ -808,7 +824,7 @@ proc ota::mid {sizes mos res bias} {
         vgc $vgc vsg3 $vsg3 i1 $i1 i_t $i_t i_b $i_b i_c $i_c i_o $i_o \
         devices [dict create M1 $m1 M1T $m1t M2 $m2 M3 $m3 M4 $m4 M5 $m5 M5C $m5c \
             MB2 $mb2 MBP $mbp MC $mc MCX $mcx MCT $mct MCD $mcd MCL $mcl \
-            MO $mo MOT $mot MOP $mop MOM $mom]
+            MO $mo MOX $mox MOT $mot MOP $mop MOM $mom]
 }
 
 # One side with its output at vout, the shared nodes from mid
@@ -857,6 +873,7 @@ proc ota::drains {sizes mid bias} {
     lappend result MCD - [dict get $m MCD vds] [dict get $m MCD vstar]
     lappend result MCL - [dict get $m MCL vds] [dict get $m MCL vstar]
     lappend result MO - [dict get $m MO vds] [dict get $m MO vstar]
+    lappend result MO - [dict get $m MOX vds] [dict get $m MOX vstar]
     lappend result MOT - [dict get $m MOT vds] [dict get $m MOT vstar]
     lappend result MOP - [dict get $m MOP vds] [dict get $m MOP vstar]
     lappend result MOM - [dict get $m MOM vds] [dict get $m MOM vstar]

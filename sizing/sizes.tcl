@@ -4,9 +4,9 @@ set sizes {
     M1T {model sg13_lv_nmos w 5 l 1 units 44 id 0.000413678 count 1}
     M2 {model sg13_lv_nmos w 5 l 0.5 units 12 id 0.000194977 count 2}
     M3 {model sg13_lv_pmos w 5 l 3 units 30 id 0.000194977 count 2}
-    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.000676 count 2}
-    M5 {model sg13_lv_nmos w 5 l 0.5 units 8 id 0.000491636 count 2}
-    M5C {model sg13_lv_nmos w 5 l 0.5 units 3 id 0.000184364 count 2}
+    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.000676031 count 2}
+    M5 {model sg13_lv_nmos w 5 l 0.5 units 5 id 0.000563359 count 2}
+    M5C {model sg13_lv_nmos w 5 l 0.5 units 1 id 0.000112672 count 2}
     MB0 {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
     MBN {model sg13_lv_nmos w 5 l 1 units 2 id 2.41651e-05 count 1}
     MBPD {model sg13_lv_pmos w 5 l 1 units 8 id 2.41651e-05 count 1}
@@ -18,18 +18,18 @@ set sizes {
     MCT {model sg13_lv_nmos w 5 l 1 units 4 id 3.91516e-05 count 2}
     MCD {model sg13_lv_pmos w 5 l 3 units 6 id 3.92066e-05 count 1}
     MCL {model sg13_lv_pmos w 5 l 3 units 6 id 3.90966e-05 count 1}
-    MO {model sg13_lv_nmos w 5 l 0.5 units 1 id 1.90985e-05 count 2}
-    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 3.81969e-05 count 1}
-    MOP {model sg13_lv_pmos w 5 l 1 units 2 id 1.89846e-05 count 1}
-    MOM {model sg13_lv_pmos w 5 l 1 units 2 id 1.92123e-05 count 1}
+    MO {model sg13_lv_nmos w 5 l 0.5 units 1 id 1.9029e-05 count 2}
+    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 3.8077e-05 count 1}
+    MOP {model sg13_lv_pmos w 5 l 1 units 1 id 1.9029e-05 count 1}
+    MOM {model sg13_lv_pmos w 5 l 1 units 1 id 1.9048e-05 count 1}
     C_C {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
-    CF {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
+    CF {value 1.24926e-12 model cap_cmim units 8 unit_w 10.15 unit_l 10.15 count 2}
     RB {value 9500 model rppd squares 36.5385 count 1}
-    RF {value 62175.7 model rppd squares 239.137 count 2}
-    RS {value 46675.7 model rppd squares 179.522 count 2}
+    RF {value 57653.9 model rppd squares 221.746 count 2}
+    RS {value 53573.9 model rppd squares 206.054 count 2}
     CS {value 5e-14 count 2}
     VOCM 0.65
     IBIAS 20e-6
     currents {unit 1e-05 tail 0.00044 branch 2e-05 first_stage 0.00021 second_stage 0.00056 replica 2e-05 first_cmfb 4e-05 output_cmfb 4e-05}
-    mirrors {tail_mirror {MB0 2 M1T 44} bias_n {MB0 2 MBN 2 MR4N 2 MCT 4 MOT 4} bias_p {MBPD 8 MBP 8} first_cmfb {MCD 6 M3 30} output_cmfb {MOP 2 MOM 2} replica_m4 {MR4 2 M4 56}}
+    mirrors {tail_mirror {MB0 2 M1T 44} bias_n {MB0 2 MBN 2 MR4N 2 MCT 4 MOT 4} bias_p {MBPD 8 MBP 8} first_cmfb {MCD 6 M3 30} output_cmfb {MOP 1 MOM 1} replica_m4 {MR4 2 M4 56}}
 }

@@ -33,11 +33,18 @@ xmr4 r4 r4 vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 m=2
 
 * OUTPUT STAGE, gates and output held at the sizing's values
 xm4 out xg vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 m=56
-xm5 out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=8
-xm5c out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=3
+xm5 out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=5
+xm5c out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 vxg xg 0 0.70214
-vg5 g5 0 0.45370
-vout out 0 0.64916
+vg5 g5 0 0.52854
+vout out 0 0.64893
+
+* OUTPUT CMFB, its output node held by vg5, the divider midpoint at the output
+xmot to nbn 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=4
+xmo sp out to 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+xmox g5 vocm to 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+xmop sp sp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=1
+xmom g5 sp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=1
 
 .control
 set num_threads=1
@@ -45,6 +52,7 @@ op
 let vsg_bp = 1.2 - v(pbp)
 let i1_ua = -1e6 * i(vxa)
 let out_ua = 1e6 * i(vout)
-print v(nbn) v(tail) v(d1a) v(vb2) v(vr) v(r4) vsg_bp i1_ua out_ua
+let cmfb_ua = 1e6 * i(vg5)
+print v(nbn) v(tail) v(d1a) v(vb2) v(vr) v(r4) vsg_bp i1_ua out_ua v(to) cmfb_ua
 .endc
 .end
