@@ -300,7 +300,7 @@ proc ota::noise_transfer {p f} {
 # Return ratio of the integrator loop. The op-amp's transconductances are
 # driven by a unit test voltage and the returned vi is read. C_INT alone in
 # the integrate configuration, C_INT with the reset switch across it in the
-# reset configuration; R_IN and cin from vi to ground in both.
+# reset configuration. R_IN and cin go from vi to ground in both.
 proc ota::loop_gain {p config f r_switch} {
     variable stage
     variable pi
@@ -651,7 +651,7 @@ proc ota::size {} {
 # OPERATING POINT
 #
 # Node voltages of one corner by damped fixed-point steps over the table
-# look-ups. Voltages are node voltages to ground; the table takes
+# look-ups. Voltages are node voltages to ground, and the table takes
 # magnitudes, so PMOS arguments are VDD less the node.
 
 proc ota::get {sizes name key} {
@@ -1050,8 +1050,8 @@ proc ota::lowest_margin {sizes} {
     list $lowest $where
 }
 
-# VOCM from 0.60 to 0.70 V with the largest lowest margin; returns the
-# choice and one line a candidate
+# VOCM from 0.60 to 0.70 V with the largest lowest margin, with one report
+# line a candidate
 proc ota::choose_vocm {} {
     variable design
     set best ""
@@ -1101,7 +1101,7 @@ proc ota::line {label values format} {
     return $text
 }
 
-# Report of every corner; returns the text and the list of failures
+# Report text of every corner and the list of failures
 proc ota::report {sizes results faults} {
     variable rows
     variable corners

@@ -195,7 +195,7 @@ test sizing-row-worst-corner {the row line names the worst corner and its margin
         set gain [expr {$gain - 0.5}]
     }
 
-    # Corners in sign-off order; fs_lowr_highc is the last and lowest at 67.0
+    # Corners in sign-off order, fs_lowr_highc last and lowest at 67.0
     lassign [ota::report $sizes $results $faults] text failures
     regexp -line {^dc gain dB.*$} $text line
     list [lindex $line end-5] [lindex $line end-4] [lindex $line end-3]
@@ -228,6 +228,66 @@ test sizing-fault-printed {a tail fault that keeps 210 MHz is printed as a miss}
     regexp -line {^  against unity_gain.*$} $text line
     list [llength [regexp -all -inline {miss} $line]] [llength $failures]
 } -result {7 0}
+
+test sizing-fault-no-figure {a fault without a figure is printed as unknown with its reason} -body {
+    set results [dict create]
+    set faults [dict create]
+    foreach corner [dict keys $ota::corners] {
+        dict set results $corner [fake_result $corner 0.1]
+        dict set faults $corner [dict create tail {none {vds 0.02 is outside the table}} pair 9]
+    }
+    lassign [ota::report $sizes $results $faults] text failures
+    regexp -line {^  against unity_gain.*$} $text line
+    list [llength [regexp -all -inline {unknown} $line]] [regexp {no figure at tt, quarter tail} $text]
+} -result {7 1}
+
+# VOCM
+
+# Margins by VOCM in place of a sizing run, no operating point where an entry is missing
+proc stand_in_margins {margins} {
+    set ::stand_in $margins
+    proc ::ota::size {} {
+        list VOCM [dict get $::ota::design vocm]
+    }
+    proc ::ota::lowest_margin {sizes} {
+        set key [format %.2f [dict get $sizes VOCM]]
+        if {![dict exists $::stand_in $key]} {
+            return -code error -errorcode {OTA NO_CURRENT} "no operating point at $key"
+        }
+        list [dict get $::stand_in $key] "M2 high tt"
+    }
+}
+
+test sizing-vocm-peak {the VOCM with the largest lowest margin is chosen, peak either side} -body {
+    set choices {}
+    foreach peak {0.62 0.68} {
+        set margins {}
+        for {set k 60} {$k <= 70} {incr k} {
+            set vocm [expr {$k / 100.0}]
+            dict set margins [format %.2f $vocm] [expr {0.06 - abs($vocm - $peak)}]
+        }
+        interp create child
+        child eval [list source [file join $root sizing ota.tcl]]
+        child eval [list proc stand_in_margins {margins} [info body stand_in_margins]]
+        child eval [list stand_in_margins $margins]
+        lappend choices [lindex [child eval ota::choose_vocm] 0]
+        interp delete child
+    }
+    return $choices
+} -result {0.62 0.68}
+
+test sizing-vocm-none {no operating point at any VOCM fails} -body {
+    interp create child
+    child eval [list source [file join $root sizing ota.tcl]]
+    child eval [list proc stand_in_margins {margins} [info body stand_in_margins]]
+    child eval [list stand_in_margins {}]
+    set result [child eval {
+        catch {ota::choose_vocm} message options
+        dict get $options -errorcode
+    }]
+    interp delete child
+    return $result
+} -result {OTA NO_VOCM}
 
 # SMALL-SIGNAL MODEL AGAINST NGSPICE
 

@@ -131,7 +131,7 @@ The output CMFB leaves up to 7.1 mV of systematic common-mode error at ff, becau
 | a quarter of the tail's units (11), reference unchanged | 66.0 MHz at ss_slowrc, 72.1 MHz at ss_fastrc | caught at both ss corners |
 | the same, at tt, ff_fastrc, ff_slowrc, sf and fs | no figure | unknown |
 
-At the other five corners the faulted first stage leaves the tables. With a quarter of the tail, M1 carries about 45 uA and its source rises, so M2 drops below the 50 mV end of the Vds axis (tt, ff_fastrc, fs) or the M2 source passes the 0.6 V end of the Vsb axis (ff_slowrc, sf). The code reports these as having no figure rather than extrapolate. M2 near triode means the faulted gain falls as well, but that is not a computed figure.
+With a quarter of the tail, M1 carries about 40 uA. The first-stage CMFB then lifts the first-stage outputs by over 100 mV (0.82 V at ss_slowrc) to cut M3's current, which also cuts M4's current and pulls the M5 gates down. At the other five corners one device of the faulted op-amp leaves the tables, on the Vds axis (tt, ff_fastrc, fs) or on the Vsb axis (ff_slowrc, sf). The code reports these as having no figure rather than extrapolate. The faulted op-amp is plainly far from its operating point there, but that is not a computed figure.
 
 ## Checks of the model
 
