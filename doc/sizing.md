@@ -108,6 +108,8 @@ first-stage CM error mV          -0.2       -3.6        2.7       -3.2        2.
 output CM error mV               -1.1        4.3       -7.1        4.2       -7.0       -1.5       -0.7
 ```
 
+The DC gain takes each device's gds at its own Vds and Vsb, with RS loading each output and the gds of M5 and M5C. The first-stage CMFB adds only its gate capacitance, and the feed-forward adds nothing at DC through CF.
+
 Every device keeps at least 51 mV over V* at both swing ends and every corner. The tightest are the output CMFB's reference side at ff (51 mV), M1T at ss (56 to 58 mV), M1 at ss_fastrc (58 mV), where the low rppd corner shortens the RB drop, and M2 at the high output end at ff_slowrc and fs_lowr_highc (62 and 64 mV). The full table is in `build/sizing/report.txt`.
 
 | Row | Binding corner | Worst figure | Limit | Margin |
