@@ -21,14 +21,14 @@ namespace eval ota {
         fs_lowr_highc {mos fs res 0.9 cap 1.1}
     }
 
-    # Binding rows of the op-amp, and the gain goal
+    # Binding rows of the op-amp in their sign-off units, and the gain goal
     variable rows {
-        dc_gain        {sense min limit 60  unit dB goal 66}
-        unity_gain     {sense min limit 200 unit MHz}
-        phase_margin   {sense min limit 50  unit deg}
-        input_noise    {sense max limit 8   unit nV/rtHz}
-        offset         {sense max limit 6   unit mV}
-        supply_current {sense max limit 3   unit mA}
+        dc_gain        {sense min limit 60 goal 66}
+        unity_gain     {sense min limit 200}
+        phase_margin   {sense min limit 50}
+        input_noise    {sense max limit 8}
+        offset         {sense max limit 6}
+        supply_current {sense max limit 3}
     }
 
     # Integrator around the op-amp, and the wiring we allow for
