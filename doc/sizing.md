@@ -138,6 +138,7 @@ With a quarter of the tail, M1 carries about 40 uA. The first-stage CMFB then li
 ## Checks of the model
 
 - Operating point. `doc/study/ota_core_tt.sp` holds the tt core with the units above, and holds the first-stage outputs, the M5 gate and the outputs at the sizing's voltages. An ngspice operating point gives the tail, M1 drain, cascode gate, RB node, replica and output CMFB tail voltages within 0.2 mV of the sizing code and the M1 current within 0.03 %. The held output takes 0.24 uA against 676 uA through M4, and the held CMFB node 1 nA against 19 uA.
+- Output resistances. `doc/study/ota_rout_tt.sp` holds the same core with both stages' outputs held at DC through 1 GH and injects 1 A at 1 Hz. It gives 59.2 kOhm for the first-stage half circuit against 58.8 kOhm from the tables, and 3.10 kOhm at the output (without RS) against 3.10 kOhm, so the gain formula holds at tt within 0.1 dB.
 - Small signal. `tests/sizing.test` builds the same half circuit as a fully differential ngspice deck, with the coupling network and the cascode pole, and compares the unity-gain frequency and both loop margins within 0.2 %.
 - Gain, noise and offset are compared with hand calculations in the same tests. The offset of a 40/0.5 um pair alone is 3.70 mV, the architecture's figure.
 - Tables. `make gmid-check` compares each sized device's table look-up with a direct ngspice operating point at its tt current, Vds and Vsb at all five MOS corners (120 checks, all within 5 mV, 2 % and 2 %).
