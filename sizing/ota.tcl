@@ -70,11 +70,11 @@ namespace eval ota {
         M2  {l 0.5 gm_id 15 multiple 2}
         M3  {l 3   gm_id 6 multiple 1}
         M4  {l 0.3 gm_id 12}
-        M5  {l 0.5 gm_id 7.5}
+        M5  {l 0.3 gm_id 8}
         MB2 {units 1}
         MBP {l 1 units 8}
         MC  {l 0.5 gm_id 12 tail_units 4}
-        MO  {l 0.5 gm_id 12 tail_units 4}
+        MO  {l 1   gm_id 12 tail_units 4}
         MOP {l 1 units 1}
     }
 }

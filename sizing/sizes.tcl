@@ -4,9 +4,9 @@ set sizes {
     M1T {model sg13_lv_nmos w 5 l 1 units 44 id 0.000413678 count 1}
     M2 {model sg13_lv_nmos w 5 l 0.5 units 12 id 0.000194977 count 2}
     M3 {model sg13_lv_pmos w 5 l 3 units 30 id 0.000194977 count 2}
-    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.000676031 count 2}
-    M5 {model sg13_lv_nmos w 5 l 0.5 units 5 id 0.000563359 count 2}
-    M5C {model sg13_lv_nmos w 5 l 0.5 units 1 id 0.000112672 count 2}
+    M4 {model sg13_lv_pmos w 5 l 0.3 units 56 id 0.000675757 count 2}
+    M5 {model sg13_lv_nmos w 5 l 0.3 units 3 id 0.000506817 count 2}
+    M5C {model sg13_lv_nmos w 5 l 0.3 units 1 id 0.000168939 count 2}
     MB0 {model sg13_lv_nmos w 5 l 1 units 2 id 2e-05 count 1}
     MBN {model sg13_lv_nmos w 5 l 1 units 2 id 2.41651e-05 count 1}
     MBPD {model sg13_lv_pmos w 5 l 1 units 8 id 2.41651e-05 count 1}
@@ -18,15 +18,15 @@ set sizes {
     MCT {model sg13_lv_nmos w 5 l 1 units 4 id 3.91516e-05 count 2}
     MCD {model sg13_lv_pmos w 5 l 3 units 6 id 3.92066e-05 count 1}
     MCL {model sg13_lv_pmos w 5 l 3 units 6 id 3.90966e-05 count 1}
-    MO {model sg13_lv_nmos w 5 l 0.5 units 1 id 1.9029e-05 count 2}
-    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 3.8077e-05 count 1}
-    MOP {model sg13_lv_pmos w 5 l 1 units 1 id 1.9029e-05 count 1}
-    MOM {model sg13_lv_pmos w 5 l 1 units 1 id 1.9048e-05 count 1}
+    MO {model sg13_lv_nmos w 5 l 1 units 1 id 1.88869e-05 count 2}
+    MOT {model sg13_lv_nmos w 5 l 1 units 4 id 3.77536e-05 count 1}
+    MOP {model sg13_lv_pmos w 5 l 1 units 1 id 1.88869e-05 count 1}
+    MOM {model sg13_lv_pmos w 5 l 1 units 1 id 1.88668e-05 count 1}
     C_C {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
-    CF {value 1.24926e-12 model cap_cmim units 8 unit_w 10.15 unit_l 10.15 count 2}
+    CF {value 6.24631e-13 model cap_cmim units 4 unit_w 10.15 unit_l 10.15 count 2}
     RB {value 9500 model rppd squares 36.5385 count 1}
-    RF {value 57653.9 model rppd squares 221.746 count 2}
-    RS {value 53573.9 model rppd squares 206.054 count 2}
+    RF {value 115556 model rppd squares 444.445 count 2}
+    RS {value 49185.6 model rppd squares 189.175 count 2}
     CS {value 5e-14 count 2}
     VOCM 0.65
     IBIAS 20e-6

@@ -33,16 +33,16 @@ xmr4 r4 r4 vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 m=2
 
 * OUTPUT STAGE, gates and output held at the sizing's values
 xm4 out xg vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 m=56
-xm5 out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=5
-xm5c out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+xm5 out g5 0 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=3
+xm5c out g5 0 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=1
 vxg xg 0 0.70214
-vg5 g5 0 0.52854
-vout out 0 0.64893
+vg5 g5 0 0.56426
+vout out 0 0.65085
 
 * OUTPUT CMFB, its output node held by vg5, the divider midpoint at the output
 xmot to nbn 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=4
-xmo sp out to 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
-xmox g5 vocm to 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+xmo sp out to 0 sg13_lv_nmos w=5u l=1u ng=1 m=1
+xmox g5 vocm to 0 sg13_lv_nmos w=5u l=1u ng=1 m=1
 xmop sp sp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=1
 xmom g5 sp vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=1
 

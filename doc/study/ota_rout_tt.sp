@@ -33,12 +33,12 @@ rb vr tail 9500
 
 * OUTPUT STAGE, without the sense dividers
 xm4 out xg vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 m=56
-xm5 out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=5
-xm5c out g5 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+xm5 out g5 0 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=3
+xm5c out g5 0 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=1
 vxg xg 0 0.70214
-vg5 g5 0 0.52854
+vg5 g5 0 0.56426
 lo out ho 1e9
-vho ho 0 0.64893
+vho ho 0 0.65085
 iaco 0 out dc 0 ac 1
 .control
 set num_threads=1
