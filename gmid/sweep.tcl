@@ -10,13 +10,15 @@ namespace eval sweep {
     variable values {ids gm gds cgg cgsol cgdol cdd cjd vdss sid sfl}
     variable columns {id_w gm_id gm_gds ft cgg_w cdd_w vdsat sid_1m sid_100m}
 
-    # Full grid in nm and mV
+    # Full grid in nm and mV. vds and vgs are lists of start, stop and step.
+    # The fine vds steps under 50 mV and vsb up to 0.8 V hold the faulted
+    # first stage, whose cascodes go into triode with their sources high.
     variable grid {
         w 5000
         l {130 200 300 500 750 1000 1500 2000 3000 5000}
-        vsb {0 200 400 600}
-        vds {50 1200 50}
-        vgs {100 1200 10}
+        vsb {0 200 400 600 800}
+        vds {{10 40 10} {50 1200 50}}
+        vgs {{100 1200 10}}
     }
 }
 
@@ -47,14 +49,21 @@ proc sweep::plain {count} {
     format %g [expr {$count / 1000.0}]
 }
 
-proc sweep::axis {range} {
-    lassign $range start stop step
-    if {$step <= 0 || $stop < $start || ($stop - $start) % $step != 0} {
-        fail BAD_GRID "range [lmap v $range {plain $v}] is not start, stop and a step that divides it"
-    }
+# Points of a list of ranges, each start, stop and a step that divides it,
+# rising from one range to the next
+proc sweep::axis {ranges} {
     set points {}
-    for {set v $start} {$v <= $stop} {incr v $step} {
-        lappend points $v
+    foreach range $ranges {
+        lassign $range start stop step
+        if {[llength $range] != 3 || $step <= 0 || $stop < $start || ($stop - $start) % $step != 0} {
+            fail BAD_GRID "range [lmap v $range {plain $v}] is not start, stop and a step that divides it"
+        }
+        if {$points ne {} && $start <= [lindex $points end]} {
+            fail BAD_GRID "range [lmap v $range {plain $v}] does not rise above [plain [lindex $points end]]"
+        }
+        for {set v $start} {$v <= $stop} {incr v $step} {
+            lappend points $v
+        }
     }
     return $points
 }
@@ -117,7 +126,7 @@ proc sweep::options {arguments} {
                 if {[llength $value] != 3} {
                     fail BAD_OPTION "$option needs start, stop and step: $value"
                 }
-                dict set result [string range $option 1 end] [lmap v $value {milli $v}]
+                dict set result [string range $option 1 end] [list [lmap v $value {milli $v}]]
             }
             default {
                 fail BAD_OPTION "unknown option $option"
@@ -153,14 +162,19 @@ proc sweep::deck {device corner length grid} {
         lappend vectors @$instance\[$value\]
     }
 
-    lassign [lmap v [dict get $grid vgs] {plain $v}] vgs_start vgs_stop vgs_step
-    lassign [lmap v [dict get $grid vds] {plain $v}] vds_start vds_stop vds_step
+    if {[llength [dict get $grid vgs]] != 1} {
+        fail BAD_GRID "vgs takes one range"
+    }
+    lassign [lmap v [lindex [dict get $grid vgs] 0] {plain $v}] vgs_start vgs_stop vgs_step
     set steps {}
     foreach vsb [dict get $grid vsb] {
         lappend steps "alter vb dc=[plain $vsb]"
-        lappend steps "dc vg $vgs_start $vgs_stop $vgs_step vd $vds_start $vds_stop $vds_step"
-        lappend steps "wrdata sweep.part $vectors"
-        lappend steps "destroy all"
+        foreach range [dict get $grid vds] {
+            lassign [lmap v $range {plain $v}] vds_start vds_stop vds_step
+            lappend steps "dc vg $vgs_start $vgs_stop $vgs_step vd $vds_start $vds_stop $vds_step"
+            lappend steps "wrdata sweep.part $vectors"
+            lappend steps "destroy all"
+        }
         lappend steps ""
     }
 
