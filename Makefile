@@ -10,7 +10,7 @@ CHECK_pair   = -centroid "DA DB" -dummies -ring p
 CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
-CHECK_tail_mirror = -centroid "G:1 DA:20" -order "R:G A:DA" -dummies -ring p
+CHECK_tail_mirror = -centroid "G:1 DA:22" -order "R:G A:DA" -dummies -ring p
 CHECK_mirror_p1 = -centroid "G:2 DA:4 DB:4" -order "R:G A:DA B:DB" -dummies -ring n
 CHECK_rin    = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
 CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
@@ -24,7 +24,7 @@ all: layout check-layout signoff
 
 layout: build/layout/.done
 
-build/layout/.done: $(PRIMITIVE_SOURCES)
+build/layout/.done: $(PRIMITIVE_SOURCES) sizing/sizes.tcl
 	@mkdir -p build
 	rm -rf build/layout
 	mkdir -p build/layout

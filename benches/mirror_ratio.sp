@@ -24,6 +24,10 @@ vdrain offset da 0
 
 .control
 set num_threads=1
+
+* Output units over reference units, M1T over MB0 in the sizes of the op-amp
+let ratio = 22
+
 dc vstep 0 2 1
 
 let i_ref = i(vref)
@@ -39,13 +43,13 @@ if v_gate[0] <= 0 | v_gate[0] >= v_supply[0] | i_out[0] <= 0 | dv_gate <= 0
     quit 1
 end
 
-* Output of 20 units, reference of 1
+* Output and reference units in the ratio
 let gds_out = (i_out[1] - i_out[0]) / 10m
 let gm_out = (i_out[2] - i_out[0]) / dv_gate - gds_out
-let gm_id = ((i_ref[2] - i_ref[0]) / dv_gate - gds_out / 20) / i_ref[0]
+let gm_id = ((i_ref[2] - i_ref[0]) / dv_gate - gds_out / ratio) / i_ref[0]
 
 * Take the output as saturated while its gm/gds is 10 or more, which the
-* 5/1 um unit at 20 uA reaches near Vds = 2 ID/gm (0.17 V) at every MOS corner
+* 5/1 um unit reaches near Vds = 2 ID/gm at every MOS corner
 if gds_out <= 0
     echo "mirror_ratio: output conductance not positive"
     print gds_out
@@ -59,7 +63,7 @@ if gain_out < 10
 end
 
 * FIGURES
-let error_pct = 100 * (i_out[0] / (20 * i_ref[0]) - 1)
+let error_pct = 100 * (i_out[0] / (ratio * i_ref[0]) - 1)
 print gain_out gm_id error_pct
 .endc
 

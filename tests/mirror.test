@@ -280,12 +280,13 @@ test bench-clean {kit units at one Vds read no ratio error} -body {
     list [near [dict get $figures error_pct] 0 0.001] [expr {[dict get $figures gain_out] >= 10}]
 } -result {ok 1}
 
-test bench-two-references {two reference units against 20 outputs read -50 %} -body {
+test bench-two-references {four reference units against 44 outputs read -50 %} -body {
     near [dict get [bench two_references] error_pct] -50 0.01
 } -result ok
 
-test bench-extra-output {21 output units against one reference read +5 %} -body {
-    near [dict get [bench extra_output] error_pct] 5 0.01
+test bench-extra-output {46 output units against two references read +4.545 %} -body {
+    # 46 / 44 - 1
+    near [dict get [bench extra_output] error_pct] 4.5455 0.01
 } -result ok
 
 test bench-law {square law of known gm/ID and output conductance} -body {
@@ -335,10 +336,17 @@ test limit-sampling {a 40-sample sigma stays under 1.265 of the true one at 99 %
 
 test limit-configured {the configured limit follows from gm/ID of the reference at tt} -body {
     set gm_id [dict get [bench clean] gm_id]
-    set limit [mismatch_limit $gm_id 3.9e-3 5 1 1 20 [sigma_factor 39 2.3263]]
-    list [near $gm_id 11.2 0.1] [near [configured mirror_ratio_mismatch max] $limit 0.05] \
+    set limit [mismatch_limit $gm_id 3.9e-3 5 1 2 44 [sigma_factor 39 2.3263]]
+    list [near $gm_id 14.45 0.1] [near [configured mirror_ratio_mismatch max] $limit 0.05] \
         [configured mirror_ratio_mismatch min] [configured mirror_ratio_mismatch statistic]
-} -result {ok ok -7.6 {"3sigma"}}
+} -result {ok ok -6.9 {"3sigma"}}
+
+test bench-ratio-sizes {the bench's ratio is M1T over MB0 in the sizes of the op-amp} -body {
+    source [file join $::root sizing sizes.tcl]
+    set counts [dict get $sizes mirrors tail_mirror]
+    regexp -line {^let ratio = (\S+)$} [read_text $::bench] -> ratio
+    expr {$ratio == [dict get $counts M1T] / [dict get $counts MB0]}
+} -result 1
 
 set scratch [configure -tmpdir]
 cleanupTests

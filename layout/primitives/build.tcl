@@ -3,20 +3,35 @@ foreach part {common guard_ring pair mirror resistor_array capacitor_array reset
     source [file join $here $part.tcl]
 }
 
-proc build_all {} {
+# Mirror rows with one reference unit in the middle of each row, so that the
+# reference and output centroids fall on one point
+proc centred_rows {refs outputs} {
+    if {$outputs % (2 * $refs) != 0} {
+        error "tail mirror: $outputs output units do not split evenly round $refs reference units"
+    }
+    set side [string repeat A [expr {$outputs / (2 * $refs)}]]
+    join [lrepeat $refs ${side}R$side] /
+}
+
+proc build_all {sizes} {
     file mkdir build/layout
     path search [concat [file normalize build/layout] [path search]]
     units internal
     snap internal
 
     # OP-AMP INPUT PAIR
-    pair::build pair sg13_lv_nmos 5 0.5 8 ABBA/BAAB
+    set m1 [dict get $sizes M1]
+    pair::build pair [dict get $m1 model] [dict get $m1 w] [dict get $m1 l] [dict get $m1 units] ABBA/BAAB
+
+    # OP-AMP TAIL MIRROR, IBIAS INTO MB0, M1T OUT
+    set tail [dict get $sizes M1T]
+    set refs [dict get $sizes mirrors tail_mirror MB0]
+    set outputs [dict get $sizes mirrors tail_mirror M1T]
+    mirror::build tail_mirror [dict get $tail model] [dict get $tail w] [dict get $tail l] \
+        [list R $refs A $outputs] [centred_rows $refs $outputs]
 
     # PMOS PAIR IN ONE ROW
     pair::build pair_p1 sg13_lv_pmos 4 1 4 ABBA
-
-    # OP-AMP TAIL MIRROR, 20 uA TO 400 uA
-    mirror::build tail_mirror sg13_lv_nmos 5 1 {R 1 A 20} AAAAAAA/AAARAAA/AAAAAAA
 
     # PMOS MIRROR WITH TWO OUTPUTS IN ONE ROW
     mirror::build mirror_p1 sg13_lv_pmos 4 1 {R 2 A 4 B 4} BARAB
@@ -36,7 +51,10 @@ proc build_all {} {
 }
 
 # Magic ends a script with status 0 whatever failed, so report and exit here
-if {[catch build_all message]} {
+if {[catch {
+    source [file join $here .. .. sizing sizes.tcl]
+    build_all $sizes
+} message]} {
     puts stderr "layout build failed: $message"
     exit 1
 }

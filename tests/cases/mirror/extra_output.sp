@@ -1,5 +1,6 @@
 .subckt tail_mirror G DA S B
 XR1 G G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XR2 G G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XA1 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XA2 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XA3 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
@@ -21,10 +22,33 @@ XA18 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XA19 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XA20 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XA21 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA22 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA23 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA24 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA25 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA26 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA27 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA28 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA29 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA30 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA31 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA32 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA33 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA34 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA35 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA36 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA37 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA38 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA39 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA40 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA41 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA42 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA43 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA44 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA45 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
+XA46 DA G S B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XD1 B B B B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XD2 B B B B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XD3 B B B B sg13_lv_nmos w=5u l=1u ng=1 m=1
 XD4 B B B B sg13_lv_nmos w=5u l=1u ng=1 m=1
-XD5 B B B B sg13_lv_nmos w=5u l=1u ng=1 m=1
-XD6 B B B B sg13_lv_nmos w=5u l=1u ng=1 m=1
 .ends
