@@ -20,7 +20,11 @@ CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_
 .PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing
 .SECONDARY:
 
-all: layout check-layout signoff
+# Sizes first, because the layout is drawn from them
+all:
+	$(MAKE) sizing
+	$(MAKE) check-layout
+	$(MAKE) signoff
 
 layout: build/layout/.done
 

@@ -2,7 +2,7 @@
 
 sontile is the gain stage of a continuous-time-input pipeline ADC on IHP SG13G2 at 1.2 V. The stage is a fully differential resetting integrator around a two-stage feed-forward op-amp. Its matched devices come from primitives that Magic Tcl generators draw on the kit's technology, and our own layout checker proves what extraction cannot (common centroid, dummies, closed guard rings).
 
-Today the repository holds all six primitives (common-centroid differential pair, interdigitated current mirror, rppd resistor array, cap_cmim capacitor array, reset switch and guard ring), the layout checker and a characterisation bench for each characterised cell. Everything still to be built is listed in `signoff/pending`.
+Today the repository holds all six primitives (common-centroid differential pair, interdigitated current mirror, rppd resistor array, cap_cmim capacitor array, reset switch and guard ring), the layout checker, a characterisation bench for each characterised cell, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and the op-amp sizing code (`doc/sizing.md`). Everything still to be built is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -10,10 +10,10 @@ On a fresh machine of the project's kind (Magic, ngspice, netgen, KLayout, tclli
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist from source, runs our layout checks and then `signoff run` on every configuration |
+| `make` | sweeps the gm/ID tables and sizes the op-amp (`make sizing`), builds every layout and netlist from those sizes, runs our layout checks and then `signoff run` on every configuration |
 | `make test` | runs our tcltest suites and ends with `N passed, N failed` |
 
-CI runs `.ci/run`, which calls `make test`, the layout checks and a whole `signoff run` on each configuration, then prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test`, `make sizing` (and fails when the committed `sizing/sizes.tcl` differs from what it writes), the layout checks and a whole `signoff run` on each configuration, then prints `signoff/pending`.
 
 ## Sign-off
 
@@ -21,7 +21,7 @@ The project needs the command `signoff`, which is installed on the machine and i
 
 | Configuration | Cells | Rows |
 |---|---|---|
-| `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 400 uA, 1 and 20 units of 5/1 um), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
+| `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 440 uA, 2 and 44 units of 5/1 um, from the sizes), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
 
 The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are copies of the project's locked specification and are never edited here.
 
@@ -30,6 +30,8 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 | Folder | Content |
 |---|---|
 | `layout/primitives/` | generators (`pair.tcl`, `mirror.tcl`, `resistor_array.tcl`, `capacitor_array.tcl`, `reset_switch.tcl`, `guard_ring.tcl`), shared drawing code, `build.tcl` that draws the sign-off cells |
+| `gmid/` | sweep driver and deck (`make gmid` writes `build/gmid/DEVICE_CORNER.tbl`), table reader `lookup.tcl`, table check `check.tcl` (`make gmid-check`) |
+| `sizing/` | sizing code `ota.tcl` and the sizes it writes, `sizes.tcl`, which the generators read |
 | `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |
 | `checks/layout.tcl` | layout checker (tclsh) |
 | `benches/` | sign-off benches |

@@ -2,7 +2,7 @@
 
 The op-amp is the fully differential two-stage Miller amplifier of the architecture. An NMOS pair M1 on a mirrored tail M1T drives NMOS cascodes M2 into PMOS loads M3. The first-stage outputs drive the PMOS common-source devices M4, and C_C closes the Miller loop from each first-stage output to its output. The NMOS loads of the second stage carry the feed-forward. `sizing/ota.tcl` sizes every device from the gm/ID tables of `make gmid` and writes `sizing/sizes.tcl`, which the generators and netlists read.
 
-All figures below come from `make sizing` at commit 89ce52e (tables, then `tclsh sizing/ota.tcl`, then `make gmid-check`). The sizing run ended with every device in saturation and every row met at every corner, and the table check passed all 24 sized devices at all five MOS corners.
+All figures below come from `make sizing` at commit 8c35163 (tables, then `tclsh sizing/ota.tcl`, then `make gmid-check`). The sizing run ended with every device in saturation and every row met at every corner, and the table check passed all 24 sized devices at all five MOS corners.
 
 ## Design
 
@@ -130,10 +130,37 @@ The output CMFB leaves up to 5.3 mV of systematic common-mode error at ss and -4
 | Fault | Prediction | Verdict |
 |---|---|---|
 | half the width of M1 (4 fingers) | 8.50 to 9.11 nV/rtHz | caught at all seven corners |
-| a quarter of the tail's units (11), reference unchanged | 66.8 MHz at ss_slowrc, 72.8 MHz at ss_fastrc | caught at both ss corners |
-| the same, at tt, ff_fastrc, ff_slowrc, sf and fs | no figure | unknown |
+| a quarter of the tail's units (11), reference unchanged | 66.8 MHz at ss_slowrc, 72.8 MHz at ss_fastrc, 62.1 MHz at sf_highr_lowc | caught at these three corners |
+| the same, at tt, ff_fastrc, ff_slowrc and fs | no figure | unknown |
 
-With a quarter of the tail, M1 carries about 40 uA. The first-stage CMFB then lifts the first-stage outputs by over 100 mV (0.82 V at ss_slowrc) to cut M3's current, which also cuts M4's current and pulls the M5 gates down. At the other five corners one device of the faulted op-amp leaves the tables, on the Vds axis (ff_fastrc, fs) or on the Vsb axis (tt, ff_slowrc, sf). The code reports these as having no figure rather than extrapolate. The faulted op-amp is plainly far from its operating point there, but that is not a computed figure.
+With a quarter of the tail, M1 carries about 40 uA. The first-stage CMFB then lifts the first-stage outputs by over 100 mV (0.82 V at ss_slowrc) to cut M3's current, which also cuts M4's current and pulls the M5 gates down. At the four corners without a figure the operating-point iteration drives a drain below its source, at tt the output CMFB's tail node below ground, which no table holds. The code reports these as having no figure rather than extrapolate. The faulted op-amp is plainly far from its operating point there, but that is not a computed figure, and the comparison with the ac bench on the patched copy at tt has to wait for the schematic.
+
+The tables first stopped at a Vds of 50 mV and a Vsb of 0.6 V, and the quarter-tail fault then had a figure at the two ss corners only. Extending them to 10 mV and 0.8 V added sf_highr_lowc.
+
+## gm/ID tables
+
+`make gmid` sweeps one finger of 5 um (ng = 1, m = 1, the kit's default pre_layout form, as the generators' netlists write every unit) of sg13_lv_nmos and sg13_lv_pmos at mos_tt, ss, ff, sf and fs, 27 C. `gmid/sweep.tcl` runs one ngspice job a device, corner and length, each in its own folder with one thread, and joins the jobs into `build/gmid/DEVICE_CORNER.tbl`. A job keeps its output only when ngspice ends cleanly, its log holds no error line and every row reads back at its bias. The join checks the grid, the row and field counts and every number, and leaves no table when it fails.
+
+| Axis | Points |
+|---|---|
+| L | 0.13, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 3 and 5 um |
+| Vsb | 0 to 0.8 V in 0.2 V |
+| Vds | 10 to 40 mV in 10 mV, then 50 mV to 1.2 V in 50 mV |
+| Vgs | 0.1 to 1.2 V in 10 mV |
+
+Voltages are magnitudes, source-referred for PMOS. Each table holds 155,400 rows of ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, Vdsat and the drain current noise density over W at 1 MHz and 100 MHz. `make -j8 gmid` took 26 s on this machine (161 s of processor time), so about 90 s on two cores.
+
+Every column comes from the PSP device's own operating-point values in a DC sweep.
+
+- Cgg is the model's cgg plus both overlap capacitances, because the model's cgg leaves them out. fT is gm/(2 pi Cgg) with that Cgg, and matches the model's own fug.
+- Cdd is cdd plus the gate-drain overlap plus the drain junction at the kit's default drain area (w x 0.34 um). A layout that shares drains will have less.
+- The noise is sid + sfl/f, the thermal density plus the flicker density at 1 Hz over f. Every low-voltage model card sets the flicker exponent to 1.
+
+`tests/gmid_sweep.test` compares two table points with a second simulation of the same device (a direct op, an ac run for the capacitances and a .noise run through a 0 V source): an NMOS at tt (L 0.5 um, Vsb 0.2 V, Vds 0.3 V, Vgs 0.55 V) and a PMOS at sf (L 1 um, Vsb 0.4 V, Vds 0.6 V, Vgs 0.7 V). ID/W, gm/ID, gm/gds and Vdsat agree exactly, fT and Cgg/W within 0.05 %, Cdd/W within 0.26 %, and the noise within 0.08 % at 1 MHz and 0.44 % at 100 MHz. The tests hold these to 1 % (2 % for noise).
+
+`gmid/lookup.tcl` reads a table whole, checks it as strictly as the join, and interpolates in Vgs, Vds, Vsb and L (ID/W in its logarithm, the rest linearly). It looks up by Vgs, or finds the Vgs of a given ID/W or gm/ID. A point off the grid, a missing corner or a file named for one corner that holds another fails. A table loads in about 1.5 s.
+
+The table check, `make gmid-check`, runs a direct ngspice operating point of every sized device as the generators draw it (5 um fingers, the device's own finger count) at its tt current, Vds and Vsb at all five MOS corners, and compares Vgs (5 mV), ID/W (2 %) and gm/ID (2 %) with the table. All 120 comparisons pass. The largest deviations are 0.18 mV in Vgs, 0.27 % in ID/W (M2) and 0.07 % in gm/ID. Fed a table swept at 20 um fingers, the check fails on the header's finger width and on the figures. At the slice's points ID/W is 40 to 54 % off for NMOS and 15 to 25 % for PMOS, and Vgs 24 to 40 mV, while NMOS gm/ID moves by only 1.7 %. A check of gm/ID alone would therefore have passed the wrong table.
 
 ## Checks of the model
 
