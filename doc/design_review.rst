@@ -3,7 +3,7 @@ Design review
 
 This is our record of the findings of the first design review (DR1 to DR9) and of how each one is covered. Every fix below is the one adopted in the architecture plan.
 
-Today the project holds the six primitives (input pair, tail mirror, R_IN and C_INT arrays, reset switch, guard ring), our layout checker and a characterisation bench for each of them. The op-amp, the sizing code, the gm/ID tables and the loop, ac, noise, cmstep, startup and integrator benches are not built yet, so no finding is covered by a run so far. The primitives prepare two fixes, as noted in the table. The last column names the test that the plan gives for each finding.
+Today the project holds the six primitives (input pair, tail mirror, R_IN and C_INT arrays, reset switch, guard ring), our layout checker, a characterisation bench for each of them, the gm/ID tables and the op-amp sizing code. The op-amp schematic and the loop, ac, noise, cmstep, startup and integrator benches are not built yet. DR6 is covered by a run. The sizing code (see the sizing note) carries the fixes of DR3, DR7, DR8 and DR9 and prints the predictions that the schematic benches will be compared with, so those findings are only half covered until the benches exist. The last column names the test that the plan gives for each finding and what has run of it.
 
 Findings of the first design review
 -----------------------------------
@@ -26,12 +26,12 @@ Findings of the first design review
      - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
      - high
      - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
-     - not built yet: tail-width ``[[fault]]`` must fail spec unity_gain, and the sizing prediction of the faulted figure must lie within 10 % of the ac bench on the patched copy at tt. The tail mirror primitive ``tail_mirror`` draws the tail as 20 units of 5/1 um against one reference unit, so a quarter of the tail is a count of 5 with the reference unchanged.
+     - not built yet: tail-width ``[[fault]]`` must fail spec unity_gain, and the sizing prediction of the faulted figure must lie within 10 % of the ac bench on the patched copy at tt. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so a quarter of the tail is a count of 11 with the reference unchanged. The sizing code predicts the faulted unity-gain frequency as 66.8, 72.8 and 62.1 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc, all caught. At tt, ff and fs its operating-point model of the faulted op-amp leaves the tables and it prints no figure, so the tt comparison with the ac bench has no sizing figure yet.
    * - DR3
      - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
      - high
      - M4 at a Vsg of about 0.5 V (gm/ID about 10), M2 at L = 1 um, M3 at L = 2 um. The sizing code takes table gds at each device's Vds and Vsb with all loads, asserts Vds of at least V* = 2 ID/gm at every MOS corner and both swing ends, aims for 50 mV more and prints the margin. Target is 66 dB at the worst corner. M2 and the first-stage stack come first (0.15 V against a V* of 0.2 V and 60.4 dB at fs in the feasibility run).
-     - not built yet: sizing tests just past each headroom bound with the corners in both orders, schematic ac bench at 7 corners, and sizing gain within 1 dB of the bench at tt and ff.
+     - Sizing tests just past each headroom bound (-1 mV fails, +1 mV passes) and with the worst corner in both orders run in ``tests/sizing.test``. The sizing code keeps every device at least 56 mV over V* at both swing ends and all seven corners (M1T at ss is the tightest) and predicts 69.4 dB at ff_fastrc, 3.4 dB over the 66 dB target, with gds at each device's own Vds and Vsb and every load. It keeps M2 at L = 0.5 um and puts M3 at 3 um, because M2 at 1 um cost 23 mV of headroom and 40 MHz of unity-gain frequency at ss for 1 dB of gain. Not built yet: the schematic ac bench at 7 corners and the gain comparison within 1 dB at tt and ff.
    * - DR4
      - Neither CMFB loop was opened or gated. An output CMFB with 20 deg of margin passes every binding row, because ac, noise, offset and supply are linear or DC analyses. The common-mode load also changes at each clock edge (about 2 pF in integration, about 1 pF behind 1.95 kOhm in reset) and moves the CM pole from 18 to 78 MHz.
      - high
@@ -46,22 +46,22 @@ Findings of the first design review
      - The gm/ID tables had no finger-width axis and the check compared gm/ID alone. At 200 uA a 40/0.5 NMOS needs 22 mV more Vgs with 1 um fingers than with 5 um. A PMOS with 20 um fingers carries 36 % less current than one with 5 um at the same Vsg. Such a table passes a gm/ID-only check and leaves the ss tail with 0.125 V.
      - medium
      - One unit finger width per device type (5 um or less), swept at that width, with a Vsb axis. The table check compares Vgs (5 mV), ID/W (2 %) and gm/ID (2 %) at every MOS corner on the device as drawn.
-     - not built yet: table check fed a 20 um-finger table against a 5 um-finger device must fail.
+     - Covered. The tables are swept at 5 um fingers with a Vsb axis, and ``make gmid-check`` compares Vgs, ID/W and gm/ID of every sized device with a direct ngspice operating point at all five MOS corners (120 comparisons pass, worst 0.18 mV and 0.27 %). ``tests/gmid_check.test`` feeds the check 20 um-finger slices, and it fails on them (ID/W 15 to 54 % off, Vgs 24 to 40 mV), although NMOS gm/ID moves by only 1.7 %.
    * - DR7
      - Miller compensation with gm6 below gm1 puts the zero in the right half-plane. Sized by the zero rule it needs 3.1 pF and lands near 160 MHz.
      - medium
      - gmf at least 1.2 gm1 at every corner, C_C sized from the unity-gain target.
-     - not built yet: sizing prediction of the zero and the unity-gain frequency within 10 % of the schematic ac bench at tt.
+     - The sizing code fails a design whose gmf falls below 1.2 gm1 or whose zero leaves the left half-plane at any corner. The feed-forward is taken through the M5 loads (AC-coupled from the opposite inputs) rather than a separate pair, with gmf/gm1 of 1.26 to 1.33 at the unity-gain frequency, the zero at -784 to -902 MHz and C_C of 1.09 pF for 260 to 322 MHz. Not built yet: the comparison with the schematic ac bench at tt.
    * - DR8
      - The feed-forward pair has its source on the tail node. At the low output extreme its Vds is Vgs less 0.2 V (about 0.18 V, the same as its Vdsat), and it leaves saturation at ff. In integration R_IN also pulls the inputs to the source common mode (3 ns), not to VOCM.
      - medium
      - Headroom of every device checked at both swing ends. VOCM chosen within 0.6 to 0.7 V (0.70 V after the feasibility run). The source common mode is defined as VOCM.
-     - not built yet: ac variant with the outputs held at VOCM +/- 0.2 V per side at 7 corners (unity-gain frequency at least 200 MHz, gain within 6 dB of mid-scale), and a full-scale DAC step at ff_fastrc.
+     - The sizing code checks the headroom of every device at both swing ends and chooses VOCM, 0.65 V, as the value with the largest lowest margin between 0.60 and 0.70 V. The separate feed-forward pair of the plan had 18 to 28 mV over V* at the low end at ff (L = 0.5 um) and less at longer L, so it was replaced by the M5 loads, which keep 175 mV. The predicted gain at the swing ends is 68.5 to 70.1 dB. Not built yet: the ac variant with the outputs held at VOCM +/- 0.2 V and the full-scale DAC step at ff_fastrc.
    * - DR9
      - Half the width of M1 shifts the tail split toward the feed-forward pair and raises the unity-gain frequency. An alternative "or unity-gain row" can therefore not catch this fault.
      - low
      - The half-width fault targets the input_noise row alone. The design sits near 6.5 nV/rtHz at its worst corner.
-     - not built yet: input-pair-width ``[[fault]]`` must fail spec input_noise.
+     - The sizing code predicts 6.29 to 6.69 nV/rtHz at the seven corners and 8.50 to 9.11 nV/rtHz with half the width of M1, caught at every corner. Not built yet: the input-pair-width ``[[fault]]`` on the schematic, which must fail spec input_noise.
 
 Cases from the second review
 ----------------------------
