@@ -1,0 +1,55 @@
+ota input offset in unity DC feedback
+
+* DEVICE UNDER TEST
+xdut vdd vss inp inn outp outn vocm ibias ota
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vocm vocm 0 0.65
+ibias vdd ibias 20u
+
+* UNITY FEEDBACK
+* Each output straight to the opposite-sense input
+vfeedbackp outp inn 0
+vfeedbackn outn inp 0
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let outp_error = 1e9
+let outn_error = 1e9
+let output_cm_error = 1e9
+let first_cm_error = 1e9
+let outp_error = v(outp) - v(vocm)
+let outn_error = v(outn) - v(vocm)
+let output_cm_error = (v(outp) + v(outn))/2 - v(vocm)
+let first_cm_error = (v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vrep)
+let outp_error_mv = 1e3*outp_error
+let outn_error_mv = 1e3*outn_error
+let output_cm_error_mv = 1e3*output_cm_error
+let first_cm_error_mv = 1e3*first_cm_error
+echo "offset operating point: outputs $&outp_error_mv and $&outn_error_mv mV from VOCM, common mode $&output_cm_error_mv mV, first stage $&first_cm_error_mv mV from VREP"
+if (abs(outp_error) > 0.01) or (abs(outn_error) > 0.01) or (abs(output_cm_error) > 0.01)
+    echo "offset bench error: an output or the output common mode is more than 10 mV from VOCM"
+    quit 1
+end
+if abs(first_cm_error) > 0.01
+    echo "offset bench error: first-stage common mode is more than 10 mV from VREP"
+    quit 1
+end
+
+* OFFSET
+* vos_mv is v(INP) - v(INN) where the loop settles, the input difference
+* that brings the outputs together within 1/(1 + A). It is positive when INP
+* has to sit above INN.
+let vos_mv = 1e99
+let vos_mv = 1e3*v(inp,inn)
+if abs(vos_mv) > 1e98
+    echo "offset bench error: no input difference"
+    quit 1
+end
+print vos_mv
+.endc
+
+.end
