@@ -30,6 +30,9 @@ set num_threads=1
 
 * OPERATING POINT
 op
+
+* Start each error at 1e9, so that a missing net fails the check rather
+* than leave no vector
 let outp_error = 1e9
 let outn_error = 1e9
 let output_cm_error = 1e9
@@ -53,29 +56,29 @@ if abs(first_cm_error) > 0.01
 end
 
 * DIFFERENTIAL GAIN
+* Start every figure at a value that fails, because a failed let or meas
+* leaves its vector as it was and ngspice goes on
 ac dec 100 1 10g
 let gain_db = db(v(outp,outn)/v(inp,inn))
-let gain10 = 1e99
-let ugf = -1
-meas ac gain10 find gain_db at=10
-meas ac ugf when gain_db=0 fall=1
-if gain10 > 1e98
+let gain_10hz_db = 1e99
+let ugf_hz = -1
+meas ac gain_10hz_db find gain_db at=10
+meas ac ugf_hz when gain_db=0 fall=1
+if gain_10hz_db > 1e98
     echo "ac bench error: no gain at 10 Hz"
     quit 1
 end
-if ugf <= 0
+if ugf_hz <= 0
     echo "ac bench error: the differential gain does not fall through 0 dB below 10 GHz"
     quit 1
 end
-let dc_gain_db = gain10
-let ugf_mhz = ugf/1e6
+let dc_gain_db = gain_10hz_db
+let ugf_mhz = ugf_hz/1e6
 print dc_gain_db
 print ugf_mhz
 
 * GAINS AT 1 MHZ
-* Each run drives one source and leaves the others at zero. Every figure
-* starts at a value that fails, because a failed let or meas leaves it as it
-* was and ngspice goes on.
+* Each run drives one source and leaves the others at zero
 ac lin 1 1meg 1meg
 let differential_gain = 0
 let differential_gain = mag(v(outp,outn)/v(inp,inn))

@@ -16,6 +16,9 @@ set num_threads=1
 
 * OPERATING POINT
 op
+
+* Start each error at 1e9, so that a missing net fails the check rather
+* than leave no vector
 let outp_error = 1e9
 let outn_error = 1e9
 let output_cm_error = 1e9
