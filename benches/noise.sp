@@ -28,8 +28,8 @@ set num_threads=1
 * OPERATING POINT
 op
 
-* Start each error at 1e9, so that a missing net fails the check rather
-* than leave no vector
+* Start each error at 1e9 so that a missing net fails, because a failed
+* let keeps the old value and an if on a missing vector is quietly false
 let outp_error = 1e9
 let outn_error = 1e9
 let output_cm_error = 1e9
