@@ -3,7 +3,7 @@ export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PRIMITIVE_SOURCES = $(wildcard layout/primitives/*.tcl)
-CONFIGS = primitives
+CONFIGS = primitives ota
 
 # Own layout checks of each cell
 CHECK_pair   = -centroid "DA DB" -dummies -ring p
@@ -15,9 +15,34 @@ CHECK_mirror_p1 = -centroid "G:2 DA:4 DB:4" -order "R:G A:DA B:DB" -dummies -rin
 CHECK_rin    = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
 CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
 CHECK_reset_switch = -dummies -ring p -ring n
-CHECKED_CELLS = pair pair_p1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
+CHECK_pair_n1 = -centroid "DA DB" -dummies -ring p
+CHECKED_CELLS = pair pair_p1 pair_n1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing
+# Op-amp cells. Odd unit counts and single units have no common centroid,
+# so those cells are held to their dummies and ring only.
+CHECK_ota_m2 = -centroid "DA DB" -dummies -ring p
+CHECK_ota_m3 = -centroid "G:1 DA:5 DB:5" -order "R:G A:DA B:DB" -dummies -ring n
+CHECK_ota_m4 = -centroid "DA DB" -dummies -ring n
+CHECK_ota_m5 = -dummies -ring p
+CHECK_ota_m5c = -dummies -ring p
+CHECK_ota_bias = -centroid "G:1 DA:22 DB:1 DC:1 DE:2 DF:2 DH:2" -order "R:G A:DA B:DB C:DC E:DE F:DF H:DH" -dummies -ring p
+CHECK_ota_biasp = -centroid "G DA" -order "R:G A:DA" -dummies -ring n
+CHECK_ota_mb2 = -ring p
+CHECK_ota_mr4 = -dummies -ring n
+CHECK_ota_mc = -dummies -ring p
+CHECK_ota_mcl = -dummies -ring n
+CHECK_ota_mo = -dummies -ring p
+CHECK_ota_mop = -order "R:G A:DA" -dummies -ring n
+CHECK_ota_rb = -order "A:A1" -dummies -ring p
+CHECK_ota_rf = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
+CHECK_ota_rs = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
+CHECK_ota_cc = -order "A:TA B:TB" -dummies -ring p
+CHECK_ota_cf = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
+CHECK_ota_cs = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
+OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_mr4 ota_mc ota_mcl  ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs
+CHECKED_CELLS += $(OTA_CELLS)
+
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist
 .SECONDARY:
 
 # Sizes first, because the layout is drawn from them
@@ -45,7 +70,7 @@ build/check/%/flat.done: build/layout/.done layout/flatten.tcl
 	    || { cat build/layout/flatten_$*.log; exit 1; }
 	touch $@
 
-signoff: layout
+signoff: layout ota-netlist
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || status=1; \
@@ -96,3 +121,27 @@ gmid-check: gmid
 
 clean:
 	rm -rf build
+
+# OP-AMP SCHEMATIC
+
+# xschem netlist of ota with the kit's xschemrc and our symbols, then the
+# subcircuit of every primitive it uses
+ota-netlist: build/xschem/ota.spice
+
+build/xschem/ota.spice: xschem/ota.sch build/layout/.done
+	rm -rf build/xschem
+	mkdir -p build/xschem/home/.xschem
+	{ echo 'source $$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc'; \
+	  echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/layout'; \
+	  echo 'set top_is_subckt 1'; } > build/xschem/xschemrc
+	cd build/xschem && HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 \
+	    xschem -n -s -q -x -o $(CURDIR)/build/xschem -N ota_xschem.spice $(CURDIR)/xschem/ota.sch \
+	    > xschem.log 2>&1 || { cat xschem.log; exit 1; }
+	grep -q '^\.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS$$' build/xschem/ota_xschem.spice \
+	    || { echo "xschem wrote no subcircuit ota with its ports"; exit 1; }
+	{ echo '* written by make ota-netlist from xschem/ota.sch and the primitive subcircuits'; \
+	  grep -v '^\.end$$' build/xschem/ota_xschem.spice; \
+	  for cell in $$(awk '/^x/ {print $$NF}' build/xschem/ota_xschem.spice | sort -u); do \
+	      cat build/layout/$$cell.spice || exit 1; \
+	  done; } > build/xschem/ota.part
+	mv build/xschem/ota.part $@

@@ -14,8 +14,30 @@ configuration ``signoff/primitives.toml`` judges.
 Differential pair
 -----------------
 
-``pair::build NAME DEVICE W L UNITS PATTERN`` draws two devices A and B of
-``UNITS`` units each, with a common source.
+``pair::build NAME DEVICE W L UNITS PATTERN ?CONNECTION?`` draws two devices A
+and B of ``UNITS`` units each. The connection is ``source`` (common source,
+the default), ``gate`` (common gate, for the M2 cascodes) or ``neither``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Connection
+     - Ports
+     - Tracks below each row, above it
+   * - source
+     - ``DA DB GA GB S B``
+     - S DA DB B, GA GB
+   * - gate
+     - ``DA DB G SA SB B``
+     - SA SB DA DB B, G
+   * - neither
+     - ``DA DB GA GB SA SB B``
+     - SA SB DA DB B, GA GB
+
+The source connection draws the same cell as before the argument existed, so
+``pair`` and ``pair_p1`` are unchanged. ``pair_n1`` (sg13_lv_nmos, 2 units of
+2/0.5 um, ``ABBA``) exercises the neither connection and is held to our
+layout checks only.
 
 * The pattern is ``ABBA`` for one row or ``ABBA/BAAB`` for two. Each row of
   the pattern is repeated until both devices have their units, so
@@ -25,8 +47,8 @@ Differential pair
 * Each row has its own metal2 tracks: the two gate tracks above it, and the
   source, the two drain tracks and B below it. Drain and source strips run
   down in metal1 to their tracks and the gate pads run up.
-* The tracks of all rows meet at six metal3 straps on the left, which carry
-  the port labels in the order ``DA DB GA GB S B``.
+* The tracks of all rows meet at metal3 straps on the left, one a port, which
+  carry the port labels.
 * A guard ring (p for NMOS, n for PMOS) encloses the array 1 um away, and the
   B tracks run on into its right side.
 

@@ -190,5 +190,97 @@ test ring-kind {a ring kind other than p or n stops the build} -body {
     list $code [string match "*kind must be p or n*" $output]
 } -result {1 1}
 
+# GATE AND NEITHER CONNECTIONS
+
+# Builds one pair, flattens and extracts it, and runs the layout checker
+proc connection_run {connection} {
+    lassign [run_magic [string map [list @ $connection] {
+        pair::build joined sg13_lv_nmos 2 0.5 2 ABBA @
+        flatten joined_flat
+        load joined_flat
+        save joined_flat
+        extract style ngspice()
+        extract path [pwd]
+        extract all
+    }]] code output folder
+    if {$code != 0} {
+        error "magic run failed: $output"
+    }
+    catch {
+        exec [info nameofexecutable] [file join $::root checks layout.tcl] \
+            -mag [file join $folder joined_flat.mag] -ext [file join $folder joined_flat.ext] \
+            -centroid {DA DB} -dummies -ring p 2>@1
+    } result
+    set built [file join $folder build layout]
+    set mag [read_text [file join $built joined.mag]]
+    set ports {}
+    foreach {- name index} [regexp -all -inline {rlabel metal3 [-\d ]+ (\S+)\nport (\d+)} $mag] {
+        lappend ports $index $name
+    }
+    dict create check [lindex [split $result "\n"] end] \
+        spice [read_text [file join $built joined.spice]] \
+        ports [lmap {index name} [lsort -stride 2 -integer $ports] {set name}] \
+        pins [lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} \
+            [read_text [file join $built joined.sym]]] {set name}]
+}
+
+set gate_run [connection_run gate]
+set neither_run [connection_run neither]
+
+test pair-gate-subcircuit {common gate: one gate net, a source net each} -body {
+    set text [dict get $gate_run spice]
+    list [regexp -all -line {^XA\d+ DA G SA B sg13_lv_nmos w=2u l=0.5u } $text] \
+        [regexp -all -line {^XB\d+ DB G SB B sg13_lv_nmos w=2u l=0.5u } $text] \
+        [regexp -all -line {^XD\d+ B B B B } $text] \
+        [regexp -line -inline {^\.subckt .*$} $text]
+} -result {2 2 2 {{.subckt joined DA DB G SA SB B}}}
+
+test pair-gate-ports {common gate: ports and symbol pins in the subcircuit order} -body {
+    list [dict get $gate_run ports] [dict get $gate_run pins]
+} -result {{DA DB G SA SB B} {DA DB G SA SB B}}
+
+test pair-gate-check {common gate: the drawn cell passes centroid, dummies and ring} -body {
+    dict get $gate_run check
+} -result {layout check PASS}
+
+test pair-neither-subcircuit {neither: a gate net and a source net each} -body {
+    set text [dict get $neither_run spice]
+    list [regexp -all -line {^XA\d+ DA GA SA B sg13_lv_nmos w=2u l=0.5u } $text] \
+        [regexp -all -line {^XB\d+ DB GB SB B sg13_lv_nmos w=2u l=0.5u } $text] \
+        [regexp -all -line {^XD\d+ B B B B } $text] \
+        [regexp -line -inline {^\.subckt .*$} $text]
+} -result {2 2 2 {{.subckt joined DA DB GA GB SA SB B}}}
+
+test pair-neither-ports {neither: ports and symbol pins in the subcircuit order} -body {
+    list [dict get $neither_run ports] [dict get $neither_run pins]
+} -result {{DA DB GA GB SA SB B} {DA DB GA GB SA SB B}}
+
+test pair-neither-check {neither: the drawn cell passes centroid, dummies and ring} -body {
+    dict get $neither_run check
+} -result {layout check PASS}
+
+test pair-source-default {source is the default connection and draws the same cell} -body {
+    lassign [run_magic {
+        pair::build plain sg13_lv_nmos 2 0.5 2 ABBA
+        pair::build named sg13_lv_nmos 2 0.5 2 ABBA source
+    }] code output folder
+    set built [file join $folder build layout]
+    set plain [string map {plain CELL} [read_text [file join $built plain.spice]]]
+    set named [string map {named CELL} [read_text [file join $built named.spice]]]
+    set plain_mag [lsearch -all -inline -not [split [string map {plain CELL} [read_text [file join $built plain.mag]]] \n] timestamp*]
+    set named_mag [lsearch -all -inline -not [split [string map {named CELL} [read_text [file join $built named.mag]]] \n] timestamp*]
+    list $code [expr {$plain eq $named}] [expr {$plain_mag eq $named_mag}]
+} -result {0 1 1}
+
+test pair-bad-connection {a connection other than source, gate or neither stops the build} -body {
+    lassign [run_magic {pair::build odd sg13_lv_nmos 2 0.5 2 ABBA drain}] code output
+    list $code [string match "*connection must be source, gate or neither, not 'drain'*" $output]
+} -result {1 1}
+
+test pair-empty-connection {an empty connection stops the build} -body {
+    lassign [run_magic {pair::build odd sg13_lv_nmos 2 0.5 2 ABBA {}}] code output
+    list $code [string match "*connection must be source, gate or neither*" $output]
+} -result {1 1}
+
 cleanupTests
 file delete -force $scratch

@@ -2,7 +2,13 @@ namespace eval pair {
     variable track_pitch 120    ;# metal2 tracks, 0.3 um wide at 0.6 um
     variable strap_pitch 120    ;# metal3 straps at the left side
     variable margin 200         ;# content to the inner edge of the ring, 1 um
-    variable nets {S DA DB B GA GB}
+
+    # Tracks below and above each row, and the port order, of each connection
+    variable connections {
+        source {below {S DA DB B} above {GA GB} ports {DA DB GA GB S B}}
+        gate {below {SA SB DA DB B} above {G} ports {DA DB G SA SB B}}
+        neither {below {SA SB DA DB B} above {GA GB} ports {DA DB GA GB SA SB B}}
+    }
 }
 
 # Letters of each row: the pattern's rows repeated until each device has
@@ -24,17 +30,30 @@ proc pair::rows {pattern units} {
     return $result
 }
 
-# Differential pair cell: device A (DA, GA) and device B (DB, GB) with a
-# common source S, dummies tied to B at each row end, inside a ring
-proc pair::build {name device w l units pattern} {
+# Track and port lists of a connection
+proc pair::connection {connection} {
+    variable connections
+    if {![dict exists $connections $connection]} {
+        error "pair: connection must be source, gate or neither, not '$connection'"
+    }
+    dict get $connections $connection
+}
+
+# Differential pair cell: device A (DA) and device B (DB), dummies tied to B
+# at each row end, inside a ring. The connection joins the sources (S), the
+# gates (G) or neither.
+proc pair::build {name device w l units pattern {connection source}} {
     variable track_pitch
     variable strap_pitch
     variable margin
-    variable nets
 
     set gate [prim::unit_gate pair $device $w]
     set kind [expr {$gate eq "nmos" ? "p" : "n"}]
     set rows [rows $pattern $units]
+    set wiring [connection $connection]
+    set below [dict get $wiring below]
+    set above [dict get $wiring above]
+    set nets [concat $below $above]
 
     # UNIT
     set unit ${name}_unit
@@ -52,13 +71,18 @@ proc pair::build {name device w l units pattern} {
     set top_first [expr {$py2 + 90 + $track_pitch / 2}]
 
     # Track centres of one row relative to its gate centre line
-    set track(S)  $bottom_first
-    set track(DA) [expr {$bottom_first - $track_pitch}]
-    set track(DB) [expr {$bottom_first - 2 * $track_pitch}]
-    set track(B)  [expr {$bottom_first - 3 * $track_pitch}]
-    set track(GA) $top_first
-    set track(GB) [expr {$top_first + $track_pitch}]
-    set row_pitch [expr {$track(GB) - $track(B) + 2 * $track_pitch}]
+    set index 0
+    foreach net $below {
+        set track($net) [expr {$bottom_first - $index * $track_pitch}]
+        incr index
+    }
+    set index 0
+    foreach net $above {
+        set track($net) [expr {$top_first + $index * $track_pitch}]
+        incr index
+    }
+    set top_net [lindex $above end]
+    set row_pitch [expr {$track($top_net) - $track(B) + 2 * $track_pitch}]
 
     cellname create $name
     load $name
@@ -93,15 +117,17 @@ proc pair::build {name device w l units pattern} {
                 [expr {$cx + $lx2}] [expr {$y0 + $ly1}]
             prim::via via1 $strip_x $drain_y
 
-            # Source strip down to S
+            # Source strip down to S, or to its own track
+            set source [expr {[info exists track(S)] ? "S" : "S$letter"}]
             set strip_x [expr {$cx + ($rx1 + $rx2) / 2}]
-            set source_y [expr {$y0 + $track(S)}]
+            set source_y [expr {$y0 + $track($source)}]
             prim::paint_box metal1 [expr {$cx + $rx1}] [expr {$source_y - 30}] \
                 [expr {$cx + $rx2}] [expr {$y0 + $ry1}]
             prim::via via1 $strip_x $source_y
 
-            # Gate pad up to its track
-            set gate_y [expr {$y0 + $track(G$letter)}]
+            # Gate pad up to G, or to its own track
+            set gate_net [expr {[info exists track(G)] ? "G" : "G$letter"}]
+            set gate_y [expr {$y0 + $track($gate_net)}]
             prim::paint_box metal1 [expr {$cx - 30}] [expr {$y0 + $py1}] \
                 [expr {$cx + 30}] [expr {$gate_y + 30}]
             prim::via via1 $cx $gate_y
@@ -122,7 +148,7 @@ proc pair::build {name device w l units pattern} {
 
     # STRAPS
     set y_low [expr {$track(B) - 30}]
-    set y_high [expr {($row_index - 1) * $row_pitch + $track(GB) + 30}]
+    set y_high [expr {($row_index - 1) * $row_pitch + $track($top_net) + 30}]
     set index 0
     foreach net $nets {
         set strap_x [expr {$strap_x0 - $index * $strap_pitch}]
@@ -151,7 +177,7 @@ proc pair::build {name device w l units pattern} {
 
     # PORTS
     set index 0
-    set order {DA DB GA GB S B}
+    set order [dict get $wiring ports]
     foreach net $nets {
         set strap_x [expr {$strap_x0 - $index * $strap_pitch}]
         prim::port_label $net metal3 [expr {$strap_x - 30}] $y_low [expr {$strap_x + 30}] [expr {$y_low + 60}] \
@@ -160,26 +186,28 @@ proc pair::build {name device w l units pattern} {
     }
 
     prim::save_cell $name
-    write_views $name $device $w $l $rows
+    write_views $name $device $w $l $rows $order
     return $name
 }
 
 # Schematic subcircuit as drawn, dummies included, and the symbol
-proc pair::write_views {name device w l rows} {
+proc pair::write_views {name device w l rows order} {
     set text "* written by layout/primitives/pair.tcl\n"
-    append text ".subckt $name DA DB GA GB S B\n"
+    append text ".subckt $name [join $order]\n"
     set count(A) 0; set count(B) 0; set count(D) 0
     foreach row $rows {
         foreach letter [split "D${row}D" ""] {
             incr count($letter)
-            switch $letter {
-                A {append text "XA$count(A) DA GA S B $device w=${w}u l=${l}u ng=1 m=1\n"}
-                B {append text "XB$count(B) DB GB S B $device w=${w}u l=${l}u ng=1 m=1\n"}
-                D {append text "XD$count(D) B B B B $device w=${w}u l=${l}u ng=1 m=1\n"}
+            if {$letter eq "D"} {
+                append text "XD$count(D) B B B B $device w=${w}u l=${l}u ng=1 m=1\n"
+                continue
             }
+            set gate [expr {"G" in $order ? "G" : "G$letter"}]
+            set source [expr {"S" in $order ? "S" : "S$letter"}]
+            append text "X$letter$count($letter) D$letter $gate $source B $device w=${w}u l=${l}u ng=1 m=1\n"
         }
     }
     append text ".ends\n"
     prim::write_file [file join $prim::outdir $name.spice] $text
-    prim::write_symbol $name {DA DB GA GB S B}
+    prim::write_symbol $name $order
 }

@@ -78,7 +78,7 @@ Two lengths differ from the start values of DR3, and we checked both against the
 - M2 stays at L = 0.5 um. At L = 1 um the replica's single unit runs at a higher density than M2, the M1 drains rise, and the lowest margin falls to 33 mV (VOCM then moves to 0.62 V). The cascode pole also drops and the unity-gain frequency at ss_slowrc falls to 220 MHz, for 1 dB more gain.
 - M3 is at L = 3 um. At L = 2 um the gain at ff_fastrc falls by 1.35 dB and the noise rises by 0.1 nV/rtHz, with no gain in headroom.
 
-`layout/primitives/build.tcl` draws the input pair `pair` from M1 (40/0.5 um) and the tail mirror `tail_mirror` from MB0 and M1T (2 and 44 units at 10 uA each, where the first tail mirror had 1 and 20 units at 20 uA). The other groups get their cells with the op-amp layout.
+`layout/primitives/build.tcl` draws the input pair `pair` from M1 (40/0.5 um) and the tail mirror `tail_mirror` from MB0 and M1T (2 and 44 units at 10 uA each, where the first tail mirror had 1 and 20 units at 20 uA). Every other group has its own cell, drawn from the same sizes (Op-amp cells and schematic, Cells).
 
 We allow 50 fF of wiring at each output, 20 fF at each first-stage output and each M5 gate, and 30 fF at each input. These are our allowances until the layout exists.
 
