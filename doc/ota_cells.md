@@ -77,3 +77,9 @@ The values were compared with a direct ngspice run of the cells at the typical c
 | supply current | 1.95 mA | 1.95 mA |
 
 The inputs sit at the output common mode (0.6508 V) rather than at VOCM, which moves the tail by 0.8 mV. The test holds the outputs within 10 mV of VOCM, the first-stage common mode within 10 mV of VREP and every node within 5 mV of the sizing code, whose figures are kept in `tests/cases/ota_netlist/sizing_tt.tcl`.
+
+## Tests
+
+- `tests/ota_cells.test` checks that every symmetric pattern gives each member one centroid and its count, builds every cell from the committed sizes and from the two width faults (M1 at 4 units, M1T at 11 with MB0 unchanged), and compares the resistor and capacitor values of the drawn cells with the sizes in ngspice. Under the faults only `pair`, `tail_mirror` and `ota_bias` change.
+- `tests/ota_netlist.test` builds the netlist with `make ota-netlist`, checks its ports and that it holds only our primitives and kit devices, runs the operating point above and tests its verdict just inside and just past each limit.
+- `tests/generators.test` builds a pair of each connection in Magic and runs the layout checker on it.
