@@ -1,13 +1,14 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {common guard_ring pair mirror resistor_array capacitor_array reset_switch} {
+foreach part {common guard_ring pair mirror resistor_array capacitor_array reset_switch ota_cells} {
     source [file join $here $part.tcl]
 }
 
 # Mirror rows with one reference unit in the middle of each row, so that the
-# reference and output centroids fall on one point
+# reference and output centroids fall on one point. Counts that do not split
+# round the references, as with the quarter tail, take one symmetric row.
 proc centred_rows {refs outputs} {
     if {$outputs % (2 * $refs) != 0} {
-        error "tail mirror: $outputs output units do not split evenly round $refs reference units"
+        return [ota_cells::symmetric [dict create R $refs A $outputs]]
     }
     set side [string repeat A [expr {$outputs / (2 * $refs)}]]
     join [lrepeat $refs ${side}R$side] /
@@ -36,6 +37,9 @@ proc build_all {sizes} {
     # PMOS MIRROR WITH TWO OUTPUTS IN ONE ROW
     mirror::build mirror_p1 sg13_lv_pmos 4 1 {R 2 A 4 B 4} BARAB
 
+    # NMOS PAIR WITH NEITHER SOURCES NOR GATES JOINED
+    pair::build pair_n1 sg13_lv_nmos 2 0.5 2 ABBA neither
+
     # RINGS ON THEIR OWN
     guard_ring::build ring_p p sg13_lv_nmos 2 0.5
     guard_ring::build ring_n n sg13_lv_pmos 2 0.5
@@ -48,6 +52,8 @@ proc build_all {sizes} {
 
     # C_INT RESET SWITCH
     reset_switch::build reset_switch 5 0.13 10 13
+
+    ota_cells::build $sizes
 }
 
 # Magic ends a script with status 0 whatever failed, so report and exit here
