@@ -25,6 +25,11 @@ vcommon common 0 dc 0 ac 0
 esourcep sourcep common drive 0 0.5
 esourcen sourcen common drive 0 -0.5
 
+* START
+* Start the solver near the design point, because with its inputs tied to its
+* outputs the op-amp also rests with the outputs near 0.1 V and the input pair off
+.nodeset v(outp)=0.65 v(outn)=0.65 v(inp)=0.65 v(inn)=0.65 v(xdut.n1p)=0.7 v(xdut.n1n)=0.7
+
 .control
 set num_threads=1
 
