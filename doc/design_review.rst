@@ -3,7 +3,7 @@ Design review
 
 This is our record of the findings of the first design review (DR1 to DR9) and of how each one is covered. Every fix below is the one adopted in the architecture plan.
 
-Today the project holds the six primitives (input pair, tail mirror, R_IN and C_INT arrays, reset switch, guard ring), our layout checker, a characterisation bench for each of them, the gm/ID tables and the op-amp sizing code. The op-amp schematic and the loop, ac, noise, cmstep, startup and integrator benches are not built yet. DR6 is covered by a run. The sizing code (see the sizing note) carries the fixes of DR3, DR7, DR8 and DR9 and prints the predictions that the schematic benches will be compared with, so those findings are only half covered until the benches exist. The last column names the test that the plan gives for each finding and what has run of it.
+Today the project holds the six primitives (input pair, tail mirror, R_IN and C_INT arrays, reset switch, guard ring), our layout checker, a characterisation bench for each of them, the gm/ID tables, the op-amp sizing code, the op-amp schematic and its ac, noise, offset and supply benches. The loop, cmstep, startup and integrator benches are not built yet. DR5 and DR6 are covered by runs. The sizing code (see the sizing note) carries the fixes of DR3, DR7, DR8 and DR9 and prints the predictions that the schematic benches will be compared with, so those findings are only half covered until the benches exist. The last column names the test that the plan gives for each finding and what has run of it.
 
 Findings of the first design review
 -----------------------------------
@@ -26,7 +26,7 @@ Findings of the first design review
      - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
      - high
      - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
-     - not built yet: tail-width ``[[fault]]`` must fail spec unity_gain, and the sizing prediction of the faulted figure must lie within 10 % of the ac bench on the patched copy at tt. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so a quarter of the tail is a count of 11 with the reference unchanged. The sizing code predicts the faulted unity-gain frequency as 66.8, 72.8 and 62.1 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc, all caught. At tt, ff and fs its operating-point model of the faulted op-amp leaves the tables and it prints no figure, so the tt comparison with the ac bench has no sizing figure yet.
+     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught: with a quarter of the tail the schematic rests in its second DC state on every sample, outputs 565 mV below VOCM, so the ac bench fails its operating-point check and prints no unity-gain figure. It stays in the pending list. The sizing prediction at tt has no figure either, so the 10 % comparison has not run. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so a quarter of the tail is a count of 11 with the reference unchanged. The sizing code predicts the faulted unity-gain frequency as 66.8, 72.8 and 62.1 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc, all caught. At tt, ff and fs its operating-point model of the faulted op-amp leaves the tables and it prints no figure, so the tt comparison with the ac bench has no sizing figure yet.
    * - DR3
      - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
      - high
@@ -41,7 +41,7 @@ Findings of the first design review
      - The L-C loop of the ac bench opened at 1 Hz while the gain is read at 10 Hz, where a loop gain of A/99 is left. A 72 dB op-amp reads 40 dB.
      - medium
      - L = 1 GH and C = 1 F. Every gain is read at the op-amp pins as v(outp,outn) over v(inp,inn).
-     - not built yet: ac bench on an ideal 80 dB, 1 kHz model prints 80.0 +/- 0.1 dB and 10.0 +/- 0.1 MHz.
+     - Covered. ``benches/ac.sp`` reads 79.99957 dB and 10.000 MHz on the ideal 80 dB, 1 kHz model in ``tests/ota_benches.test``, where the hand value is 79.9996 dB (the model's gain at 10 Hz) and 10.000 MHz. The same bench reads 70.0 to 70.3 dB on the schematic over 40 samples.
    * - DR6
      - The gm/ID tables had no finger-width axis and the check compared gm/ID alone. At 200 uA a 40/0.5 NMOS needs 22 mV more Vgs with 1 um fingers than with 5 um. A PMOS with 20 um fingers carries 36 % less current than one with 5 um at the same Vsg. Such a table passes a gm/ID-only check and leaves the ss tail with 0.125 V.
      - medium
@@ -61,7 +61,7 @@ Findings of the first design review
      - Half the width of M1 shifts the tail split toward the feed-forward pair and raises the unity-gain frequency. An alternative "or unity-gain row" can therefore not catch this fault.
      - low
      - The half-width fault targets the input_noise row alone. The design sits near 6.5 nV/rtHz at its worst corner.
-     - The sizing code predicts 6.29 to 6.69 nV/rtHz at the seven corners and 8.50 to 9.11 nV/rtHz with half the width of M1, caught at every corner. Not built yet: the input-pair-width ``[[fault]]`` on the schematic, which must fail spec input_noise.
+     - The sizing code predicts 6.29 to 6.69 nV/rtHz at the seven corners and 8.50 to 9.11 nV/rtHz with half the width of M1, caught at every corner. The input-pair-width ``[[fault]]`` (``input_pair_width``) reads 8.83 to 8.90 nV/rtHz on the schematic at tt, within 1 % of the prediction and over the row, but 7 of 40 samples put the first-stage common mode 10.5 to 11.7 mV from VREP and fail the noise bench's operating-point check. signoff counts the item as an error rather than a fail, so the fault is not caught and stays in the pending list.
 
 Cases from the second review
 ----------------------------
