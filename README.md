@@ -22,6 +22,9 @@ The project needs the command `signoff`, which is installed on the machine and i
 | Configuration | Cells | Rows |
 |---|---|---|
 | `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 440 uA, 2 and 44 units of 5/1 um, from the sizes), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
+| `signoff/ota.toml` | `ota`, the op-amp, held on its schematic (`build/xschem/ota.spice`) until its layout exists | the specification's rows; dc_gain, unity_gain, input_noise, offset and supply_current are met on the schematic on 40 tt samples, and the width faults are listed in `signoff/pending` |
+
+signoff runs the schematic items on 40 tt samples only. `make corners` (our own check) runs the four op-amp benches at the seven corners on the schematic and compares them with the sizing code's predictions.
 
 The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are copies of the project's locked specification and are never edited here.
 
