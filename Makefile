@@ -43,7 +43,7 @@ OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_m
     ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs
 CHECKED_CELLS += $(OTA_CELLS)
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist corners fault-predictions
 .SECONDARY:
 
 # Sizes first, because the layout is drawn from them
@@ -146,3 +146,25 @@ build/xschem/ota.spice: xschem/ota.sch build/layout/.done
 	      cat build/layout/$$cell.spice || exit 1; \
 	  done; } > build/xschem/ota.part
 	mv build/xschem/ota.part $@
+
+# OWN CORNER CHECK
+
+# Runs at a time for the corner check and the fault predictions
+JOBS ?= 2
+
+# Benches at every corner of the limits file without mismatch, judged by
+# their rows and compared with the sizing report at tt and ff_fastrc
+corners: build/sizing/report.txt build/xschem/ota.spice
+	tclsh checks/corners.tcl corners -jobs $(JOBS)
+
+build/sizing/report.txt:
+	$(MAKE) sizing
+
+# Each width fault rebuilt in a patched copy under build/faults, its bench at
+# tt against that copy's sizing prediction. The check ends 3 when every
+# comparison ran and one misses, which only prints here; it ends 1 when a
+# copy, build or bench cannot finish, and that fails the target.
+fault-predictions: gmid
+	@tclsh checks/corners.tcl faults -jobs $(JOBS); status=$$?; \
+	    if [ $$status -eq 3 ]; then echo "fault-predictions: misses printed, not failing"; fi; \
+	    [ $$status -eq 0 ] || [ $$status -eq 3 ]

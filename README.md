@@ -13,7 +13,14 @@ On a fresh machine of the project's kind (Magic, ngspice, netgen, KLayout, tclli
 | `make` | sweeps the gm/ID tables and sizes the op-amp (`make sizing`), builds every layout and netlist from those sizes, runs our layout checks and then `signoff run` on every configuration |
 | `make test` | runs our tcltest suites and ends with `N passed, N failed` |
 
-CI runs `.ci/run`, which calls `make test`, `make sizing` (and fails when the committed `sizing/sizes.tcl` differs from what it writes), the layout checks and a whole `signoff run` on each configuration, then prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test`, `make sizing` (and fails when the committed `sizing/sizes.tcl` differs from what it writes), the layout checks, the op-amp netlist, our corner check and the fault predictions, and a whole `signoff run` on each configuration, then prints `signoff/pending`.
+
+On the schematic signoff runs the op-amp's rows on 40 samples at tt only, so we run the seven corners ourselves. A relative deviation is taken from the bench figure (sizing over bench, less one).
+
+| Command | What it does |
+|---|---|
+| `make corners JOBS=2` | runs the ac, noise, offset and supply benches on `build/xschem/ota.spice` at the seven corners of `signoff/ota.limits.toml` without mismatch, two runs at a time, prints each row at each corner with its worst corner and margin, and compares gain, unity-gain frequency and noise at tt and ff_fastrc with the sizing report (1 dB, 10 %, 10 %). It fails on a row, a run or a comparison. |
+| `make fault-predictions JOBS=2` | builds each width fault in a patched copy under `build/faults/`, runs its bench at tt and compares the figure with that copy's sizing prediction within 10 %. Misses print and do not fail it, a build or bench that cannot finish does. |
 
 ## Sign-off
 
@@ -35,6 +42,7 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 | `sizing/` | sizing code `ota.tcl` and the sizes it writes, `sizes.tcl`, which the generators read |
 | `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |
 | `checks/layout.tcl` | layout checker (tclsh) |
+| `checks/corners.tcl` | corner check and fault predictions of the op-amp schematic (tclsh) |
 | `benches/` | sign-off benches |
 | `tests/` | tcltest suites, `cases/` (our inputs), `faults/` (deliberate test bugs for the `[[fault]]` entries) |
 | `doc/` | design notes and the design review table |
