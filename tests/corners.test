@@ -232,6 +232,8 @@ foreach {name inside past} {
     supply_current 2.99 3.01
     offset 5.99 6.01
     offset -5.99 -6.01
+    psrr 50.01 49.99
+    cmrr 50.01 49.99
 } {
     test judge-$name-$inside "$name: $inside is inside, $past is past" -body {
         set row [dict get $rows $name]
