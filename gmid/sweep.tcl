@@ -7,8 +7,8 @@ namespace eval sweep {
     variable polarity {sg13_lv_nmos 1 sg13_lv_pmos -1}
 
     # Operating-point values of the PSP device, in the order of each written row
-    variable values {ids gm gds cgg cgsol cgdol cdd cjd vdss sid sfl}
-    variable columns {id_w gm_id gm_gds ft cgg_w cdd_w vdsat sid_1m sid_100m}
+    variable values {ids gm gds cgg cgsol cgdol cdd cjd vdss sid sfl cgd}
+    variable columns {id_w gm_id gm_gds ft cgg_w cdd_w vdsat sid_1m sid_100m cgd_w}
 
     # Full grid in nm and mV. vds and vgs are lists of start, stop and step.
     # The fine vds steps under 50 mV and vsb up to 0.8 V hold the faulted
@@ -277,15 +277,17 @@ proc sweep::job {device corner length folder grid} {
 # JOIN
 
 proc sweep::columns {row width} {
-    lassign $row vsb vds vgs ids gm gds cgg cgsol cgdol cdd cjd vdss sid sfl
+    lassign $row vsb vds vgs ids gm gds cgg cgsol cgdol cdd cjd vdss sid sfl cgd
     set ids [expr {abs($ids)}]
     if {$ids == 0 || $gds == 0} {
         fail BAD_VALUE "zero drain current or output conductance at vsb $vsb vds $vds vgs $vgs"
     }
 
-    # Gate and drain totals include overlap, and the drain junction
+    # Gate and drain totals include overlap, and the drain junction. The
+    # gate-drain part, overlap and intrinsic, is the Miller capacitance.
     set gate [expr {$cgg + $cgsol + $cgdol}]
     set drain [expr {$cdd + $cgdol + $cjd}]
+    set gate_drain [expr {$cgdol + $cgd}]
     if {$gate <= 0} {
         fail BAD_VALUE "gate capacitance $gate at vsb $vsb vds $vds vgs $vgs"
     }
@@ -302,7 +304,8 @@ proc sweep::columns {row width} {
             [expr {$drain / $width}] \
             [expr {abs($vdss)}] \
             [expr {($sid + $sfl / 1e6) / $width}] \
-            [expr {($sid + $sfl / 1e8) / $width}]] {
+            [expr {($sid + $sfl / 1e8) / $width}] \
+            [expr {$gate_drain / $width}]] {
         lappend result [format %.6e $value]
     }
     return $result

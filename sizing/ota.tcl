@@ -463,6 +463,7 @@ proc ota::point_at {model corner l w vgs vds vsb} {
         gm $gm gds [expr {$gm / [dict get $at gm_gds]}] gmb $gmb \
         gm_id [dict get $at gm_id] vstar [vstar [dict get $at gm_id]] \
         cgg [expr {[dict get $at cgg_w] * $w}] cdd [expr {[dict get $at cdd_w] * $w}] \
+        cgd [expr {[dict get $at cgd_w] * $w}] \
         sid [expr {[dict get $at sid_1m] * $w}]
 }
 
@@ -902,7 +903,12 @@ proc ota::small_signal {sizes corner mid side} {
                   + [dict get $stage wiring_x]}]
     set c2 [expr {[dict get $stage load] + [dict get $stage wiring_out] + [dict get $M4 cdd]
                   + [dict get $M5 cdd] + [dict get $M5C cdd] + [get $sizes CS value]}]
-    set cc [cap_value [get $sizes C_C units] $cap]
+    # M4's gate-drain capacitance sits across C_C, so take it out of both
+    # node totals and add it to the Miller capacitance
+    set cgd4 [dict get $M4 cgd]
+    set c1 [expr {$c1 - $cgd4}]
+    set c2 [expr {$c2 - $cgd4}]
+    set cc [expr {[cap_value [get $sizes C_C units] $cap] + $cgd4}]
     set cin [expr {[dict get $M1 cgg] + [dict get $stage wiring_in]}]
 
     # Cascode pole at the M1 drain

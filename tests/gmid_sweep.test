@@ -148,15 +148,16 @@ foreach {name point} $points {
             [ratio_within [dict get $row ft] [expr {$gm / (2 * acos(-1) * $cgg)}] 0.01]
     } -result {ok ok ok}
 
-    test gmid_sweep-small-signal-$name "$device gm_gds, cgg_w, cdd_w and vdsat agree with a direct op and ac run within 1 %" -body {
+    test gmid_sweep-small-signal-$name "$device gm_gds, cgg_w, cdd_w, cgd_w and vdsat agree with a direct op and ac run within 1 %" -body {
         set row [point_row {*}$point]
         set output [second_run direct.sp {*}$point]
         list \
             [ratio_within [dict get $row gm_gds] [expr {[figure $output gm] / [figure $output gds]}] 0.01] \
             [ratio_within [dict get $row cgg_w] [expr {[figure $output cgg] / 5}] 0.01] \
             [ratio_within [dict get $row cdd_w] [expr {[figure $output cdd] / 5}] 0.01] \
+            [ratio_within [dict get $row cgd_w] [expr {[figure $output cgd] / 5}] 0.01] \
             [ratio_within [dict get $row vdsat] [figure $output vdss] 0.01]
-    } -result {ok ok ok ok}
+    } -result {ok ok ok ok ok}
 
     test gmid_sweep-noise-$name "$device drain noise at 1 MHz and 100 MHz agrees with .noise within 2 %" -body {
         set row [point_row {*}$point]
@@ -188,7 +189,7 @@ test gmid_sweep-format {command line table has the header, every point in order 
         [lrange [lindex $lines end-1] 0 3] \
         [lindex $lines end]
 } -result [list \
-    {{gmid table} {generator gmid/sweep.tcl} {device sg13_lv_pmos} {corner ff} {temp 27} {w 5} {l 0.13 2} {vsb 0 0.6} {vds 0.05 0.1 0.15} {vgs 0.1 0.11 0.12 0.13} {columns id_w gm_id gm_gds ft cgg_w cdd_w vdsat sid_1m sid_100m} data} \
+    {{gmid table} {generator gmid/sweep.tcl} {device sg13_lv_pmos} {corner ff} {temp 27} {w 5} {l 0.13 2} {vsb 0 0.6} {vds 0.05 0.1 0.15} {vgs 0.1 0.11 0.12 0.13} {columns id_w gm_id gm_gds ft cgg_w cdd_w vdsat sid_1m sid_100m cgd_w} data} \
     [expr {12 + 2 * 2 * 3 * 4 + 1}] \
     {0.13 0 0.05 0.1} {0.13 0 0.05 0.11} {0.13 0 0.05 0.13} {0.13 0 0.1 0.1} {2 0.6 0.15 0.13} end]
 

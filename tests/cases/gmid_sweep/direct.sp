@@ -31,7 +31,8 @@ alter vdrain ac=1
 ac lin 1 1e6 1e6
 let gds = -real(i(vdrain))
 let cdd = -imag(i(vdrain)) / (2 * pi * 1e6)
-print gds cdd
+let cgd = imag(i(vgate)) / (2 * pi * 1e6)
+print gds cdd cgd
 .endc
 
 .end
