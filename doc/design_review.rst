@@ -26,7 +26,7 @@ Findings of the first design review
      - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
      - high
      - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
-     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught: with a quarter of the tail the schematic rests in its second DC state on every sample, outputs 565 mV below VOCM, so the ac bench fails its operating-point check and prints no unity-gain figure. It stays in the pending list. The sizing prediction at tt has no figure either, so the 10 % comparison has not run. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so a quarter of the tail is a count of 11 with the reference unchanged. The sizing code predicts the faulted unity-gain frequency as 66.8, 72.8 and 62.1 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc, all caught. At tt, ff and fs its operating-point model of the faulted op-amp leaves the tables and it prints no figure, so the tt comparison with the ac bench has no sizing figure yet.
+     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught: with a quarter of the tail the schematic rests in its second DC state on every sample, outputs 565 mV below VOCM, so the ac bench fails its operating-point check and prints no unity-gain figure. It stays in the pending list. The sizing prediction at tt has no figure either, so the 10 % comparison has not run. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so a quarter of the tail is a count of 11 with the reference unchanged. The sizing code predicts the faulted unity-gain frequency as 68.6, 74.9 and 69.6 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc, all caught. At tt, ff and fs its operating-point model of the faulted op-amp leaves the tables and it prints no figure, so the tt comparison with the ac bench has no sizing figure yet.
    * - DR3
      - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
      - high
@@ -51,7 +51,7 @@ Findings of the first design review
      - Miller compensation with gm6 below gm1 puts the zero in the right half-plane. Sized by the zero rule it needs 3.1 pF and lands near 160 MHz.
      - medium
      - gmf at least 1.2 gm1 at every corner, C_C sized from the unity-gain target.
-     - The sizing code fails a design whose gmf falls below 1.2 gm1 or whose zero leaves the left half-plane at any corner. The feed-forward is taken through the M5 loads (AC-coupled from the opposite inputs) rather than a separate pair, with gmf/gm1 of 1.26 to 1.33 at the unity-gain frequency, the zero at -784 to -902 MHz and C_C of 1.09 pF for 260 to 322 MHz. Not built yet: the comparison with the schematic ac bench at tt.
+     - The sizing code fails a design whose gmf falls below 1.2 gm1 or whose zero leaves the left half-plane at any corner. The feed-forward is taken through the M5 loads (AC-coupled from the opposite inputs) rather than a separate pair, with gmf/gm1 of 1.26 to 1.33 at the unity-gain frequency, the zero at -851 to -992 MHz and C_C of 1.09 pF for 245 to 302 MHz. The schematic's ac bench reads 236 to 291 MHz over the seven corners, and the prediction lies 3.6 % above it at tt and at ff_fastrc, once M4's gate-drain capacitance sits across C_C in the model (``make corners``).
    * - DR8
      - The feed-forward pair has its source on the tail node. At the low output extreme its Vds is Vgs less 0.2 V (about 0.18 V, the same as its Vdsat), and it leaves saturation at ff. In integration R_IN also pulls the inputs to the source common mode (3 ns), not to VOCM.
      - medium

@@ -2,7 +2,7 @@
 
 The op-amp is the fully differential two-stage Miller amplifier of the architecture. An NMOS pair M1 on a mirrored tail M1T drives NMOS cascodes M2 into PMOS loads M3. The first-stage outputs drive the PMOS common-source devices M4, and C_C closes the Miller loop from each first-stage output to its output. The NMOS loads of the second stage carry the feed-forward. `sizing/ota.tcl` sizes every device from the gm/ID tables of `make gmid` and writes `sizing/sizes.tcl`, which the generators and netlists read.
 
-All figures below come from `make sizing` at commit 8c35163 (tables, then `tclsh sizing/ota.tcl`, then `make gmid-check`). The sizing run ended with every device in saturation and every row met at every corner, and the table check passed all 24 sized devices at all five MOS corners.
+All figures below come from `make sizing` at commit fb9f635 (tables, then `tclsh sizing/ota.tcl`, then `make gmid-check`). The sizing run ended with every device in saturation and every row met at every corner, and the table check passed all 24 sized devices at all five MOS corners.
 
 ## Design
 
@@ -75,7 +75,7 @@ Every device is a count of 5 um fingers. Counts are per device, and the last col
 
 Two lengths differ from the start values of DR3, and we checked both against the alternative with the same code.
 
-- M2 stays at L = 0.5 um. At L = 1 um the replica's single unit runs at a higher density than M2, the M1 drains rise, and the lowest margin falls to 33 mV (VOCM then moves to 0.62 V). The cascode pole also drops and the unity-gain frequency at ss_slowrc falls to 220 MHz, for 1 dB more gain.
+- M2 stays at L = 0.5 um. At L = 1 um the replica's single unit runs at a higher density than M2, the M1 drains rise, and the lowest margin falls to 33 mV (VOCM then moves to 0.62 V). The cascode pole also drops and the unity-gain frequency at ss_slowrc falls by 40 MHz (to 220 MHz, in the model before M4's gate-drain capacitance was put across C_C), for 1 dB more gain.
 - M3 is at L = 3 um. At L = 2 um the gain at ff_fastrc falls by 1.35 dB and the noise rises by 0.1 nV/rtHz, with no gain in headroom.
 
 `layout/primitives/build.tcl` draws the input pair `pair` from M1 (40/0.5 um) and the tail mirror `tail_mirror` from MB0 and M1T (2 and 44 units at 10 uA each, where the first tail mirror had 1 and 20 units at 20 uA). Every other group has its own cell, drawn from the same sizes (Op-amp cells and schematic, Cells).
@@ -89,20 +89,20 @@ The rows as the sizing code prints them:
 ```
 figure                             tt  ss_slowrc  ff_fastrc  ss_fastrc  ff_slowrc sf_highr_lowc fs_lowr_highc      worst           limit  margin
 dc gain dB                      70.48      71.38      69.37      71.14      69.49      70.51      70.29  ff_fastrc          60   +9.37, goal 66 +3.37
-unity gain MHz                 288.79     260.21     321.72     298.67     280.84     305.13     274.40  ss_slowrc         200  +60.21
-phase margin integrate deg      88.00      91.80      83.85      86.26      89.31      85.20      90.45  ff_fastrc          50  +33.85
-phase margin reset deg          73.11      75.69      70.06      71.85      73.99      71.03      74.85  ff_fastrc          50  +20.06
+unity gain MHz                 271.04     244.50     301.75     279.70     264.14     285.79     258.11  ss_slowrc         200  +44.50
+phase margin integrate deg      92.17      95.60      88.47      90.74      93.23      89.80      94.26  ff_fastrc          50  +38.47
+phase margin reset deg          76.42      78.57      73.85      75.43      77.08      74.75      77.81  ff_fastrc          50  +23.85
 noise 1 MHz nV/rtHz              6.50       6.68       6.31       6.69       6.30       6.59       6.40  ss_fastrc           8   +1.31
 offset 3 sigma mV                3.71       3.71       3.71       3.71       3.71       3.71       3.71  ss_fastrc           6   +2.29
 supply mA                        1.95       1.90       2.00       1.90       2.01       1.90       2.00  ff_slowrc           3   +0.99
 
 gain at the swing ends dB       69.39      70.13      68.47      69.92      68.51      69.49      69.10
-gm1/(2 pi C_C) MHz              369.2      321.8      428.3      390.4      352.8      401.4      342.9
-feed-forward term                0.44       0.41       0.48       0.47       0.42       0.47       0.42
+gm1/(2 pi C_C) MHz              328.9      290.0      376.2      344.3      316.8      352.9      308.7
+feed-forward term                0.36       0.34       0.38       0.38       0.34       0.38       0.35
 gmf/gm1 at the ugf               1.30       1.33       1.26       1.31       1.28       1.28       1.31
-Miller zero MHz                  -836       -784       -902       -838       -846       -860       -818
-output pole gm4/C_out MHz        1584       1553       1628       1549       1632       1570       1600
-output pole / ugf                5.48       5.97       5.06       5.19       5.81       5.14       5.83
+Miller zero MHz                  -913       -851       -992       -915       -924       -943       -889
+output pole gm4/C_out MHz        1886       1841       1947       1836       1952       1873       1901
+output pole / ugf                6.96       7.53       6.45       6.56       7.39       6.55       7.37
 sense R / output R               17.3       18.8       15.8       15.3       19.3       18.5       16.0
 first-stage CM error mV          -0.2       -3.6        2.7       -3.2        2.4        2.4       -2.8
 output CM error mV                0.8        5.3       -4.1        5.2       -4.1        0.5        1.2
@@ -115,7 +115,7 @@ Every device keeps at least 56 mV over V* at both swing ends and every corner. T
 | Row | Binding corner | Worst figure | Limit | Margin |
 |---|---|---|---|---|
 | dc_gain | ff_fastrc | 69.37 dB | 60 dB | 9.37 dB, 3.37 dB over the 66 dB goal |
-| unity_gain | ss_slowrc | 260.2 MHz | 200 MHz | 30 % |
+| unity_gain | ss_slowrc | 244.5 MHz | 200 MHz | 22 % |
 | phase_margin | ff_fastrc, reset | 70.1 deg | 50 deg | 20.1 deg |
 | input_noise | ss_fastrc | 6.69 nV/rtHz | 8 nV/rtHz | 1.31 nV/rtHz |
 | offset | all, A_VT only | 3.71 mV | 6 mV | 2.29 mV |
@@ -130,7 +130,7 @@ The output CMFB leaves up to 5.3 mV of systematic common-mode error at ss and -4
 | Fault | Prediction | Verdict |
 |---|---|---|
 | half the width of M1 (4 fingers) | 8.50 to 9.11 nV/rtHz | caught at all seven corners |
-| a quarter of the tail's units (11), reference unchanged | 66.8 MHz at ss_slowrc, 72.8 MHz at ss_fastrc, 62.1 MHz at sf_highr_lowc | caught at these three corners |
+| a quarter of the tail's units (11), reference unchanged | 68.6 MHz at ss_slowrc, 74.9 MHz at ss_fastrc, 69.6 MHz at sf_highr_lowc | caught at these three corners |
 | the same, at tt, ff_fastrc, ff_slowrc and fs | no figure | unknown |
 
 With a quarter of the tail, M1 carries about 40 uA. The first-stage CMFB then lifts the first-stage outputs by over 100 mV (0.82 V at ss_slowrc) to cut M3's current, which also cuts M4's current and pulls the M5 gates down. At the four corners without a figure the operating-point iteration drives a drain below its source, at tt the output CMFB's tail node below ground, which no table holds. The code reports these as having no figure rather than extrapolate. The faulted op-amp is plainly far from its operating point there, but that is not a computed figure, and the comparison with the ac bench on the patched copy at tt has to wait for the schematic.
@@ -148,15 +148,16 @@ The tables first stopped at a Vds of 50 mV and a Vsb of 0.6 V, and the quarter-t
 | Vds | 10 to 40 mV in 10 mV, then 50 mV to 1.2 V in 50 mV |
 | Vgs | 0.1 to 1.2 V in 10 mV |
 
-Voltages are magnitudes, source-referred for PMOS. Each table holds 155,400 rows of ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, Vdsat and the drain current noise density over W at 1 MHz and 100 MHz. `make -j8 gmid` took 26 s on this machine (161 s of processor time), so about 90 s on two cores.
+Voltages are magnitudes, source-referred for PMOS. Each table holds 155,400 rows of ID/W, gm/ID, gm/gds, fT, Cgg/W, Cdd/W, Vdsat, the drain current noise density over W at 1 MHz and 100 MHz, and Cgd/W. `make -j8 gmid` took 45 s on this machine (268 s of processor time, with other jobs running), so about 2.5 minutes on two cores.
 
 Every column comes from the PSP device's own operating-point values in a DC sweep.
 
 - Cgg is the model's cgg plus both overlap capacitances, because the model's cgg leaves them out. fT is gm/(2 pi Cgg) with that Cgg, and matches the model's own fug.
 - Cdd is cdd plus the gate-drain overlap plus the drain junction at the kit's default drain area (w x 0.34 um). A layout that shares drains will have less.
+- Cgd is the gate-drain overlap plus the model's intrinsic cgd, the Miller capacitance of a device.
 - The noise is sid + sfl/f, the thermal density plus the flicker density at 1 Hz over f. Every low-voltage model card sets the flicker exponent to 1.
 
-`tests/gmid_sweep.test` compares two table points with a second simulation of the same device (a direct op, an ac run for the capacitances and a .noise run through a 0 V source): an NMOS at tt (L 0.5 um, Vsb 0.2 V, Vds 0.3 V, Vgs 0.55 V) and a PMOS at sf (L 1 um, Vsb 0.4 V, Vds 0.6 V, Vgs 0.7 V). ID/W, gm/ID, gm/gds and Vdsat agree exactly, fT and Cgg/W within 0.05 %, Cdd/W within 0.26 %, and the noise within 0.08 % at 1 MHz and 0.44 % at 100 MHz. The tests hold these to 1 % (2 % for noise).
+`tests/gmid_sweep.test` compares two table points with a second simulation of the same device (a direct op, an ac run for the capacitances and a .noise run through a 0 V source): an NMOS at tt (L 0.5 um, Vsb 0.2 V, Vds 0.3 V, Vgs 0.55 V) and a PMOS at sf (L 1 um, Vsb 0.4 V, Vds 0.6 V, Vgs 0.7 V). ID/W, gm/ID, gm/gds and Vdsat agree exactly, fT and Cgg/W within 0.05 %, Cdd/W within 0.26 %, Cgd/W within 1 % (the ac run's gate current under a drain drive), and the noise within 0.08 % at 1 MHz and 0.44 % at 100 MHz. The tests hold these to 1 % (2 % for noise).
 
 `gmid/lookup.tcl` reads a table whole, checks it as strictly as the join, and interpolates in Vgs, Vds, Vsb and L (ID/W in its logarithm, the rest linearly). It looks up by Vgs, or finds the Vgs of a given ID/W or gm/ID. A point off the grid, a missing corner or a file named for one corner that holds another fails. A table loads in about 1.5 s.
 
@@ -172,7 +173,7 @@ The table check, `make gmid-check`, runs a direct ngspice operating point of eve
 
 ## Limits of the estimate
 
-- The tables hold Cgg and Cdd only, so M4's gate-drain capacitance sits in C1 and C2 rather than across C_C. With all of M4's drain capacitance (0.22 pF) moved across C_C, the unity-gain frequency at ss_slowrc falls from 260 to 231 MHz, still above the row.
+- M4's gate-drain capacitance (overlap and intrinsic, the tables' cgd_w, 134 fF a side at tt) is taken out of both node totals and put across C_C. Before it was, the unity-gain frequency came out 10.4 % above the schematic's ac bench at tt and ff_fastrc. It now comes out 3.6 % above at both.
 - The reset configuration has the reset switch across C_INT (130 and 250 Ohm, the worse margin printed) and no input short, because the integrator work has not chosen that scheme yet.
 - The common-mode loops are sized at their DC balance only. Their stability is left to the cmstep bench and the Tian probes.
 - Mismatch enters the offset through A_VT alone. The CMFB amplifiers' mismatch moves the common modes, not the differential offset.
