@@ -26,7 +26,7 @@ Findings of the first design review
      - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
      - high
      - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
-     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught: with a quarter of the tail the schematic rests in its second DC state on every sample, outputs 565 mV below VOCM, so the ac bench fails its operating-point check and prints no unity-gain figure. It stays in the pending list. The sizing prediction at tt has no figure either, so the 10 % comparison has not run. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so a quarter of the tail is a count of 11 with the reference unchanged. The sizing code predicts the faulted unity-gain frequency as 68.6, 74.9 and 69.6 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc, all caught. At tt, ff and fs its operating-point model of the faulted op-amp leaves the tables and it prints no figure, so the tt comparison with the ac bench has no sizing figure yet.
+     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught, and it stays in the pending list. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so the fault is a count of 11 with the reference unchanged. With that tail the schematic does not reach a working operating point. signoff's fault run found it in its second DC state on every sample (outputs 565 mV below VOCM), and ``make fault-predictions`` at tt without mismatch found the outputs 96 mV below VOCM and the first stage 251 mV above VREP. The ac bench therefore fails its operating-point check and prints no unity-gain figure. The sizing code predicts 68.6, 74.9 and 69.6 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc (all caught), and at tt, ff and fs its model of the faulted op-amp leaves the tables, so the 10 % comparison at tt has no figure on either side.
    * - DR3
      - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
      - high
