@@ -109,32 +109,12 @@ proc corners::kit {} {
 
 # LIMITS FILE
 
-# Line without its comment, a # inside a string kept
-proc corners::strip_comment {line} {
+# Positions of a character outside strings, and whether a string is left open
+proc corners::unquoted {text wanted} {
+    set positions {}
     set quoted 0
     set escaped 0
     set index 0
-    foreach character [split $line ""] {
-        if {$escaped} {
-            set escaped 0
-        } elseif {$quoted && $character eq "\\"} {
-            set escaped 1
-        } elseif {$character eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $character eq "#"} {
-            return [string range $line 0 $index-1]
-        }
-        incr index
-    }
-    return $line
-}
-
-# Array elements split at commas outside strings
-proc corners::split_elements {text where} {
-    set elements {}
-    set current ""
-    set quoted 0
-    set escaped 0
     foreach character [split $text ""] {
         if {$escaped} {
             set escaped 0
@@ -142,18 +122,37 @@ proc corners::split_elements {text where} {
             set escaped 1
         } elseif {$character eq "\""} {
             set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $character eq ","} {
-            lappend elements [string trim $current]
-            set current ""
-            continue
+        } elseif {!$quoted && $character eq $wanted} {
+            lappend positions $index
         }
-        append current $character
+        incr index
     }
+    list $positions $quoted
+}
+
+# Line without its comment, a # inside a string kept
+proc corners::strip_comment {line} {
+    set first [lindex [unquoted $line #] 0 0]
+    if {$first eq ""} {
+        return $line
+    }
+    string range $line 0 $first-1
+}
+
+# Array elements split at commas outside strings
+proc corners::split_elements {text where} {
+    lassign [unquoted $text ,] commas quoted
     if {$quoted} {
         fail BAD_LIMITS "$where: unclosed string"
     }
-    if {[string trim $current] ne ""} {
-        lappend elements [string trim $current]
+    set elements {}
+    set start 0
+    foreach comma [concat $commas [string length $text]] {
+        set element [string trim [string range $text $start $comma-1]]
+        if {$element ne "" || $comma != [string length $text]} {
+            lappend elements $element
+        }
+        set start [expr {$comma + 1}]
     }
     return $elements
 }
