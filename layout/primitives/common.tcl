@@ -128,6 +128,17 @@ proc prim::pattern_rows {who pattern letters text} {
     return $rows
 }
 
+# Dummy unit at column centre cx of the row at y0: strips and gate shorted in
+# metal1 and taken down to the bulk track at bulk_y
+proc prim::tie_dummy {shapes cx y0 bulk_y} {
+    lassign [dict get $shapes left] lx1 ly1
+    lassign [dict get $shapes right] - - rx2
+    lassign [dict get $shapes pad] - - - py2
+    paint_box metal1 [expr {$cx + $lx1}] [expr {$y0 + $ly1}] [expr {$cx + $rx2}] [expr {$y0 + $py2}]
+    paint_box metal1 [expr {$cx - 30}] [expr {$bulk_y - 30}] [expr {$cx + 30}] [expr {$y0 + $ly1}]
+    via via1 $cx $bulk_y
+}
+
 # Unit pitch: outer strip edges plus 0.46 um, rounded up to 50 nm
 proc prim::unit_pitch {shapes} {
     lassign [dict get $shapes left] lx1

@@ -101,12 +101,7 @@ proc pair::build {name device w l units pattern {connection source}} {
             prim::place $unit [expr {$cx - $ucx}] [expr {$y0 - $ucy}]
 
             if {$letter eq "D"} {
-                # Dummy: strips and gate shorted in metal1, taken down to B
-                prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$y0 + $ly1}] \
-                    [expr {$cx + $rx2}] [expr {$y0 + $py2}]
-                prim::paint_box metal1 [expr {$cx - 30}] [expr {$y0 + $track(B) - 30}] \
-                    [expr {$cx + 30}] [expr {$y0 + $ly1}]
-                prim::via via1 $cx [expr {$y0 + $track(B)}]
+                prim::tie_dummy $shapes $cx $y0 [expr {$y0 + $track(B)}]
                 continue
             }
 

@@ -53,12 +53,7 @@ proc reset_switch::row {unit shapes y0 units straps} {
         prim::place $unit [expr {$cx - $ucx}] [expr {$y0 - $ucy}]
 
         if {$column == 0 || $column == $columns - 1} {
-            # Dummy: strips and gate shorted in metal1, taken down to the bulk
-            prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$y0 + $ly1}] \
-                [expr {$cx + $rx2}] [expr {$y0 + $py2}]
-            prim::paint_box metal1 [expr {$cx - 30}] [expr {$track(bulk) - 30}] \
-                [expr {$cx + 30}] [expr {$y0 + $ly1}]
-            prim::via via1 $cx $track(bulk)
+            prim::tie_dummy $shapes $cx $y0 $track(bulk)
             continue
         }
 
