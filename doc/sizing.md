@@ -116,7 +116,7 @@ Every device keeps at least 56 mV over V* at both swing ends and every corner. T
 |---|---|---|---|---|
 | dc_gain | ff_fastrc | 69.37 dB | 60 dB | 9.37 dB, 3.37 dB over the 66 dB goal |
 | unity_gain | ss_slowrc | 244.5 MHz | 200 MHz | 22 % |
-| phase_margin | ff_fastrc, reset | 70.1 deg | 50 deg | 20.1 deg |
+| phase_margin | ff_fastrc, reset | 73.85 deg | 50 deg | 23.85 deg |
 | input_noise | ss_fastrc | 6.69 nV/rtHz | 8 nV/rtHz | 1.31 nV/rtHz |
 | offset | all, A_VT only | 3.71 mV | 6 mV | 2.29 mV |
 | supply_current | ff_slowrc | 2.01 mA | 3 mA | 0.99 mA |
