@@ -1,0 +1,183 @@
+ota loop phase margin in the resetting integrator, integrate and reset configurations
+
+* DEVICE UNDER TEST
+xdut vdd vss inp inn outp outn vocm ibias ota
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vocm vocm 0 0.65
+ibias vdd ibias 20u
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* SOURCE
+* Ideal, at the source common mode, which equals VOCM
+vsourcep sourcep vocm 0
+vsourcen sourcen vocm 0
+
+* R_IN
+* Four rppd units of 2/3.6 um a side in series, as the rin cell draws them
+xrinp1 sourcep rinp1 vss rppd w=2u l=3.6u b=0 m=1
+xrinp2 rinp1 rinp2 vss rppd w=2u l=3.6u b=0 m=1
+xrinp3 rinp2 rinp3 vss rppd w=2u l=3.6u b=0 m=1
+xrinp4 rinp3 inp vss rppd w=2u l=3.6u b=0 m=1
+xrinn1 sourcen rinn1 vss rppd w=2u l=3.6u b=0 m=1
+xrinn2 rinn1 rinn2 vss rppd w=2u l=3.6u b=0 m=1
+xrinn3 rinn2 rinn3 vss rppd w=2u l=3.6u b=0 m=1
+xrinn4 rinn3 inn vss rppd w=2u l=3.6u b=0 m=1
+
+* C_INT
+* Eight cap_cmim units of 10.15 um a side, from each input to the output of
+* opposite sense
+xcintp inp feedbackn cap_cmim w=10.15u l=10.15u m=8
+xcintn inn feedbackp cap_cmim w=10.15u l=10.15u m=8
+
+* RESET SWITCHES
+* Transmission gates of the reset_switch cell, 10 NMOS and 13 PMOS units
+xresetnp inp reset feedbackn vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
+xresetpp inp resetb feedbackn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
+xresetnn inn reset feedbackp vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
+xresetpn inn resetb feedbackp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
+vreset reset 0 0
+vresetb resetb 0 {vdd}
+
+* DC PATH
+* 1 GH across each C_INT holds the operating point of the reset state and
+* leaves the loop alone above a few hertz. Without it the op-amp runs open
+* loop at DC and its offset drives the outputs to a rail.
+lcintp inp feedbackn 1g
+lcintn inn feedbackp 1g
+
+* LOOP PROBE
+* Tian's probe in each feedback path, driven differentially: a voltage
+* source in series and a current source into the feedback side, each
+* opposite in the two paths
+vprobep feedbackp outp dc 0 ac 0
+vproben outn feedbackn dc 0 ac 0
+iprobep 0 feedbackp dc 0 ac 0
+iproben feedbackn 0 dc 0 ac 0
+
+* START
+* Start the solver near the design point, because with its inputs tied to its
+* outputs the op-amp also rests with the outputs near 0.1 V and the input pair off
+.nodeset v(outp)=0.65 v(outn)=0.65 v(inp)=0.65 v(inn)=0.65 v(xdut.n1p)=0.7 v(xdut.n1n)=0.7
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+
+* Start each error at 1e9 so that a missing net fails, because a failed
+* let keeps the old value and an if on a missing vector is quietly false
+let outp_error = 1e9
+let outn_error = 1e9
+let output_difference = 1e9
+let output_cm_error = 1e9
+let first_cm_error = 1e9
+let outp_error = v(outp) - v(vocm)
+let outn_error = v(outn) - v(vocm)
+let output_difference = v(outp) - v(outn)
+let output_cm_error = (v(outp) + v(outn))/2 - v(vocm)
+let first_cm_error = (v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vrep)
+let op_diff_mv = 1e3*output_difference
+let output_cm_error_mv = 1e3*output_cm_error
+let first_cm_error_mv = 1e3*first_cm_error
+print op_diff_mv
+echo "loop operating point: output common mode $&output_cm_error_mv mV from VOCM, first stage $&first_cm_error_mv mV from VREP"
+if abs(output_difference) > 0.01
+    echo "loop bench error: the outputs differ by more than 10 mV"
+    quit 1
+end
+if abs(output_cm_error) > 0.01
+    echo "loop bench error: the output common mode is more than 10 mV from VOCM"
+    quit 1
+end
+if abs(first_cm_error) > 0.01
+    echo "loop bench error: first-stage common mode is more than 10 mV from VREP"
+    quit 1
+end
+
+* LOOP GAIN
+* Each configuration takes two runs, one with the voltage sources driving
+* and one with the current sources. From the returned voltage and current
+* T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever the impedances at the
+* probe. The margin is read at the last downward 0 dB crossing from 10 MHz
+* to 10 GHz, because the loop also crosses 0 dB near 40 kHz, rising, where
+* the feedback through C_INT grows with frequency.
+let supply = v(vdd)
+set supply = "$&supply"
+set integrate_margin = -1e99
+set reset_margin = -1e99
+foreach reset_on 0 1
+    set configuration = integrate
+    if $reset_on = 1
+        set configuration = reset
+        alter vreset dc = $supply
+        alter vresetb dc = 0
+    end
+
+    alter @iprobep[acmag] = 0
+    alter @iproben[acmag] = 0
+    alter @vprobep[acmag] = 1
+    alter @vproben[acmag] = 1
+    ac dec 100 1 10g
+    set voltage_plot = $curplot
+
+    alter @vprobep[acmag] = 0
+    alter @vproben[acmag] = 0
+    alter @iprobep[acmag] = 1
+    alter @iproben[acmag] = 1
+    ac dec 100 1 10g
+
+    * Differential voltages and currents at the probe
+    * Currents count from the op-amp outputs into the feedback network, and
+    * T is written without Tv and Ti, whose denominators vanish for an
+    * output of zero impedance
+    let forward_voltage = {$voltage_plot}.v(feedbackp) - {$voltage_plot}.v(feedbackn)
+    let return_voltage = {$voltage_plot}.v(outp) - {$voltage_plot}.v(outn)
+    let return_current = -i(vprobep) - i(vproben)
+    let forward_current = 2 + return_current
+    let loop_gain = (return_voltage*return_current - forward_voltage*forward_current)/(2*forward_voltage*forward_current - return_voltage*forward_current - forward_voltage*return_current)
+    let loop_gain_db = db(loop_gain)
+    let loop_phase_deg = 180/pi*cph(loop_gain)
+
+    * Margin
+    let crossing_hz = -1
+    let crossing_phase_deg = 1e99
+    meas ac crossing_hz when loop_gain_db=0 fall=last from=10e6 to=10e9
+    if crossing_hz <= 0
+        echo "loop bench error: the $configuration loop gain does not fall through 0 dB between 10 MHz and 10 GHz"
+        quit 1
+    end
+    meas ac crossing_phase_deg find loop_phase_deg at=crossing_hz
+    if crossing_phase_deg > 1e98
+        echo "loop bench error: no $configuration loop phase at the crossing"
+        quit 1
+    end
+
+    * Fold the margin into -180 to 180 deg, because the unwrapped phase
+    * carries a turn of unknown sense from the resonance of C_INT with its
+    * inductor near 4.5 Hz
+    let margin_deg = 180 + crossing_phase_deg
+    let margin_deg = margin_deg - 360*floor((margin_deg + 180)/360)
+    let crossing_mhz = crossing_hz/1e6
+    echo "loop $configuration: 0 dB at $&crossing_mhz MHz, margin $&margin_deg deg"
+    if $reset_on = 1
+        set reset_margin = "$&margin_deg"
+    else
+        set integrate_margin = "$&margin_deg"
+    end
+end
+
+let pm_integrate_deg = $integrate_margin
+let pm_reset_deg = $reset_margin
+let pm_deg = pm_integrate_deg
+if pm_reset_deg < pm_integrate_deg
+    let pm_deg = pm_reset_deg
+end
+print pm_integrate_deg
+print pm_reset_deg
+print pm_deg
+.endc
+
+.end

@@ -1,0 +1,5 @@
+* two_pole with the first-stage common mode 15 mV above VREP
+.include ideal_ota.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_ota first_cm=15m
+.ends
