@@ -156,6 +156,22 @@ test loop-two-pole {80 dB, 100 kHz and 1 GHz reads the hand margins within 1 deg
         [near [dict get $values pm_deg] 52.15 1.0]
 } -result {ok ok ok}
 
+# The ideal model's integrate margin always lies above its reset margin,
+# because C_INT alone leads by more than the switch does. Gate levels
+# swapped in the deck put the switches on in the first configuration, so the
+# lower margin is printed under the integrate name and must be picked there.
+test loop-worse-first {the lower margin is picked when it comes first} -body {
+    set values [bench two_pole {
+        "vreset reset 0 0" "vreset reset 0 {vdd}"
+        "vresetb resetb 0 {vdd}" "vresetb resetb 0 0"
+        "alter vreset dc = $supply" "alter vreset dc = 0"
+        "alter vresetb dc = 0" "alter vresetb dc = $supply"
+    }]
+    list [near [dict get $values pm_integrate_deg] 52.15 1.0] \
+        [near [dict get $values pm_reset_deg] 57.91 1.0] \
+        [near [dict get $values pm_deg] 52.15 1.0]
+} -result {ok ok ok}
+
 test loop-two-pole-crossings {the margins are read at the hand crossings within 2 %} -body {
     lassign [dict get [bench two_pole] crossings_mhz] integrate reset
     list [near $integrate 743.96 15] [near $reset 749.30 15]
