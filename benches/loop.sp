@@ -69,13 +69,9 @@ op
 
 * Start each error at 1e9 so that a missing net fails, because a failed
 * let keeps the old value and an if on a missing vector is quietly false
-let outp_error = 1e9
-let outn_error = 1e9
 let output_difference = 1e9
 let output_cm_error = 1e9
 let first_cm_error = 1e9
-let outp_error = v(outp) - v(vocm)
-let outn_error = v(outn) - v(vocm)
 let output_difference = v(outp) - v(outn)
 let output_cm_error = (v(outp) + v(outn))/2 - v(vocm)
 let first_cm_error = (v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vrep)
