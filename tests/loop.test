@@ -156,6 +156,20 @@ test loop-two-pole {80 dB, 100 kHz and 1 GHz reads the hand margins within 1 deg
         [near [dict get $values pm_deg] 52.15 1.0]
 } -result {ok ok ok}
 
+# With 1 kOhm at each output the current run matters, because the network
+# no longer sees a source of zero impedance. The off switch puts a further
+# 92.2 fF on the output side (ac run at tt), so each output carries 0.5922 pF.
+# Integrate, at 385.54 MHz: |A| = 2.4201 at -111.07 deg, and the feedback
+# factor is 0.9194 at +8.73 deg as above. C_INT in series with R_IN and its
+# 93.8 fF, in parallel with 0.5922 pF, make a load of 136.1 - j550.9 Ohm, and
+# the 1 kOhm divider into it is 0.4494 at -50.26 deg. |T| = 1.000 and the
+# margin is 180 - 111.07 + 8.73 - 50.26 = 27.40 deg.
+test loop-output-resistance {1 kOhm at each output reads the hand integrate margin within 1 deg} -body {
+    set values [bench output_1k]
+    list [near [lindex [dict get $values crossings_mhz] 0] 385.54 8] \
+        [near [dict get $values pm_integrate_deg] 27.40 1.0]
+} -result {ok ok}
+
 # The ideal model's integrate margin always lies above its reset margin,
 # because C_INT alone leads by more than the switch does. Gate levels
 # swapped in the deck put the switches on in the first configuration, so the
