@@ -229,6 +229,10 @@ test loop-output-difference-past {11 mV of offset leaves 10.999 mV and fails} -b
     refused offset_11mv
 } -result {NGSPICE_FAILED {loop bench error: the outputs differ by more than 10 mV}}
 
+test loop-output-difference-below {-11 mV of offset leaves +10.999 mV and fails} -body {
+    refused offset_minus_11mv
+} -result {NGSPICE_FAILED {loop bench error: the outputs differ by more than 10 mV}}
+
 test loop-output-difference-inside {9 mV of offset leaves 8.999 mV and passes} -body {
     near [dict get [bench offset_9mv] op_diff_mv] -8.9991 0.001
 } -result ok

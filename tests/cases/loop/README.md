@@ -14,7 +14,7 @@ The outputs follow that stage with zero output impedance (output_1k.sp adds 1 kO
 | output_1k.sp | two_pole behind 1 kOhm at each output | pm_integrate_deg 27.40 at 385.54 MHz |
 | no_crossing.sp | 80 dB, 100 Hz and 1 GHz | no crossing from 10 MHz up, fails |
 | offset_5mv.sp | two_pole, INP must sit 5 mV above INN | op_diff_mv -4.9995, margins of two_pole |
-| offset_11mv.sp, offset_9mv.sp | 11 and 9 mV of offset | op_diff_mv -10.999 fails, -8.999 passes |
+| offset_11mv.sp, offset_minus_11mv.sp, offset_9mv.sp | 11, -11 and 9 mV of offset | op_diff_mv -10.999 and +10.999 fail, -8.999 passes |
 | output_cm_15mv.sp, output_cm_minus_15mv.sp | output common mode 15 mV off VOCM | fails |
 | output_cm_9mv.sp | output common mode 9 mV above VOCM | passes |
 | first_cm_15mv.sp | first-stage common mode 15 mV above VREP | fails |
