@@ -98,8 +98,8 @@ end
 * and one with the current sources. From the returned voltage and current
 * T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever the impedances at the
 * probe. The margin is read at the last downward 0 dB crossing from 10 MHz
-* to 10 GHz, because the loop also crosses 0 dB near 40 kHz, rising, where
-* the feedback through C_INT grows with frequency.
+* to 10 GHz, because the integrate loop also rises through 0 dB at some tens
+* of kilohertz (20 kHz at tt), where the feedback through C_INT grows.
 let supply = v(vdd)
 set supply = "$&supply"
 set integrate_margin = -1e99
