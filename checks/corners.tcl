@@ -5,7 +5,7 @@ namespace eval corners {
 
     variable usage {usage: tclsh checks/corners.tcl corners ?-jobs N? ?-limits FILE? ?-netlist FILE? ?-report FILE? ?-build DIR?
        tclsh checks/corners.tcl faults ?-jobs N? ?-limits FILE? ?-build DIR? ?-only NAME?
-  corners   runs the ac, noise, offset and supply benches on the ota netlist at every corner of the
+  corners   runs the ac, noise, offset, supply and loop benches on the ota netlist at every corner of the
             limits file without mismatch, judges the rows of those benches and compares the figures at
             tt and ff_fastrc with the ROWS block of the sizing report
             (defaults signoff/ota.limits.toml, build/xschem/ota.spice, build/sizing/report.txt, build/corners)
@@ -24,11 +24,12 @@ comparison in corners and on any run or build that cannot finish in faults, 2 on
         noise  {vn_1mhz_nv}
         offset {vos_mv}
         supply {idd_ma}
+        loop   {op_diff_mv pm_integrate_deg pm_reset_deg pm_deg}
     }
 
     # Rows judged here, and the digits shown
     variable rows {
-        dc_gain 2 unity_gain 2 input_noise 3 offset 3 supply_current 3 psrr 1 cmrr 1
+        dc_gain 2 unity_gain 2 phase_margin 2 input_noise 3 offset 3 supply_current 3 psrr 1 cmrr 1
     }
     variable row_keys {name figure min max unit cell samples statistic stretch about}
     variable corner_keys {name process vdd temp res cap}
