@@ -1,0 +1,5 @@
+* output common mode settles 9 mV below VOCM
+.include ideal_start.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS ideal_start integrate_cm=-9m reset_cm=-9m tau=0.2n
+.ends
