@@ -43,7 +43,7 @@ OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_m
     ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs
 CHECKED_CELLS += $(OTA_CELLS)
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist corners fault-predictions
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist corners fault-predictions cmfb
 .SECONDARY:
 
 # Sizes first, because the layout is drawn from them
@@ -168,3 +168,10 @@ fault-predictions: gmid
 	@tclsh checks/corners.tcl faults -jobs $(JOBS); status=$$?; \
 	    if [ $$status -eq 3 ]; then echo "fault-predictions: misses printed, not failing"; fi; \
 	    [ $$status -eq 0 ] || [ $$status -eq 3 ]
+
+# OWN CMFB CHECK
+
+# Both CMFB control lines cut by probe in a copy of the netlist, the margin of
+# each in the integrate and the reset configuration at every corner
+cmfb: build/xschem/ota.spice
+	tclsh checks/cmfb.tcl -jobs $(JOBS)

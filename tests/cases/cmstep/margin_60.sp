@@ -1,0 +1,5 @@
+* 60 deg, first peak near 8 mV
+.include ideal_cm_loop.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_cm_loop margin=60 cloop=12.5p
+.ends
