@@ -138,3 +138,4 @@ test cmfb-garbled-figure {a margin that is not a number fails the run} -body {
 } -result {1 {tt: margin_p3_integrate_deg is not a number: 4x5}}
 
 cleanupTests
+file delete -force [configure -tmpdir]

@@ -164,3 +164,4 @@ test cmstep-no-cell {a run without an ota subcircuit fails} -body {
 } -result NGSPICE_FAILED
 
 cleanupTests
+file delete -force [configure -tmpdir]
