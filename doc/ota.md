@@ -84,3 +84,33 @@ The quarter tail shows how little room the first-stage CMFB has. With a quarter 
 
 - The output CMFB leaves a systematic output common-mode error of up to 5.3 mV at ss (the sizing code's figure, 5.4 mV on the schematic at ss_slowrc). A trial of the ac bench on 40 samples at ss_slowrc put 4 samples 8 to 12 mV above VOCM, which would fail the bench's check there. signoff holds the samples at tt only, so no row sees it, but the margin is thin.
 - The second DC state will matter for start-up and for the reset phase of the integrator.
+
+## Stability and start-up
+
+Three benches judge the op-amp inside the resetting integrator. R_IN (2 kOhm a side, kit rppd), C_INT (1.25 pF a side, kit cap_cmim) and the reset transmission gates (the `reset_switch` devices) are kit devices, with 0.5 pF on each output and the sources at VOCM.
+
+### Differential loop
+
+`benches/loop.sp` holds the reset-state operating point with 1 GH across each C_INT (DR1). A Tian probe in each feedback path, driven differentially, gives the loop gain from one voltage and one current run whatever the impedances at the probe. The margin is read at the last downward 0 dB crossing between 10 MHz and 10 GHz, because the integrate loop also rises through 0 dB near 20 kHz. pm_deg is the worse of the integrate (switches off) and reset (switches on) configurations. The bench fails when the outputs differ by more than 10 mV or their common mode is more than 10 mV from VOCM.
+
+| Corner | Integrate | Reset | pm_deg |
+|---|---|---|---|
+| tt | 93.8 deg | 74.7 deg | 74.7 deg |
+| ss_slowrc | 94.1 deg | 77.1 deg | 77.1 deg |
+| ff_fastrc | 93.4 deg | 72.6 deg | 72.6 deg |
+| ss_fastrc | 95.8 deg | 74.4 deg | 74.4 deg |
+| ff_slowrc | 92.1 deg | 75.5 deg | 75.5 deg |
+| sf_highr_lowc | 91.6 deg | 72.6 deg | 72.6 deg |
+| fs_lowr_highc | 95.9 deg | 76.6 deg | 76.6 deg |
+
+These come from `make corners` at commit 2805ae7, which runs the loop bench at every corner. The reset configuration binds everywhere, worst at sf_highr_lowc with 22.5 deg of margin. The sizing code predicts reset margins 1 to 2 deg higher, because it assumes 130 Ohm for the switch where the drawn one has 111 Ohm at tt. `tests/loop.test` reads an ideal two-pole loop within 0.15 deg of the hand value, and 5 mV in series with INP moves the outputs by 5.0 mV and pm_deg by 0.02 deg at tt on the schematic (DR1).
+
+### Common-mode loops
+
+The common-mode loops are not stable enough, and this is the open problem of the op-amp.
+
+- `make cmfb` (`checks/cmfb.tcl`) cuts both CMFB control lines with Middlebrook probes, P3 into the M3 gates and VGC into the M5C gates and RF. In the integrate configuration the margins at tt are 1.5 deg (P3) and 4.8 deg (VGC), both near 18 MHz, and -0.6 and -1.9 deg at ss_fastrc. In the reset configuration they are negative or cannot be read. With only the 0.5 pF loads of the ac bench they read -1.4 and -3.7 deg at tt, so the loops must be compensated inside the op-amp.
+- `benches/cmstep.sp` steps 40 uA into each output and reads the overshoot by the rule of the second review. Integrate reads 25.4 % at tt, 23.2 % at ss_slowrc and 27.9 % at ff_fastrc, over the 15 % row. In reset the common mode oscillates near 19 MHz and the run fails its first-peak check. The ringing in integrate decays by about 9 % a cycle, which agrees with the probe's 1.5 to 5 deg. The first peak here is a fast spike from the step charging the output capacitance, so the rule reads lower than the study deck's table would predict for that margin.
+- `benches/startup.sp` ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD. The outputs pass through the low DC state once near VDD = 0.97 V, and the next reset phase pulls them out. The common mode then falls into a cycle of two clock periods (0.02 to 1.0 V at tt) and never settles. signoff reads cm_error_mv from -637.6 to +341.4 mV over the seven corners.
+
+The CMFB compensation fault (`cmfb_compensation`, without the CS capacitors) cannot be caught while the design itself fails cm_stability. The rows and the fault stay in the pending list with these figures.
