@@ -39,8 +39,9 @@ CHECK_ota_rs = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
 CHECK_ota_cc = -order "A:TA B:TB" -dummies -ring p
 CHECK_ota_cf = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
 CHECK_ota_cs = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
+CHECK_ota_cp = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
 OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_mr4 ota_mc ota_mcl \
-    ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs
+    ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs ota_cp
 CHECKED_CELLS += $(OTA_CELLS)
 
 .PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist corners fault-predictions cmfb

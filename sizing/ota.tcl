@@ -65,7 +65,8 @@ namespace eval ota {
         ff_corner 2e6
         ff_attenuation 0.9
         sense_ratio 15
-        sense_cap 50e-15
+        sense_cap 200e-15
+        first_cmfb_cap 6e-12
         M1  {l 0.5 gm_id 12 multiple 4}
         M2  {l 0.5 gm_id 15 multiple 2}
         M3  {l 3   gm_id 6 multiple 1}
@@ -586,6 +587,11 @@ proc ota::size {} {
     set mc [units_for $nmos [dict get $MC l] [dict get $MC gm_id] [expr {$i_c / 2}] 0.4 0.25]
     set mcd [expr {max(1, round($m3 * $i_c / $i1))}]
 
+    # CP from each first-stage output to the M3 gates, whole cap_cmim units.
+    # It splits the poles of this loop, at the M3 gates and the first-stage
+    # outputs, and to the differential signal it is a load on N1.
+    set cp_units [expr {max(1, round($first_cmfb_cap / [cap_value 1 1.0]))}]
+
     # OUTPUT CMFB
     # One NMOS pair compares the divider midpoint with VOCM. The sense side
     # feeds the diode MOP, its mirror MOM loads the reference side, and that
@@ -627,6 +633,8 @@ proc ota::size {} {
     dict set sizes C_C [dict create value [cap_value $cc_units 1.0] model cap_cmim units $cc_units \
         unit_w [dict get $cap_unit w] unit_l [dict get $cap_unit l] count 2]
     dict set sizes CF [dict create value $cf model cap_cmim units $cf_units \
+        unit_w [dict get $cap_unit w] unit_l [dict get $cap_unit l] count 2]
+    dict set sizes CP [dict create value [cap_value $cp_units 1.0] model cap_cmim units $cp_units \
         unit_w [dict get $cap_unit w] unit_l [dict get $cap_unit l] count 2]
     dict set sizes RB [dict create value $r_drop model rppd squares [expr {$r_drop / $rppd_sheet}] count 1]
     dict set sizes RF [dict create value $rf model rppd squares [expr {$rf / $rppd_sheet}] count 2]
@@ -900,7 +908,7 @@ proc ota::small_signal {sizes corner mid side} {
     set r2 [parallel $r2_open $r_sense]
 
     set c1 [expr {[dict get $M4 cgg] + [dict get $M2 cdd] + [dict get $M3 cdd] + [dict get $mc cgg]
-                  + [dict get $stage wiring_x]}]
+                  + [dict get $stage wiring_x] + [cap_value [get $sizes CP units] $cap]}]
     set c2 [expr {[dict get $stage load] + [dict get $stage wiring_out] + [dict get $M4 cdd]
                   + [dict get $M5 cdd] + [dict get $M5C cdd] + [get $sizes CS value]}]
     # M4's gate-drain capacitance sits across C_C, so take it out of both
@@ -1123,7 +1131,7 @@ proc ota::report {sizes results faults} {
                 [dict get $group w] [dict get $group l] [dict get $group units] [expr {[dict get $group id] * 1e6}]]
         }
     }
-    foreach name {C_C CF} {
+    foreach name {C_C CF CP} {
         lappend out [format "%-6s %d units of cap_cmim, %.3f pF" $name [get $sizes $name units] [expr {[get $sizes $name value] * 1e12}]]
     }
     foreach name {RB RF RS} {

@@ -129,7 +129,7 @@ lassign [build_with $faulted $faulted_text] faulted_status faulted_output
 
 test build-sizes {every cell builds from the committed sizes} -body {
     list $built_status [llength [glob -nocomplain -directory [file join $built build layout] ota_*.spice]]
-} -result {0 19}
+} -result {0 20}
 
 test build-counts {unit counts follow the sizes} -body {
     set layout [file join $built build layout]
@@ -138,8 +138,9 @@ test build-counts {unit counts follow the sizes} -body {
         [units_on [file join $layout ota_bias.spice] {^XR\d+ G G S B }] \
         [units_on [file join $layout ota_m4.spice] {^XA\d+ DA GA S B sg13_lv_pmos w=5u l=0.3u }] \
         [units_on [file join $layout ota_m3.spice] {^XA\d+ DA G S B sg13_lv_pmos w=5u l=3u }] \
-        [units_on [file join $layout ota_cc.spice] {^XA\d+ TA BA cap_cmim w=10.15u l=10.15u }]
-} -result {8 44 2 56 30 7}
+        [units_on [file join $layout ota_cc.spice] {^XA\d+ TA BA cap_cmim w=10.15u l=10.15u }] \
+        [units_on [file join $layout ota_cp.spice] {^XA\d+ TA BA cap_cmim w=10.15u l=10.15u }]
+} -result {8 44 2 56 30 7 38}
 
 test build-faults {the halved input pair and the quarter tail rebuild with their counts} -body {
     set layout [file join $faulted build layout]
@@ -173,13 +174,13 @@ test build-odd-single {a singleton of an odd count over one unit stops the build
 proc passive_values {layout folder} {
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set lines [list "passive arrays at the typical corner" ".lib cornerRES.lib res_typ" ".lib cornerCAP.lib cap_typ"]
-    foreach cell {ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs} {
+    foreach cell {ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs ota_cp} {
         lappend lines ".include [file join $layout $cell.spice]"
     }
     lappend lines "vb b 0 1" "xrb b 0 0 ota_rb" \
         "vfa fa 0 1" "vfb fb 0 1" "xrf fa 0 fb 0 0 ota_rf" \
         "vsa sa 0 1" "vsb sb 0 1" "xrs sa 0 sb 0 0 ota_rs"
-    foreach cell {cc cf cs} {
+    foreach cell {cc cf cs cp} {
         lappend lines "v${cell} t$cell 0 dc 0 ac 1" "v${cell}a ${cell}a 0 0" "v${cell}b ${cell}b 0 0" \
             "x$cell t$cell ${cell}a t$cell ${cell}b 0 ota_$cell"
     }
@@ -188,7 +189,7 @@ proc passive_values {layout folder} {
         lappend lines "let $name = -1 / i($source)" "print $name"
     }
     lappend lines "ac lin 1 1meg 1meg"
-    foreach cell {cc cf cs} {
+    foreach cell {cc cf cs cp} {
         foreach side {a b} {
             lappend lines "let $cell$side = imag(i(v$cell$side)) / (2 * pi * 1e6)" "print $cell$side"
         }
@@ -204,8 +205,8 @@ proc passive_values {layout folder} {
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set values $name $value
     }
-    if {[dict size $values] != 11} {
-        error "ngspice printed [dict size $values] of 11 values: $output"
+    if {[dict size $values] != 13} {
+        error "ngspice printed [dict size $values] of 13 values: $output"
     }
     return $values
 }
@@ -222,18 +223,18 @@ test values-resistors {each resistor chain within 0.1 % of its sized value} -bod
     }
 } -result {1 1 1 1 1}
 
-test values-capacitors {C_C and CF within 0.1 % of their sized value a side} -body {
-    lmap {name group} {cca C_C ccb C_C cfa CF cfb CF} {
+test values-capacitors {C_C, CF and CP within 0.1 % of their sized value a side} -body {
+    lmap {name group} {cca C_C ccb C_C cfa CF cfb CF cpa CP cpb CP} {
         within [dict get $values $name] [dict get $sizes $group value] 0.001
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
-# Two 8.5 by 2 um units a side, 1.5 fF/um2 and 40 aF/um of edge
-test values-cs {CS matches two units of 8.5 by 2 um by hand, 52.68 fF, 5.4 % over the sizes} -body {
-    set hand [expr {2 * (1.5e-15 * 8.5 * 2 + 40e-18 * 2 * (8.5 + 2))}]
+# Two 8.5 by 7.74 um units a side, 1.5 fF/um2 and 40 aF/um of edge
+test values-cs {CS matches two units of 8.5 by 7.74 um by hand, 199.97 fF, 0.02 % under the sizes} -body {
+    set hand [expr {2 * (1.5e-15 * 8.5 * 7.74 + 40e-18 * 2 * (8.5 + 7.74))}]
     list [within [dict get $values csa] $hand 0.001] [within [dict get $values csb] $hand 0.001] \
-        [format %.1f [expr {100 * ($hand / [dict get $sizes CS value] - 1)}]]
-} -result {1 1 5.4}
+        [format %.2f [expr {100 * ($hand / [dict get $sizes CS value] - 1)}]]
+} -result {1 1 -0.02}
 
 cleanupTests
 file delete -force $scratch

@@ -124,27 +124,33 @@ C {lab_pin.sym} 1540 840 0 0 {name=l91 sig_type=std_logic lab=NCL}
 C {lab_pin.sym} 1540 860 0 0 {name=l92 sig_type=std_logic lab=NCL}
 C {lab_pin.sym} 1540 880 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 900 0 0 {name=l94 sig_type=std_logic lab=VDD}
-C {ota_mo.sym} 2000 800 0 0 {name=xmo}
-C {lab_pin.sym} 1940 800 0 0 {name=l95 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1940 820 0 0 {name=l96 sig_type=std_logic lab=VGC}
-C {lab_pin.sym} 1940 840 0 0 {name=l97 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1940 860 0 0 {name=l98 sig_type=std_logic lab=VOCM}
-C {lab_pin.sym} 1940 880 0 0 {name=l99 sig_type=std_logic lab=TO}
-C {lab_pin.sym} 1940 900 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {ota_mop.sym} 0 1200 0 0 {name=xmop}
-C {lab_pin.sym} -60 1200 0 0 {name=l101 sig_type=std_logic lab=SP}
-C {lab_pin.sym} -60 1220 0 0 {name=l102 sig_type=std_logic lab=VGC}
-C {lab_pin.sym} -60 1240 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -60 1260 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {ota_rs.sym} 400 1200 0 0 {name=xrs}
-C {lab_pin.sym} 340 1200 0 0 {name=l105 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 340 1220 0 0 {name=l106 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 340 1240 0 0 {name=l107 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 340 1260 0 0 {name=l108 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 340 1280 0 0 {name=l109 sig_type=std_logic lab=VSS}
-C {ota_cs.sym} 800 1200 0 0 {name=xcs}
-C {lab_pin.sym} 740 1200 0 0 {name=l110 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 740 1220 0 0 {name=l111 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 740 1240 0 0 {name=l112 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 740 1260 0 0 {name=l113 sig_type=std_logic lab=OUTN}
+C {ota_cp.sym} 2000 800 0 0 {name=xcp}
+C {lab_pin.sym} 1940 800 0 0 {name=l95 sig_type=std_logic lab=N1P}
+C {lab_pin.sym} 1940 820 0 0 {name=l96 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 1940 840 0 0 {name=l97 sig_type=std_logic lab=N1N}
+C {lab_pin.sym} 1940 860 0 0 {name=l98 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 1940 880 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {ota_mo.sym} 0 1200 0 0 {name=xmo}
+C {lab_pin.sym} -60 1200 0 0 {name=l100 sig_type=std_logic lab=SP}
+C {lab_pin.sym} -60 1220 0 0 {name=l101 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} -60 1240 0 0 {name=l102 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -60 1260 0 0 {name=l103 sig_type=std_logic lab=VOCM}
+C {lab_pin.sym} -60 1280 0 0 {name=l104 sig_type=std_logic lab=TO}
+C {lab_pin.sym} -60 1300 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {ota_mop.sym} 400 1200 0 0 {name=xmop}
+C {lab_pin.sym} 340 1200 0 0 {name=l106 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 340 1220 0 0 {name=l107 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 340 1240 0 0 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 1260 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {ota_rs.sym} 800 1200 0 0 {name=xrs}
+C {lab_pin.sym} 740 1200 0 0 {name=l110 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 740 1220 0 0 {name=l111 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 740 1240 0 0 {name=l112 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 740 1260 0 0 {name=l113 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 740 1280 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {ota_cs.sym} 1200 1200 0 0 {name=xcs}
+C {lab_pin.sym} 1140 1200 0 0 {name=l115 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1140 1220 0 0 {name=l116 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1140 1240 0 0 {name=l117 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1140 1260 0 0 {name=l118 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1140 1280 0 0 {name=l119 sig_type=std_logic lab=VSS}

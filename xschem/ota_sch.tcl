@@ -27,6 +27,7 @@ set instances {
     xmca   ota_mc    {DA NCL DB P3 GA N1P GB VREP S TCP B VSS}
     xmcb   ota_mc    {DA NCL DB P3 GA N1N GB VREP S TCN B VSS}
     xmcl   ota_mcl   {DA NCL DB NCL GA NCL GB NCL S VDD B VDD}
+    xcp    ota_cp    {TA N1P BA P3 TB N1N BB P3 VSS VSS}
     xmo    ota_mo    {DA SP DB VGC GA VCM GB VOCM S TO B VSS}
     xmop   ota_mop   {G SP DA VGC S VDD B VDD}
     xrs    ota_rs    {A1 OUTP A2 VCM B1 OUTN B2 VCM SUB VSS}

@@ -209,4 +209,5 @@ proc ota_cells::build {sizes} {
     capacitor ota_cc [dict get $sizes C_C]
     capacitor ota_cf [dict get $sizes CF]
     capacitor ota_cs [dict get $sizes CS]
+    capacitor ota_cp [dict get $sizes CP]
 }
