@@ -66,7 +66,7 @@ namespace eval ota {
         ff_attenuation 0.9
         sense_ratio 15
         sense_cap 200e-15
-        first_cmfb_cap 6e-12
+        first_cmfb_cap 7.2e-12
         M1  {l 0.5 gm_id 12 multiple 4}
         M2  {l 0.5 gm_id 15 multiple 2}
         M3  {l 3   gm_id 6 multiple 1}
@@ -587,10 +587,11 @@ proc ota::size {} {
     set mc [units_for $nmos [dict get $MC l] [dict get $MC gm_id] [expr {$i_c / 2}] 0.4 0.25]
     set mcd [expr {max(1, round($m3 * $i_c / $i1))}]
 
-    # CP from each first-stage output to the M3 gates, whole cap_cmim units.
-    # It splits the poles of this loop, at the M3 gates and the first-stage
-    # outputs, and to the differential signal it is a load on N1.
-    set cp_units [expr {max(1, round($first_cmfb_cap / [cap_value 1 1.0]))}]
+    # CP from each first-stage output to the M3 gates, an even count of
+    # cap_cmim units so that both sides share one centroid. It splits the
+    # poles of this loop, at the M3 gates and the first-stage outputs, and
+    # to the differential signal it is a load on N1.
+    set cp_units [expr {2 * max(1, round($first_cmfb_cap / [cap_value 2 1.0]))}]
 
     # OUTPUT CMFB
     # One NMOS pair compares the divider midpoint with VOCM. The sense side

@@ -24,7 +24,7 @@ set sizes {
     MOM {model sg13_lv_pmos w 5 l 1 units 1 id 1.88668e-05 count 1}
     C_C {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
     CF {value 6.24631e-13 model cap_cmim units 4 unit_w 10.15 unit_l 10.15 count 2}
-    CP {value 5.93399e-12 model cap_cmim units 38 unit_w 10.15 unit_l 10.15 count 2}
+    CP {value 7.18326e-12 model cap_cmim units 46 unit_w 10.15 unit_l 10.15 count 2}
     RB {value 9500 model rppd squares 36.5385 count 1}
     RF {value 115556 model rppd squares 444.445 count 2}
     RS {value 49185.6 model rppd squares 189.175 count 2}

@@ -140,7 +140,7 @@ test build-counts {unit counts follow the sizes} -body {
         [units_on [file join $layout ota_m3.spice] {^XA\d+ DA G S B sg13_lv_pmos w=5u l=3u }] \
         [units_on [file join $layout ota_cc.spice] {^XA\d+ TA BA cap_cmim w=10.15u l=10.15u }] \
         [units_on [file join $layout ota_cp.spice] {^XA\d+ TA BA cap_cmim w=10.15u l=10.15u }]
-} -result {8 44 2 56 30 7 38}
+} -result {8 44 2 56 30 7 46}
 
 test build-faults {the halved input pair and the quarter tail rebuild with their counts} -body {
     set layout [file join $faulted build layout]

@@ -27,12 +27,13 @@ Each unit is one 5 um finger of the group's length. Rows are palindromes where t
 | `ota_rs` | RS both sides | resistor_array | 10 strips a side | centroid, order, dummies, ring |
 | `ota_cc` | C_C both sides | capacitor_array | 7 units a side, 10.15 um | order, dummies, ring |
 | `ota_cf` | CF both sides | capacitor_array | 4 units a side, 10.15 um | centroid, order, dummies, ring |
-| `ota_cs` | CS both sides | capacitor_array | 2 units a side, 8.5 by 2 um | centroid, order, dummies, ring |
+| `ota_cs` | CS both sides | capacitor_array | 2 units a side, 8.5 by 7.74 um | centroid, order, dummies, ring |
+| `ota_cp` | CP both sides | capacitor_array | 46 units a side, 10.15 um | centroid, order, dummies, ring |
 
 - An odd unit count has no common centroid, neither in a row nor on a full grid of two members. M5 (3), M5C, MC, MO, MOP and MOM (1 each) and C_C (7) are therefore drawn in turn and held to their dummies and ring only. C_C sits on two rows of seven (`ABABABA` over `BABABAB`), whose centroids differ by a seventh of the row pitch in y.
 - The singletons are diodes. MR4 and MCL are pairs whose halves are joined in the schematic, so each gets end dummies and a ring and MR4 keeps the unit of M4. MB2 is a single unit, which no pair can halve, and sits in the ring cell of the guard_ring primitive without dummies.
 - The resistor strips are 1 um wide and at most 20 um long. The count is the next one that keeps a strip within 20 um, even where two sides interleave, and the length is set so that the chain has the sized value at the typical corner, with the kit's end resistance.
-- CS has no unit size in the sizes. Two capacitors need a unit at least 8.5 um wide for their straps, and 25 fF on that width would need a side under the kit's 2 um minimum. The unit is therefore 8.5 by 2 um, 52.7 fF a side against the 50 fF of the sizes.
+- CS has no unit size in the sizes. Two capacitors need a unit at least 8.5 um wide for their straps, so each side is two units of 8.5 by 7.74 um, 200 fF a side.
 
 The values were compared with a direct ngspice run of the cells at the typical corner.
 
@@ -43,7 +44,8 @@ The values were compared with a direct ngspice run of the cells at the typical c
 | `ota_rs` | 49.18 kOhm a side | 49.19 kOhm |
 | `ota_cc` | 1.0931 pF a side | 1.0931 pF |
 | `ota_cf` | 0.6246 pF a side | 0.6246 pF |
-| `ota_cs` | 52.7 fF a side | 50 fF |
+| `ota_cs` | 200.0 fF a side | 200 fF |
+| `ota_cp` | 7.183 pF a side | 7.183 pF |
 
 ## Schematic
 

@@ -25,6 +25,15 @@ That shared gate is also the drain of the output CMFB's reference-side device, s
 - The output CMFB senses each output through RS (rppd, 15 to 19 times the output resistance) with CS across it, and compares the midpoint with VOCM in the pair MO. The sense side feeds the diode MOP, its mirror MOM loads the reference side, and that drain is the M5C and RF gate node.
 - IBIAS enters two units of MB0. Every NMOS current source is a count of the same 5/1 um unit, so each unit carries 10 uA at the reference's Vds. The tail has 44 units, so the tail fault keeps 11.
 
+### Compensation of the two CMFB loops
+
+Both common-mode loops crossed near 18 MHz with under 5 deg of margin. The M3 gates are a low-resistance node, but they carry the gate area of both M3 devices and of MCD, so their pole sits near 12 MHz, inside the first-stage CMFB loop. A capacitor there or at VGC only made it worse.
+
+- CP runs from each first-stage output to the M3 gates, a Miller capacitor across M3 for the common mode. It splits the poles of this loop. The M3 gates are still at AC ground for the differential signal, so CP is a load on N1 there, which lowers the unity-gain frequency (230 MHz at tt, 214 MHz at ss_slowrc) and raises the differential phase margin.
+- CS across RS went from 50 fF to 200 fF. The lead it gives the output CMFB offsets what CP takes from that loop.
+
+With 2 pF a side of CP the first-stage loop reached 56 deg in integrate, with 4 pF 67 deg, and we took 46 units, 7.18 pF, an even count so that both sides share a centroid. The sizing code adds CP to the N1 capacitance, so its unity-gain figures still match the ac bench.
+
 ### Operating point at every corner
 
 The sizing code solves the node voltages of each of the seven sign-off corners from the tables, with body effect from the node voltages and each mirror at its own Vds, then sets the outputs to their common mode and to 0.2 V either side. The NMOS mirror outputs run from 6 % below (tail) to 21 % above (MBN) their design current, because a 5/1 um NMOS has a gm/gds of only about 25. M4 therefore carries 676 uA at tt against the 560 uA of its replica ratio. The currents in `sizes.tcl` are the tt values.
@@ -71,7 +80,8 @@ Every device is a count of 5 um fingers. Counts are per device, and the last col
 | RB | 9.5 kOhm | rppd, 37 squares |
 | RF | 116 kOhm a side | rppd, 444 squares |
 | RS | 49 kOhm a side | rppd, 189 squares |
-| CS | 50 fF a side | |
+| CS | 200 fF a side | two cap_cmim units of 8.5 by 7.74 um |
+| CP | 7.183 pF a side | 46 cap_cmim units of 10.15 by 10.15 um |
 
 Two lengths differ from the start values of DR3, and we checked both against the alternative with the same code.
 
