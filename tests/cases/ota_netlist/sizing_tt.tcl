@@ -24,10 +24,11 @@ set sizing_sizes {
     MOM {model sg13_lv_pmos w 5 l 1 units 1 id 1.88668e-05 count 1}
     C_C {value 1.0931e-12 model cap_cmim units 7 unit_w 10.15 unit_l 10.15 count 2}
     CF {value 6.24631e-13 model cap_cmim units 4 unit_w 10.15 unit_l 10.15 count 2}
+    CP {value 7.18326e-12 model cap_cmim units 46 unit_w 10.15 unit_l 10.15 count 2}
     RB {value 9500 model rppd squares 36.5385 count 1}
     RF {value 115556 model rppd squares 444.445 count 2}
     RS {value 49185.6 model rppd squares 189.175 count 2}
-    CS {value 5e-14 count 2}
+    CS {value 2e-13 count 2}
     VOCM 0.65
     IBIAS 20e-6
     currents {unit 1e-05 tail 0.00044 branch 2e-05 first_stage 0.00021 second_stage 0.00056 replica 2e-05 first_cmfb 4e-05 output_cmfb 4e-05}
