@@ -27,12 +27,12 @@ That shared gate is also the drain of the output CMFB's reference-side device, s
 
 ### Compensation of the two CMFB loops
 
-Both common-mode loops crossed near 18 MHz with under 5 deg of margin. The M3 gates are a low-resistance node, but they carry the gate area of both M3 devices and of MCD, so their pole sits near 12 MHz, inside the first-stage CMFB loop. A capacitor there or at VGC only made it worse.
+Both common-mode loops crossed near 18 MHz with under 5 deg of margin. The M3 gates are a low-resistance node, but they carry the gate area of both M3 devices and of MCD, so by our estimate their pole sits near 12 MHz, inside the first-stage CMFB loop. A further 1 pF at the M3 gates barely moved the margins, and 0.1 to 1 pF at VGC made them worse.
 
 - CP runs from each first-stage output to the M3 gates, a Miller capacitor across M3 for the common mode. It splits the poles of this loop. The M3 gates are still at AC ground for the differential signal, so CP is a load on N1 there, which lowers the unity-gain frequency (230 MHz at tt, 214 MHz at ss_slowrc) and raises the differential phase margin.
 - CS across RS went from 50 fF to 200 fF. The lead it gives the output CMFB offsets what CP takes from that loop.
 
-With 2 pF a side of CP the first-stage loop reached 56 deg in integrate, with 4 pF 67 deg, and we took 46 units, 7.18 pF, an even count so that both sides share a centroid. The sizing code adds CP to the N1 capacitance, so its unity-gain figures still match the ac bench.
+With ideal capacitors of 2 pF a side and CS still at 50 fF, the first-stage loop reached 56 deg in integrate at tt, with 4 pF 67 deg and with 6 pF 70 deg, while the output loop fell to 59 deg at sf_highr_lowc until CS went up. We took 46 units, 7.18 pF, an even count so that both sides share a centroid. The sizing code adds CP to the N1 capacitance, so its unity-gain figures still match the ac bench.
 
 ### Operating point at every corner
 
