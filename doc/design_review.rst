@@ -21,12 +21,12 @@ Findings of the first design review
      - The loop bench had no DC path. C_INT is open at DC, so the op-amp runs open loop and a 1 mV offset gives A0 x Vos (1.5 to 5 V) at the output, with most of the 40 samples at a rail. A plain 0 dB search also stops at the crossing near 40 kHz (+90 deg) and reports it as the margin.
      - high
      - 1 GH inductors across each C_INT set the reset-state operating point. A run fails if the operating-point output difference exceeds 10 mV or the output common mode is more than 10 mV from VOCM. The margin is read at the highest-frequency downward crossing between 10 MHz and 10 GHz, worse of integrate and reset.
-     - not built yet: loop bench with a 5 mV source in series with one input (operating point under 10 mV, margin within 1 deg of the clean run), and loop bench on an ideal two-pole model within 1 deg of the hand value.
+     - Covered on the schematic. ``benches/loop.sp`` holds the reset-state point with 1 GH across each C_INT and reads the margin at the last downward crossing between 10 MHz and 10 GHz with a Tian probe in each path. ``tests/loop.test`` reads an ideal two-pole loop within 0.15 deg of the hand value and ignores a crossing at 40 kHz, and 5 mV in series with INP moves the outputs by 5.0 mV and pm_deg by 0.02 deg at tt on the schematic. pm_deg is 90.1 to 94.6 deg over the seven corners (``make corners``).
    * - DR2
      - Grounded compensation with the zero at 0.6 f_u puts the crossing at 1.13 gm6/(2 pi C_L). A quarter-width tail lowers gm6 by only 2.6 because the device moves toward weak inversion. The faulted unity-gain frequency is 208 to 236 MHz and passes the 200 MHz row. Catching it would take 7 to 13 pF per side.
      - high
      - Miller compensation with a feed-forward gmf of at least 1.2 gm1, so the unity-gain frequency is gm1/(2 pi C_C) and follows the tail. The fault is a quarter of the tail's unit count with the reference unchanged. The sizing code prints the faulted unity-gain frequency at every corner.
-     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught, and it stays in the pending list. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so the fault is a count of 11 with the reference unchanged. With that tail the schematic does not reach a working operating point. signoff's fault run found it in its second DC state on every sample (outputs 565 mV below VOCM), and ``make fault-predictions`` at tt without mismatch found the outputs 96 mV below VOCM and the first stage 251 mV above VREP. The ac bench therefore fails its operating-point check and prints no unity-gain figure. The sizing code predicts 68.6, 74.9 and 69.6 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc (all caught), and at tt, ff and fs its model of the faulted op-amp leaves the tables, so the 10 % comparison at tt has no figure on either side.
+     - Tail-width ``[[fault]]`` added (``tail_width`` in ``signoff/ota.toml``), but not caught, and it stays in the pending list. The tail mirror primitive ``tail_mirror`` draws the tail from the sizes as 44 units of 5/1 um against two reference units, so the fault is a count of 11 with the reference unchanged. With that tail the schematic does not reach a working operating point. signoff's fault run found it in its second DC state on every sample (outputs 565 mV below VOCM), and ``make fault-predictions`` at tt without mismatch found the outputs 96 mV below VOCM and the first stage 251 mV above VREP. The ac bench therefore fails its operating-point check and prints no unity-gain figure. The sizing code's model of the faulted op-amp leaves the tables at every corner since CP was added (before, it gave 68.6, 74.9 and 69.6 MHz at ss_slowrc, ss_fastrc and sf_highr_lowc), so the 10 % comparison at tt has no figure on either side.
    * - DR3
      - M4 at gm/ID 6 needs 0.67 V of Vsg (0.72 V at ss). The first-stage outputs drop to 0.48 to 0.53 V and cascode M2 is left with 0.08 to 0.13 V. Gain falls to 59 dB at tt and 52 dB at fs. Even in saturation the budget was 5 to 8 dB high, because gm/gds was taken at Vds = 0.6 V (16 rather than 27 for NMOS of L = 0.5 um at 0.2 V) and the feed-forward and CMFB loads were left out.
      - high
@@ -36,7 +36,7 @@ Findings of the first design review
      - Neither CMFB loop was opened or gated. An output CMFB with 20 deg of margin passes every binding row, because ac, noise, offset and supply are linear or DC analyses. The common-mode load also changes at each clock edge (about 2 pF in integration, about 1 pF behind 1.95 kOhm in reset) and moves the CM pole from 18 to 78 MHz.
      - high
      - Two more locked binding rows. The cm_stability row limits the output CM overshoot for a CM current step to 15 % (worse of integrate and reset, 40 samples). The startup row limits the output CM error to 10 mV after a VDD ramp and ten clock periods. Tian probes in both CMFB control lines on the schematic as our own check.
-     - not built yet: a deliberate-test-bug patch that removes the CMFB shunt capacitor must fail cm_stability while pm_deg still passes, and the schematic CMFB margins are compared once with cmstep. The overshoot is read as in `Cases from the second review`_.
+     - The benches found the case. Before compensation both CMFB loops had 1.5 to 4.8 deg of margin at tt (``make cmfb``), cmstep read 25.4 % in integrate and oscillated in reset, and start-up ended in a common-mode cycle. CP (7.18 pF a side, first-stage outputs to the M3 gates) and a larger CS now give every readable CMFB margin above 60 deg, 0 % overshoot and a start-up error under 5 mV at tt, ss_slowrc and ff_fastrc. The CS-removal fault (``cmfb_compensation``) is not caught: without CS the output loop keeps 40.7 to 51.8 deg and cmstep still reads 0 %, so it stays in the pending list. The overshoot is read as in `Cases from the second review`_.
    * - DR5
      - The L-C loop of the ac bench opened at 1 Hz while the gain is read at 10 Hz, where a loop gain of A/99 is left. A 72 dB op-amp reads 40 dB.
      - medium
@@ -51,7 +51,7 @@ Findings of the first design review
      - Miller compensation with gm6 below gm1 puts the zero in the right half-plane. Sized by the zero rule it needs 3.1 pF and lands near 160 MHz.
      - medium
      - gmf at least 1.2 gm1 at every corner, C_C sized from the unity-gain target.
-     - The sizing code fails a design whose gmf falls below 1.2 gm1 or whose zero leaves the left half-plane at any corner. The feed-forward is taken through the M5 loads (AC-coupled from the opposite inputs) rather than a separate pair, with gmf/gm1 of 1.26 to 1.33 at the unity-gain frequency, the zero at -851 to -992 MHz and C_C of 1.09 pF for 245 to 302 MHz. The schematic's ac bench reads 236 to 291 MHz over the seven corners, and the prediction lies 3.6 % above it at tt and at ff_fastrc, once M4's gate-drain capacitance sits across C_C in the model (``make corners``).
+     - The sizing code fails a design whose gmf falls below 1.2 gm1 or whose zero leaves the left half-plane at any corner. The feed-forward is taken through the M5 loads (AC-coupled from the opposite inputs) rather than a separate pair, with gmf/gm1 of 1.26 to 1.33 at the unity-gain frequency, and C_C of 1.09 pF. With the CMFB compensation CP loading the first-stage outputs, the schematic's ac bench reads 213.6 to 248.4 MHz over the seven corners, and the prediction lies within 0.7 % of it at tt and ff_fastrc (``make corners``), once M4's gate-drain capacitance sits across C_C and CP at the first-stage outputs in the model.
    * - DR8
      - The feed-forward pair has its source on the tail node. At the low output extreme its Vds is Vgs less 0.2 V (about 0.18 V, the same as its Vdsat), and it leaves saturation at ff. In integration R_IN also pulls the inputs to the source common mode (3 ns), not to VOCM.
      - medium
@@ -61,7 +61,7 @@ Findings of the first design review
      - Half the width of M1 shifts the tail split toward the feed-forward pair and raises the unity-gain frequency. An alternative "or unity-gain row" can therefore not catch this fault.
      - low
      - The half-width fault targets the input_noise row alone. The design sits near 6.5 nV/rtHz at its worst corner.
-     - The sizing code predicts 6.29 to 6.69 nV/rtHz at the seven corners and 8.50 to 9.11 nV/rtHz with half the width of M1, caught at every corner. The input-pair-width ``[[fault]]`` (``input_pair_width``) reads 8.83 to 8.90 nV/rtHz on the schematic at tt over the 33 samples that ran, 0.4 to 1.3 % above the 8.79 nV/rtHz that the sizing code predicts and over the row, but 7 of 40 samples put the first-stage common mode 10.5 to 11.7 mV from VREP and fail the noise bench's operating-point check. signoff counts the item as an error rather than a fail, so the fault is not caught and stays in the pending list.
+     - The sizing code predicts 6.34 to 6.73 nV/rtHz at the seven corners and 8.57 to 9.17 nV/rtHz with half the width of M1, caught at every corner. The input-pair-width ``[[fault]]`` (``input_pair_width``) reads 8.83 to 8.90 nV/rtHz on the schematic at tt over the 33 samples that ran, 0.4 to 1.3 % above the 8.79 nV/rtHz that the sizing code predicts and over the row, but 7 of 40 samples put the first-stage common mode 10.5 to 11.7 mV from VREP and fail the noise bench's operating-point check. signoff counts the item as an error rather than a fail, so the fault is not caught and stays in the pending list.
 
 Cases from the second review
 ----------------------------

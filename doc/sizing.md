@@ -2,7 +2,7 @@
 
 The op-amp is the fully differential two-stage Miller amplifier of the architecture. An NMOS pair M1 on a mirrored tail M1T drives NMOS cascodes M2 into PMOS loads M3. The first-stage outputs drive the PMOS common-source devices M4, and C_C closes the Miller loop from each first-stage output to its output. The NMOS loads of the second stage carry the feed-forward. `sizing/ota.tcl` sizes every device from the gm/ID tables of `make gmid` and writes `sizing/sizes.tcl`, which the generators and netlists read.
 
-All figures below come from `make sizing` at commit fb9f635 (tables, then `tclsh sizing/ota.tcl`, then `make gmid-check`). The sizing run ended with every device in saturation and every row met at every corner, and the table check passed all 24 sized devices at all five MOS corners.
+All figures below come from `make sizing` at commit 5009721 (tables, then `tclsh sizing/ota.tcl`, then `make gmid-check`). The sizing run ended with every device in saturation and every row met at every corner, and the table check passed all 24 sized devices at all five MOS corners.
 
 ## Design
 
@@ -99,20 +99,20 @@ The rows as the sizing code prints them:
 ```
 figure                             tt  ss_slowrc  ff_fastrc  ss_fastrc  ff_slowrc sf_highr_lowc fs_lowr_highc      worst           limit  margin
 dc gain dB                      70.48      71.38      69.37      71.14      69.49      70.51      70.29  ff_fastrc          60   +9.37, goal 66 +3.37
-unity gain MHz                 271.04     244.50     301.75     279.70     264.14     285.79     258.11  ss_slowrc         200  +44.50
-phase margin integrate deg      92.17      95.60      88.47      90.74      93.23      89.80      94.26  ff_fastrc          50  +38.47
-phase margin reset deg          76.42      78.57      73.85      75.43      77.08      74.75      77.81  ff_fastrc          50  +23.85
-noise 1 MHz nV/rtHz              6.50       6.68       6.31       6.69       6.30       6.59       6.40  ss_fastrc           8   +1.31
+unity gain MHz                 229.27     213.33     246.69     232.22     226.40     234.81     224.25  ss_slowrc         200  +13.33
+phase margin integrate deg     109.31     112.83     105.39     107.97     110.18     106.72     111.54  ff_fastrc          50  +55.39
+phase margin reset deg          92.52      94.66      89.87      91.54      93.05      90.59      94.09  ff_fastrc          50  +39.87
+noise 1 MHz nV/rtHz              6.54       6.73       6.34       6.73       6.34       6.62       6.45  ss_slowrc           8   +1.27
 offset 3 sigma mV                3.71       3.71       3.71       3.71       3.71       3.71       3.71  ss_fastrc           6   +2.29
 supply mA                        1.95       1.90       2.00       1.90       2.01       1.90       2.00  ff_slowrc           3   +0.99
 
 gain at the swing ends dB       69.39      70.13      68.47      69.92      68.51      69.49      69.10
 gm1/(2 pi C_C) MHz              328.9      290.0      376.2      344.3      316.8      352.9      308.7
-feed-forward term                0.36       0.34       0.38       0.38       0.34       0.38       0.35
+feed-forward term                2.67       2.67       2.64       2.61       2.69       2.60       2.73
 gmf/gm1 at the ugf               1.30       1.33       1.26       1.31       1.28       1.28       1.31
-Miller zero MHz                  -913       -851       -992       -915       -924       -943       -889
-output pole gm4/C_out MHz        1886       1841       1947       1836       1952       1873       1901
-output pole / ugf                6.96       7.53       6.45       6.56       7.39       6.55       7.37
+Miller zero MHz                  -124       -109       -143       -132       -118       -136       -114
+output pole gm4/C_out MHz        1554       1520       1602       1516       1606       1543       1568
+output pole / ugf                6.78       7.12       6.49       6.53       7.09       6.57       6.99
 sense R / output R               17.3       18.8       15.8       15.3       19.3       18.5       16.0
 first-stage CM error mV          -0.2       -3.6        2.7       -3.2        2.4        2.4       -2.8
 output CM error mV                0.8        5.3       -4.1        5.2       -4.1        0.5        1.2
@@ -125,8 +125,8 @@ Every device keeps at least 56 mV over V* at both swing ends and every corner. T
 | Row | Binding corner | Worst figure | Limit | Margin |
 |---|---|---|---|---|
 | dc_gain | ff_fastrc | 69.37 dB | 60 dB | 9.37 dB, 3.37 dB over the 66 dB goal |
-| unity_gain | ss_slowrc | 244.5 MHz | 200 MHz | 22 % |
-| phase_margin | ff_fastrc, reset | 73.85 deg | 50 deg | 23.85 deg |
+| unity_gain | ss_slowrc | 213.3 MHz | 200 MHz | 6.7 % |
+| phase_margin | ff_fastrc, reset | 89.87 deg | 50 deg | 39.87 deg |
 | input_noise | ss_fastrc | 6.69 nV/rtHz | 8 nV/rtHz | 1.31 nV/rtHz |
 | offset | all, A_VT only | 3.71 mV | 6 mV | 2.29 mV |
 | supply_current | ff_slowrc | 2.01 mA | 3 mA | 0.99 mA |
@@ -139,13 +139,10 @@ The output CMFB leaves up to 5.3 mV of systematic common-mode error at ss and -4
 
 | Fault | Prediction | Verdict |
 |---|---|---|
-| half the width of M1 (4 fingers) | 8.50 to 9.11 nV/rtHz | caught at all seven corners |
-| a quarter of the tail's units (11), reference unchanged | 68.6 MHz at ss_slowrc, 74.9 MHz at ss_fastrc, 69.6 MHz at sf_highr_lowc | caught at these three corners |
-| the same, at tt, ff_fastrc, ff_slowrc and fs | no figure | unknown |
+| half the width of M1 (4 fingers) | 8.57 to 9.17 nV/rtHz | caught at all seven corners |
+| a quarter of the tail's units (11), reference unchanged | no figure at any corner (the model of the faulted op-amp leaves the tables) | unknown |
 
-With a quarter of the tail, M1 carries about 40 uA. The first-stage CMFB then lifts the first-stage outputs by over 100 mV (0.82 V at ss_slowrc) to cut M3's current, which also cuts M4's current and pulls the M5 gates down. At the four corners without a figure the operating-point iteration drives a drain below its source, at tt the output CMFB's tail node below ground, which no table holds. The code reports these as having no figure rather than extrapolate. The faulted op-amp is plainly far from its operating point there, but that is not a computed figure, and the comparison with the ac bench on the patched copy at tt has to wait for the schematic.
-
-The tables first stopped at a Vds of 50 mV and a Vsb of 0.6 V, and the quarter-tail fault then had a figure at the two ss corners only. Extending them to 10 mV and 0.8 V added sf_highr_lowc.
+With a quarter of the tail, M1 carries about 40 uA, and the first-stage CMFB must cut the M3 loads to that. At every corner the operating-point iteration then drives a drain below its source (at tt the output CMFB's tail node below ground), which no table holds, and the code reports no figure rather than extrapolate. Before CP was added the model still found figures at ss_slowrc, ss_fastrc and sf_highr_lowc (68.6, 74.9 and 69.6 MHz), after the tables were extended to a Vds of 10 mV and a Vsb of 0.8 V. The schematic agrees that the faulted op-amp has no working operating point (see the op-amp note, Width faults).
 
 ## gm/ID tables
 
