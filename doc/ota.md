@@ -39,33 +39,34 @@ signoff holds the schematic item of each row on 40 fixed-seed samples at tt. `si
 | psrr (stretch) | 84.1 dB | 84.1 to 121.4 dB | at least 50 dB |
 | cmrr (stretch) | 78.8 dB | 78.8 to 109.6 dB | at least 50 dB |
 
-signoff runs no corner on the schematic, so our own check `make corners` (`checks/corners.tcl`) runs the four benches at the seven corners without mismatch and judges them against the same limits, read from `signoff/ota.limits.toml`. At commit fb9f635:
+signoff runs no corner on the schematic, so our own check `make corners` (`checks/corners.tcl`) runs the ac, noise, offset, supply and loop benches at the seven corners without mismatch and judges them against the same limits, read from `signoff/ota.limits.toml`. At commit 5009721, with the CMFB compensation of the stability section:
 
 | Row | tt | ss_slowrc | ff_fastrc | ss_fastrc | ff_slowrc | sf_highr_lowc | fs_lowr_highc | Worst |
 |---|---|---|---|---|---|---|---|---|
 | dc_gain (dB) | 70.16 | 70.97 | 69.06 | 70.72 | 69.19 | 70.15 | 69.98 | ff_fastrc, 9.06 dB of margin |
-| unity_gain (MHz) | 261.6 | 236.1 | 291.2 | 270.0 | 254.9 | 276.6 | 248.3 | ss_slowrc, 36 MHz of margin |
-| input_noise (nV/rtHz) | 6.55 | 6.74 | 6.35 | 6.76 | 6.33 | 6.64 | 6.46 | ss_fastrc, 1.24 nV/rtHz of margin |
+| unity_gain (MHz) | 230.2 | 213.6 | 248.4 | 235.1 | 225.5 | 237.5 | 223.5 | ss_slowrc, 13.6 MHz of margin |
+| phase_margin (deg) | 92.4 | 93.3 | 91.2 | 91.7 | 92.7 | 90.1 | 94.6 | sf_highr_lowc, 40.1 deg of margin |
+| input_noise (nV/rtHz) | 6.59 | 6.80 | 6.39 | 6.80 | 6.39 | 6.68 | 6.50 | ss_fastrc, 1.20 nV/rtHz of margin |
 | supply_current (mA) | 1.95 | 1.92 | 1.99 | 1.91 | 2.00 | 1.90 | 2.00 | fs_lowr_highc, 1.00 mA of margin |
 
 Without mismatch the offset reads below 1e-7 mV and PSRR and CMRR above 200 dB at every corner, so those rows mean something only on the samples.
 
-The gain binds at ff_fastrc and the unity-gain frequency at ss_slowrc, as the sizing code predicted. The noise binds at ss_fastrc.
+The gain binds at ff_fastrc and the unity-gain frequency at ss_slowrc, as the sizing code predicted. The unity-gain frequency has the least room, 6.8 %, because CP loads the first-stage outputs. Before CP it was 236.1 MHz at ss_slowrc.
 
 ## Against the sizing code
 
-`make corners` also compares the benches with the sizing code's report at tt and ff_fastrc.
+`make corners` also compares the benches with the sizing code's report at tt and ff_fastrc (commit 5009721).
 
 | Figure | Corner | Bench | Sizing code | Deviation | Band |
 |---|---|---|---|---|---|
 | gain | tt | 70.16 dB | 70.48 dB | +0.32 dB | 1 dB |
 | gain | ff_fastrc | 69.06 dB | 69.37 dB | +0.31 dB | 1 dB |
-| unity-gain frequency | tt | 261.6 MHz | 271.0 MHz | +3.6 % | 10 % |
-| unity-gain frequency | ff_fastrc | 291.2 MHz | 301.8 MHz | +3.6 % | 10 % |
-| noise at 1 MHz | tt | 6.55 nV/rtHz | 6.50 nV/rtHz | -0.7 % | 10 % |
-| noise at 1 MHz | ff_fastrc | 6.35 nV/rtHz | 6.31 nV/rtHz | -0.7 % | 10 % |
+| unity-gain frequency | tt | 230.2 MHz | 229.3 MHz | -0.4 % | 10 % |
+| unity-gain frequency | ff_fastrc | 248.4 MHz | 246.7 MHz | -0.7 % | 10 % |
+| noise at 1 MHz | tt | 6.59 nV/rtHz | 6.54 nV/rtHz | -0.8 % | 10 % |
+| noise at 1 MHz | ff_fastrc | 6.39 nV/rtHz | 6.34 nV/rtHz | -0.8 % | 10 % |
 
-The first comparison put the unity-gain prediction 10.4 % above the bench, outside its band, because the sizing code kept M4's gate-drain capacitance at the two nodes rather than across C_C. The tables now carry Cgd/W and the code puts M4's across C_C, and the prediction moved to 3.6 % above.
+The first comparison put the unity-gain prediction 10.4 % above the bench, outside its band, because the sizing code kept M4's gate-drain capacitance at the two nodes rather than across C_C. The tables now carry Cgd/W, the code puts M4's across C_C and counts CP at the first-stage outputs, and the prediction lies within 1 %.
 
 ## Width faults
 
@@ -95,22 +96,33 @@ Three benches judge the op-amp inside the resetting integrator. R_IN (2 kOhm a s
 
 | Corner | Integrate | Reset | pm_deg |
 |---|---|---|---|
-| tt | 93.8 deg | 74.7 deg | 74.7 deg |
-| ss_slowrc | 94.1 deg | 77.1 deg | 77.1 deg |
-| ff_fastrc | 93.4 deg | 72.6 deg | 72.6 deg |
-| ss_fastrc | 95.8 deg | 74.4 deg | 74.4 deg |
-| ff_slowrc | 92.1 deg | 75.5 deg | 75.5 deg |
-| sf_highr_lowc | 91.6 deg | 72.6 deg | 72.6 deg |
-| fs_lowr_highc | 95.9 deg | 76.6 deg | 76.6 deg |
+| tt | 111.6 deg | 92.4 deg | 92.4 deg |
+| ss_slowrc | 111.2 deg | 93.3 deg | 93.3 deg |
+| ff_fastrc | 111.8 deg | 91.2 deg | 91.2 deg |
+| ss_fastrc | 114.5 deg | 91.7 deg | 91.7 deg |
+| ff_slowrc | 109.0 deg | 92.7 deg | 92.7 deg |
+| sf_highr_lowc | 108.8 deg | 90.1 deg | 90.1 deg |
+| fs_lowr_highc | 114.3 deg | 94.6 deg | 94.6 deg |
 
-These come from `make corners` at commit 2805ae7, which runs the loop bench at every corner. The reset configuration binds everywhere, worst at sf_highr_lowc with 22.5 deg of margin. The sizing code predicts reset margins 1 to 2 deg higher, because it assumes 130 Ohm for the switch where the drawn one has 111 Ohm at tt. `tests/loop.test` reads an ideal two-pole loop within 0.15 deg of the hand value, and 5 mV in series with INP moves the outputs by 5.0 mV and pm_deg by 0.02 deg at tt on the schematic (DR1).
+These come from `make corners` at commit 5009721, which runs the loop bench at every corner. The reset configuration binds everywhere, worst at sf_highr_lowc with 40.1 deg of margin. Before the CMFB compensation the worst was 72.6 deg, and CP, which slows the first stage, raised it. The sizing code predicts the reset margins within 3 deg (89.9 to 94.7 deg). `tests/loop.test` reads an ideal two-pole loop within 0.15 deg of the hand value, and 5 mV in series with INP moved the outputs by 5.0 mV and pm_deg by 0.02 deg at tt on the schematic before the compensation (DR1).
 
 ### Common-mode loops
 
-The common-mode loops are not stable enough, and this is the open problem of the op-amp.
+The first version of the op-amp had two common-mode loops with almost no margin. `make cmfb` (`checks/cmfb.tcl`) cuts both CMFB control lines with Middlebrook probes, P3 into the M3 gates and VGC into the M5C gates and RF. At tt in the integrate configuration they read 1.5 deg (P3) and 4.8 deg (VGC) near 18 MHz, and with only the 0.5 pF loads of the ac bench -1.4 and -3.7 deg. cmstep read 25.4 % in integrate at tt and oscillated near 19 MHz in reset, and start-up ended in a common-mode cycle of two clock periods (cm_error_mv from -637.6 to +341.4 mV over the seven corners).
 
-- `make cmfb` (`checks/cmfb.tcl`) cuts both CMFB control lines with Middlebrook probes, P3 into the M3 gates and VGC into the M5C gates and RF. In the integrate configuration the margins at tt are 1.5 deg (P3) and 4.8 deg (VGC), both near 18 MHz, and -0.6 and -1.9 deg at ss_fastrc. In the reset configuration they are negative or cannot be read. With only the 0.5 pF loads of the ac bench they read -1.4 and -3.7 deg at tt, so the loops must be compensated inside the op-amp.
-- `benches/cmstep.sp` steps 40 uA into each output and reads the overshoot by the rule of the second review. Integrate reads 25.4 % at tt, 23.2 % at ss_slowrc and 27.9 % at ff_fastrc, over the 15 % row. In reset the common mode oscillates near 19 MHz and the run fails its first-peak check. The ringing in integrate decays by about 9 % a cycle, which agrees with the probe's 1.5 to 5 deg. The first peak here is a fast spike from the step charging the output capacitance, so the rule reads lower than the study deck's table would predict for that margin.
-- `benches/startup.sp` ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD. The outputs pass through the low DC state once near VDD = 0.97 V, and the next reset phase pulls them out. The common mode then falls into a cycle of two clock periods (0.02 to 1.0 V at tt) and never settles. signoff reads cm_error_mv from -637.6 to +341.4 mV over the seven corners.
+We compensate both loops in the op-amp. CP (46 cap_cmim units, 7.18 pF a side) runs from each first-stage output to the M3 gates and splits the poles of the first-stage loop, whose second pole sat near 12 MHz at the M3 gates. CS across RS grows from 50 to 200 fF and gives the output loop its lead. The sizing code writes both from its design values. Smaller CP gave 39 deg (1 pF) and 56 deg (2 pF) at tt in a trial netlist, and capacitors from VGC or P3 to a rail did not help.
 
-The CMFB compensation fault (`cmfb_compensation`, without the CS capacitors) cannot be caught while the design itself fails cm_stability. The rows and the fault stay in the pending list with these figures.
+| Figure (schematic, no mismatch) | Worst | Corner |
+|---|---|---|
+| P3 loop margin, integrate (`make cmfb`) | 70.7 deg | ss_fastrc |
+| P3 loop margin, reset, where readable | 61.4 deg | ff_fastrc |
+| VGC loop margin, integrate | 69.8 deg | ss_fastrc |
+| VGC loop margin, reset, where readable | 90.8 deg | ss_fastrc |
+| cmstep overshoot, integrate and reset, at tt, ss_slowrc and ff_fastrc | 0 % | all three |
+| startup cm_error_mv at tt, ss_slowrc and ff_fastrc | 4.88 mV | ss_slowrc |
+
+Six margins of the reset configuration cannot be read (P3 at tt, ss_slowrc, ss_fastrc and fs_lowr_highc, VGC at ss_slowrc and sf_highr_lowc). With one line cut, the rest of the circuit has a DC path from the output common mode through the reset switches to the input common mode, the tail and back, so the return ratio starts near -180 deg at 10 kHz. `make cmfb` exits 1 on them, and they are listed in the pending list. The closed circuit is stable in reset, and cmstep reads 0 % there.
+
+The start-up bench ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD. The outputs pass through the low DC state once near VDD = 0.97 V before the compensation was added, and the next reset phase pulled them out.
+
+The CMFB compensation fault (`cmfb_compensation`, without the CS capacitors) is not caught. Without CS the output loop keeps 40.7 to 51.8 deg in integrate, and cmstep reads 0 % at tt, so cm_stability holds while pm_deg stays at 92.5 to 97.2 deg. The bench's rule reads the first peak from a fast spike of the step into the output capacitance, which makes it weak at margins in the 40s. The fault stays in the pending list.
