@@ -27,17 +27,20 @@ With DC feedback from outputs to inputs the op-amp has a second stable state, wi
 
 ## Rows on the schematic
 
-signoff holds the schematic item of each row on 40 fixed-seed samples at tt. `signoff run signoff/ota.toml` at commit b4c6051 ended in SIGNOFF OPEN, with every failing item on the pending list: the layout items wait for the op-amp layout, the loop, cmstep and startup rows for their benches, and both width faults are not caught (below).
+signoff holds the schematic item of each sample row on 40 fixed-seed samples at tt, and the startup row, which has no samples, at the seven corners. `signoff run signoff/ota.toml` in the clean-clone CI run at commit aaa12e5 met every row on the schematic. It ended in SIGNOFF OPEN because the layout items wait for the op-amp layout and the three faults below are not caught, all of them on the pending list.
 
-| Row | Worst of 40 samples | Range | Limit |
+| Row | Worst | Range | Limit |
 |---|---|---|---|
-| dc_gain | 70.02 dB | 70.02 to 70.26 dB | at least 60 dB |
-| unity_gain | 256.0 MHz | 256.0 to 267.2 MHz | at least 200 MHz |
-| input_noise | 6.58 nV/rtHz | 6.52 to 6.58 nV/rtHz | at most 8 nV/rtHz |
+| dc_gain | 70.01 dB | 70.01 to 70.25 dB | at least 60 dB |
+| unity_gain | 218.5 MHz | 218.5 to 239.9 MHz | at least 200 MHz |
+| phase_margin | 91.1 deg | 91.1 to 93.8 deg | at least 50 deg |
+| input_noise | 6.62 nV/rtHz | 6.56 to 6.62 nV/rtHz | at most 8 nV/rtHz |
 | offset | 4.24 mV, 3 sigma about the mean | -3.33 to +4.24 mV | within +/- 6 mV |
-| supply_current | 2.07 mA | 1.81 to 2.07 mA | at most 3 mA |
-| psrr (stretch) | 84.1 dB | 84.1 to 121.4 dB | at least 50 dB |
-| cmrr (stretch) | 78.8 dB | 78.8 to 109.6 dB | at least 50 dB |
+| supply_current | 2.06 mA | 1.81 to 2.06 mA | at most 3 mA |
+| cm_stability | 0.002 % | 0 to 0.002 % | at most 15 % |
+| startup (seven corners) | 5.05 mV at ss_fastrc | -3.59 to +5.05 mV | within +/- 10 mV |
+| psrr (stretch) | 84.2 dB | 84.2 to 116.7 dB | at least 50 dB |
+| cmrr (stretch) | 77.7 dB | 77.7 to 101.3 dB | at least 50 dB |
 
 signoff runs no corner on the schematic, so our own check `make corners` (`checks/corners.tcl`) runs the ac, noise, offset, supply and loop benches at the seven corners without mismatch and judges them against the same limits, read from `signoff/ota.limits.toml`. At commit 5009721, with the CMFB compensation of the stability section:
 
@@ -84,7 +87,7 @@ The quarter tail shows how little room the first-stage CMFB has. With a quarter 
 ## Noticed
 
 - The output CMFB leaves a systematic output common-mode error of up to 5.3 mV at ss (the sizing code's figure, 5.4 mV on the schematic at ss_slowrc). A trial of the ac bench on 40 samples at ss_slowrc put 4 samples 8 to 12 mV above VOCM, which would fail the bench's check there. signoff holds the samples at tt only, so no row sees it, but the margin is thin.
-- The second DC state will matter for start-up and for the reset phase of the integrator.
+- The start-up bench passes from zero at every corner, but the second DC state remains under DC feedback, and the integrator's reset bench should watch for it.
 
 ## Stability and start-up
 
