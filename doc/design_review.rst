@@ -61,7 +61,7 @@ Findings of the first design review
      - Half the width of M1 shifts the tail split toward the feed-forward pair and raises the unity-gain frequency. An alternative "or unity-gain row" can therefore not catch this fault.
      - low
      - The half-width fault targets the input_noise row alone. The design sits near 6.5 nV/rtHz at its worst corner.
-     - The sizing code predicts 6.34 to 6.73 nV/rtHz at the seven corners and 8.57 to 9.17 nV/rtHz with half the width of M1, caught at every corner. The input-pair-width ``[[fault]]`` (``input_pair_width``) reads 8.83 to 8.90 nV/rtHz on the schematic at tt over the 33 samples that ran, 0.4 to 1.3 % above the 8.79 nV/rtHz that the sizing code predicts and over the row, but 7 of 40 samples put the first-stage common mode 10.5 to 11.7 mV from VREP and fail the noise bench's operating-point check. signoff counts the item as an error rather than a fail, so the fault is not caught and stays in the pending list.
+     - The sizing code predicts 6.34 to 6.73 nV/rtHz at the seven corners and 8.57 to 9.17 nV/rtHz with half the width of M1, caught at every corner. The input-pair-width ``[[fault]]`` (``input_pair_width``) reads 8.90 to 8.97 nV/rtHz on the schematic at tt over the 32 samples that ran (CI run at aaa12e5), 0.6 to 1.4 % above the 8.85 nV/rtHz that the sizing code predicts and over the row, but 8 of 40 samples put the first-stage common mode 10.1 to 12.0 mV from VREP and fail the noise bench's operating-point check. signoff counts the item as an error rather than a fail, so the fault is not caught and stays in the pending list.
 
 Cases from the second review
 ----------------------------

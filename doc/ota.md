@@ -77,7 +77,7 @@ Both width faults of the specification are `[[fault]]` entries of `signoff/ota.t
 
 | Fault | Row it must fail | On the schematic | Sizing code at tt | signoff |
 |---|---|---|---|---|
-| input pair at half W (4 fingers a side) | input_noise | 8.83 to 8.90 nV/rtHz on the 33 samples that ran; 7 of 40 samples put the first-stage common mode 10.5 to 11.7 mV above VREP and fail the bench's check | 8.79 nV/rtHz, within 0.8 % of the bench at tt without mismatch (8.86) | not caught, the item errs rather than fails |
+| input pair at half W (4 fingers a side) | input_noise | 8.90 to 8.97 nV/rtHz on the 32 samples that ran (CI run at aaa12e5); 8 of 40 samples put the first-stage common mode 10.1 to 12.0 mV above VREP and fail the bench's check | 8.85 nV/rtHz at tt | not caught, the item errs rather than fails |
 | tail at a quarter of its units (11), reference unchanged | unity_gain | no working operating point: the second DC state on every sample, and at tt without mismatch the outputs 96 mV below VOCM and the first stage 251 mV above VREP | no figure (the model leaves the tables) | not caught, no unity-gain figure |
 
 `make fault-predictions` builds each fault in a copy of the tree and compares the bench with that copy's prediction at tt. Both faults leave the op-amp plainly broken, but signoff counts a run that fails its operating-point check as an error, not as a fail of the row. Both stay in the pending list.
