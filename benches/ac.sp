@@ -1,4 +1,4 @@
-ota open-loop gain, unity-gain frequency, PSRR and CMRR with 0.5 pF per output
+ota open-loop gain, unity-gain frequency, PSRR, CMRR and operating point with 0.5 pF per output
 
 * DEVICE UNDER TEST
 xdut vdd vss inp inn outp outn vocm ibias ota
@@ -34,63 +34,55 @@ esourcen sourcen common drive 0 -0.5
 set num_threads=1
 
 * OPERATING POINT
+* Printed as figures and never a reason to stop, so a faulted op-amp still
+* gives every figure below. Each starts at 1e9 so that a missing net prints
+* a figure that fails, because a failed let keeps the old value.
 op
-
-* Start each error at 1e9 so that a missing net fails, because a failed
-* let keeps the old value and an if on a missing vector is quietly false
-let outp_error = 1e9
-let outn_error = 1e9
+let output_difference = 1e9
 let output_cm_error = 1e9
 let first_cm_error = 1e9
-let outp_error = v(outp) - v(vocm)
-let outn_error = v(outn) - v(vocm)
+let output_difference = v(outp) - v(outn)
 let output_cm_error = (v(outp) + v(outn))/2 - v(vocm)
 let first_cm_error = (v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vrep)
-let outp_error_mv = 1e3*outp_error
-let outn_error_mv = 1e3*outn_error
-let output_cm_error_mv = 1e3*output_cm_error
-let first_cm_error_mv = 1e3*first_cm_error
-echo "ac operating point: outputs $&outp_error_mv and $&outn_error_mv mV from VOCM, common mode $&output_cm_error_mv mV, first stage $&first_cm_error_mv mV from VREP"
-if (abs(outp_error) > 0.01) or (abs(outn_error) > 0.01) or (abs(output_cm_error) > 0.01)
-    echo "ac bench error: an output or the output common mode is more than 10 mV from VOCM"
-    quit 1
-end
-if abs(first_cm_error) > 0.01
-    echo "ac bench error: first-stage common mode is more than 10 mV from VREP"
-    quit 1
-end
+let op_diff_mv = 1e3*output_difference
+let op_cm_mv = 1e3*output_cm_error
+let op_first_cm_mv = 1e3*first_cm_error
+print op_diff_mv
+print op_cm_mv
+print op_first_cm_mv
 
 * DIFFERENTIAL GAIN
-* Start every figure at a value that fails, because a failed let or meas
-* leaves its vector as it was and ngspice goes on
 ac dec 100 1 10g
 let gain_db = db(v(outp,outn)/v(inp,inn))
-let gain_10hz_db = 1e99
-let ugf_hz = -1
-meas ac gain_10hz_db find gain_db at=10
-meas ac ugf_hz when gain_db=0 fall=1
-if gain_10hz_db > 1e98
-    echo "ac bench error: no gain at 10 Hz"
-    quit 1
-end
-if ugf_hz <= 0
-    echo "ac bench error: the differential gain does not fall through 0 dB below 10 GHz"
-    quit 1
-end
-let dc_gain_db = gain_10hz_db
-let ugf_mhz = ugf_hz/1e6
+let dc_gain_db = -1e9
+meas ac dc_gain_db find gain_db at=10
 print dc_gain_db
+
+* A gain that never reaches 0 dB, or is still above it at 10 GHz, has no
+* crossing to find. The figure is then 0, which fails the row, and the log
+* says which case it was.
+let highest_db = vecmax(gain_db)
+let last_db = gain_db[length(gain_db) - 1]
+let ugf_hz = 0
+if highest_db < 0
+    echo "ac unity gain: the differential gain never reaches 0 dB (at most $&highest_db dB), ugf_mhz is 0"
+else
+    if last_db >= 0
+        echo "ac unity gain: the differential gain is still $&last_db dB at 10 GHz and does not fall through 0 dB, ugf_mhz is 0"
+    else
+        meas ac ugf_hz when gain_db=0 fall=1
+    end
+end
+let ugf_mhz = ugf_hz/1e6
 print ugf_mhz
 
 * GAINS AT 1 MHZ
-* Each run drives one source and leaves the others at zero
+* Each run drives one source and leaves the others at zero. A ratio that
+* cannot be formed is left out and named in the log, so its row fails as
+* missing rather than reading infinite.
 ac lin 1 1meg 1meg
 let differential_gain = 0
 let differential_gain = mag(v(outp,outn)/v(inp,inn))
-if not ((differential_gain > 0) and (differential_gain < 1e30))
-    echo "ac bench error: differential gain at 1 MHz is $&differential_gain"
-    quit 1
-end
 set differential_plot = $curplot
 
 alter @vdifferential[acmag] = 0
@@ -98,10 +90,6 @@ alter @vsupply[acmag] = 1
 ac lin 1 1meg 1meg
 let supply_gain = 0
 let supply_gain = mag(v(outp,outn)/v(vdd))
-if not ((supply_gain > 0) and (supply_gain < 1e30))
-    echo "ac bench error: gain from VDD at 1 MHz is $&supply_gain"
-    quit 1
-end
 set supply_plot = $curplot
 
 alter @vsupply[acmag] = 0
@@ -109,21 +97,25 @@ alter @vcommon[acmag] = 1
 ac lin 1 1meg 1meg
 let common_gain = 0
 let common_gain = mag(v(outp,outn)/((v(inp) + v(inn))/2))
-if not ((common_gain > 0) and (common_gain < 1e30))
-    echo "ac bench error: gain from the input common mode at 1 MHz is $&common_gain"
-    quit 1
-end
 
-let psrr_1mhz_db = 1e99
-let cmrr_1mhz_db = 1e99
-let psrr_1mhz_db = db({$differential_plot}.differential_gain/{$supply_plot}.supply_gain)
-let cmrr_1mhz_db = db({$differential_plot}.differential_gain/common_gain)
-if (psrr_1mhz_db > 1e98) or (cmrr_1mhz_db > 1e98)
-    echo "ac bench error: no PSRR or CMRR from the gains at 1 MHz"
-    quit 1
+let differential_1mhz = {$differential_plot}.differential_gain
+let supply_1mhz = {$supply_plot}.supply_gain
+let usable = 0
+if (differential_1mhz > 0) and (differential_1mhz < 1e30)
+    let usable = 1
 end
-print psrr_1mhz_db
-print cmrr_1mhz_db
+if usable and (supply_1mhz > 0) and (supply_1mhz < 1e30)
+    let psrr_1mhz_db = db(differential_1mhz/supply_1mhz)
+    print psrr_1mhz_db
+else
+    echo "ac rejection: no PSRR, the gains at 1 MHz are $&differential_1mhz differential and $&supply_1mhz from VDD"
+end
+if usable and (common_gain > 0) and (common_gain < 1e30)
+    let cmrr_1mhz_db = db(differential_1mhz/common_gain)
+    print cmrr_1mhz_db
+else
+    echo "ac rejection: no CMRR, the gains at 1 MHz are $&differential_1mhz differential and $&common_gain from the common mode"
+end
 .endc
 
 .end

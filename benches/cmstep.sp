@@ -1,54 +1,34 @@
-ota output common-mode overshoot for a current step into both outputs, integrate and reset configuration
+ota output common-mode response to a 10 mV step of VOCM, integrate and reset configuration
 
 * DEVICE UNDER TEST
 xdut vdd vss inp inn outp outn vocm ibias ota
 vsupply vdd 0 {vdd}
 vground vss 0 0
-vocm vocm 0 0.65
 ibias vdd ibias 20u
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* INPUT RESISTORS
-* Four kit units in series a side, as in the rin cell, fed from a source at VOCM
-vsource source 0 0.65
-xrinp1 source rinp_1 vss rppd w=2u l=3.6u b=0 m=1
-xrinp2 rinp_1 rinp_2 vss rppd w=2u l=3.6u b=0 m=1
-xrinp3 rinp_2 rinp_3 vss rppd w=2u l=3.6u b=0 m=1
-xrinp4 rinp_3 inp vss rppd w=2u l=3.6u b=0 m=1
-xrinn1 source rinn_1 vss rppd w=2u l=3.6u b=0 m=1
-xrinn2 rinn_1 rinn_2 vss rppd w=2u l=3.6u b=0 m=1
-xrinn3 rinn_2 rinn_3 vss rppd w=2u l=3.6u b=0 m=1
-xrinn4 rinn_3 inn vss rppd w=2u l=3.6u b=0 m=1
+* VOCM STEP
+* 0.65 V to 0.66 V at 10 ns with a 100 ps edge
+vocm vocm 0 pwl(0 0.65 10n 0.65 10.1n 0.66)
 
-* INTEGRATING CAPACITORS
-* Eight kit units a side, each output back to the opposite-sense input
-xcintp inn outp cap_cmim w=10.15u l=10.15u m=8
-xcintn inp outn cap_cmim w=10.15u l=10.15u m=8
+* INTEGRATOR
+* The sources stay at 0.65 V through the step, so only the common-mode loop
+* sees it
+vsourcep sourcep 0 0.65
+vsourcen sourcen 0 0.65
+xnetwork sourcep sourcen inp inn outp outn reset resetb vdd vss integrator_network
+
+* closed = 1 turns the reset switches on, 0 leaves them off
+.param closed=0
+ereset reset 0 vdd 0 {closed}
+eresetb resetb 0 vdd 0 {1 - closed}
 
 * DC LOOP
 * 1 GH across each C_INT gives the reset-state operating point and is open
-* over the whole step
-lresetp inn outp 1g
-lresetn inp outn 1g
-
-* RESET SWITCHES
-* Across each C_INT and between the inputs, 10 NMOS and 13 PMOS units of
-* 5/0.13 um each. closed = 1 turns them on, 0 leaves them off.
-.param closed=0
-egate gate 0 vdd 0 {closed}
-egatebar gatebar 0 vdd 0 {1 - closed}
-xswitchpn1 inn gate outp vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xswitchpp1 inn gatebar outp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
-xswitchnn1 inp gate outn vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xswitchnp1 inp gatebar outn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
-xshortn1 inp gate inn vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xshortp1 inp gatebar inn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
-
-* COMMON-MODE STEP
-* 40 uA into each output at 20 ns, 100 ps edge
-istepp 0 outp pwl(0 0 20n 0 20.1n 40u)
-istepn 0 outn pwl(0 0 20n 0 20.1n 40u)
+* over the whole window
+lfeedbackp inn outp 1g
+lfeedbackn inp outn 1g
 
 * START
 * Start the solver near the design point, because with its inputs tied to its
@@ -58,7 +38,20 @@ istepn 0 outn pwl(0 0 20n 0 20.1n 40u)
 .control
 set num_threads=1
 
-let worst_pct = -1
+* WINDOW
+* The step at 10 ns, the initial value the mean of the 10 ns before it and
+* the final value the mean of the last 100 ns. The good design settles to
+* 1 % within about 90 ns at tt, and its final value moves by under 0.1 % of
+* the step out to 1.5 us. Steps of 0.5 ns read the overshoot within 0.05
+* points of 0.1 ns steps at tt.
+let step_time = 10n
+let stop_time = 260n
+let final_from = 160n
+let tolerance = 0.01
+
+let worst_overshoot = -1
+let worst_step = 0
+let worst_settle = -1
 foreach closed 0 1
     if $closed = 0
         set configuration = integrate
@@ -67,72 +60,99 @@ foreach closed 0 1
     end
     alterparam closed=$closed
     reset
+    tran 0.5n 260n
 
-    * OPERATING POINT
-    * Start each error at 1e9 so that a missing net fails, because a failed
-    * let keeps the old value and an if on a missing vector is quietly false
-    op
-    let output_difference = 1e9
-    let output_cm_error = 1e9
-    let first_cm_error = 1e9
-    let output_difference = v(outp) - v(outn)
-    let output_cm_error = (v(outp) + v(outn))/2 - v(vocm)
-    let first_cm_error = (v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vrep)
-    let output_difference_mv = 1e3*output_difference
-    let output_cm_error_mv = 1e3*output_cm_error
-    let first_cm_error_mv = 1e3*first_cm_error
-    echo "cmstep $configuration operating point: outputs $&output_difference_mv mV apart, common mode $&output_cm_error_mv mV from VOCM, first stage $&first_cm_error_mv mV from VREP"
-    if (abs(output_difference) > 0.01) or (abs(output_cm_error) > 0.01)
-        echo "cmstep bench error: $configuration outputs more than 10 mV apart or their common mode more than 10 mV from VOCM"
-        quit 1
-    end
-    if abs(first_cm_error) > 0.01
-        echo "cmstep bench error: $configuration first-stage common mode is more than 10 mV from VREP"
+    * A run that stops early leaves a shorter time vector
+    let last_time = time[length(time) - 1]
+    if last_time < stop_time - 1e-12
+        echo "cmstep bench error: the $configuration transient stopped at $&last_time s"
         quit 1
     end
 
-    * STEP RESPONSE
-    * Start every reading at a value that fails, because a failed meas leaves
-    * its vector as it was and ngspice goes on
-    tran 200p 1.5u
+    * STEP
+    * Every reading starts at a value that fails, because a failed meas
+    * leaves its vector as it was and ngspice goes on
     let output_cm = (v(outp) + v(outn))/2
     let initial = 1e9
     let final = -1e9
-    let peak = -1e9
-    let peak_time = -1
-    let trough = 1e9
-    meas tran initial avg output_cm from=10n to=20n
-    meas tran final avg output_cm from=1.25u to=1.5u
-    meas tran peak max output_cm from=20n to=1.5u
-    meas tran peak_time max_at output_cm from=20n to=1.5u
-    meas tran trough min output_cm from=$&peak_time to=1.5u
-    let first_peak = peak - final
-    let past_final = final - trough
-    let first_peak_mv = 1e3*first_peak
-    let shift_mv = 1e3*(final - initial)
-    echo "cmstep $configuration step: first peak $&first_peak_mv mV from the final value, final value $&shift_mv mV from the initial one"
-    if (first_peak < 1e-3) or (first_peak > 20e-3)
-        echo "cmstep bench error: $configuration first peak is $&first_peak_mv mV from the final value, outside 1 to 20 mV"
-        quit 1
+    meas tran initial avg output_cm from=0 to=$&step_time
+    meas tran final avg output_cm from=$&final_from to=$&stop_time
+    let step = final - initial
+    let step_mv = 1e3*step
+    echo "step_{$configuration}_mv = $&step_mv"
+    if ($closed = 0) or (abs(step_mv - 10) > abs(worst_step - 10))
+        let worst_step = step_mv
     end
 
-    * A response that never passes its final value has no overshoot
-    if past_final < 0
-        let past_final = 0
-    end
-    let overshoot = 100*past_final/first_peak
-    echo "overshoot_{$configuration}_pct = $&overshoot"
-    if overshoot > worst_pct
-        let worst_pct = overshoot
+    * A loop that does not regulate gives no step to scale by. Its step
+    * figure fails its row, and the shape figures are left out.
+    if abs(step) < 1e-4
+        echo "cmstep $configuration: the output common mode moves by $&step_mv mV, too little to read overshoot or settling"
+    else
+        * Excursion past the final value in the sense of the step, as a
+        * fraction of the step, so a falling step reads as a rising one
+        let excursion = (output_cm - final)/step
+        let peak = -1e9
+        let peak_time = -1
+        let trough = 1e9
+        meas tran peak max excursion from=$&step_time to=$&stop_time
+        meas tran peak_time max_at excursion from=$&step_time to=$&stop_time
+        meas tran trough min excursion from=$&peak_time to=$&stop_time
+
+        * A response that never passes its final value has no overshoot
+        let overshoot = 0
+        if peak > 0
+            let overshoot = 100*peak
+        end
+        echo "overshoot_{$configuration}_pct = $&overshoot"
+        if overshoot > worst_overshoot
+            let worst_overshoot = overshoot
+        end
+
+        * The next excursion on the other side over the first. Only the poles
+        * set it, while a zero in the VOCM path can raise the first.
+        let ringing = 0
+        if (peak > 0) and (trough < 0)
+            let ringing = -100*trough/peak
+        end
+        echo "ringing_{$configuration}_pct = $&ringing"
+
+        * SETTLING
+        * Time from the step until the common mode stays within 1 % of the
+        * step about its final value. One still outside at the end of the
+        * window reads the whole window.
+        let deviation = abs(excursion)
+        let settle = stop_time - step_time
+        if deviation[length(deviation) - 1] < tolerance
+            let crossing = -1
+            meas tran crossing when deviation=$&tolerance cross=last from=$&step_time to=$&stop_time
+            if crossing > 0
+                let settle = crossing - step_time
+            end
+        else
+            echo "cmstep $configuration: still $&deviation[length(deviation) - 1] of the step from the final value at the end of the window"
+        end
+        let settle_ns = 1e9*settle
+        echo "settle_{$configuration}_ns = $&settle_ns"
+        if settle_ns > worst_settle
+            let worst_settle = settle_ns
+        end
     end
 end
 
-let overshoot_pct = worst_pct
-if overshoot_pct < 0
-    echo "cmstep bench error: no overshoot figure"
-    quit 1
+* WORSE OF THE TWO CONFIGURATIONS
+* The step furthest from 10 mV, the larger overshoot and the longer settling.
+* A figure that no configuration gave stays out.
+let step_mv = worst_step
+print step_mv
+if worst_overshoot >= 0
+    let overshoot_pct = worst_overshoot
+    print overshoot_pct
 end
-print overshoot_pct
+if worst_settle >= 0
+    let settle_ns = worst_settle
+    print settle_ns
+end
 .endc
 
 .end

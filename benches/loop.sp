@@ -14,29 +14,10 @@ cloadn outn 0 0.5p
 vsourcep sourcep vocm 0
 vsourcen sourcen vocm 0
 
-* R_IN
-* Four rppd units of 2/3.6 um a side in series, as the rin cell draws them
-xrinp1 sourcep rinp1 vss rppd w=2u l=3.6u b=0 m=1
-xrinp2 rinp1 rinp2 vss rppd w=2u l=3.6u b=0 m=1
-xrinp3 rinp2 rinp3 vss rppd w=2u l=3.6u b=0 m=1
-xrinp4 rinp3 inp vss rppd w=2u l=3.6u b=0 m=1
-xrinn1 sourcen rinn1 vss rppd w=2u l=3.6u b=0 m=1
-xrinn2 rinn1 rinn2 vss rppd w=2u l=3.6u b=0 m=1
-xrinn3 rinn2 rinn3 vss rppd w=2u l=3.6u b=0 m=1
-xrinn4 rinn3 inn vss rppd w=2u l=3.6u b=0 m=1
-
-* C_INT
-* Eight cap_cmim units of 10.15 um a side, from each input to the output of
-* opposite sense
-xcintp inp feedbackn cap_cmim w=10.15u l=10.15u m=8
-xcintn inn feedbackp cap_cmim w=10.15u l=10.15u m=8
-
-* RESET SWITCHES
-* Transmission gates of the reset_switch cell, 10 NMOS and 13 PMOS units
-xresetnp inp reset feedbackn vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xresetpp inp resetb feedbackn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
-xresetnn inn reset feedbackp vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xresetpn inn resetb feedbackp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
+* INTEGRATOR
+* R_IN, C_INT, the C_INT switches and the input short, with each C_INT
+* returning from the probe side of its feedback path
+xnetwork sourcep sourcen inp inn feedbackp feedbackn reset resetb vdd vss integrator_network
 vreset reset 0 0
 vresetb resetb 0 {vdd}
 
@@ -65,10 +46,9 @@ iproben feedbackn 0 dc 0 ac 0
 set num_threads=1
 
 * OPERATING POINT
+* Printed and never a reason to stop. A missing net reads 1e9 V, because a
+* failed let keeps the old value.
 op
-
-* Start each error at 1e9 so that a missing net fails, because a failed
-* let keeps the old value and an if on a missing vector is quietly false
 let output_difference = 1e9
 let output_cm_error = 1e9
 let first_cm_error = 1e9
@@ -80,26 +60,16 @@ let output_cm_error_mv = 1e3*output_cm_error
 let first_cm_error_mv = 1e3*first_cm_error
 print op_diff_mv
 echo "loop operating point: output common mode $&output_cm_error_mv mV from VOCM, first stage $&first_cm_error_mv mV from VREP"
-if abs(output_difference) > 0.01
-    echo "loop bench error: the outputs differ by more than 10 mV"
-    quit 1
-end
-if abs(output_cm_error) > 0.01
-    echo "loop bench error: the output common mode is more than 10 mV from VOCM"
-    quit 1
-end
-if abs(first_cm_error) > 0.01
-    echo "loop bench error: first-stage common mode is more than 10 mV from VREP"
-    quit 1
-end
 
 * LOOP GAIN
 * Each configuration takes two runs, one with the voltage sources driving
 * and one with the current sources. From the returned voltage and current
 * T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever the impedances at the
-* probe. The margin is read at the last downward 0 dB crossing from 10 MHz
+* probe. The margin is read at the last downward 0 dB crossing from 1 MHz
 * to 10 GHz, because the integrate loop also rises through 0 dB at some tens
-* of kilohertz (20 kHz at tt), where the feedback through C_INT grows.
+* of kilohertz (20 kHz at tt), where the feedback through C_INT grows. The
+* band starts at 1 MHz rather than 10 MHz because with the input short the
+* reset loop falls through 0 dB near 9.5 MHz at ff_slowrc.
 let supply = v(vdd)
 set supply = "$&supply"
 set integrate_margin = -1e99
@@ -138,17 +108,24 @@ foreach reset_on 0 1
     let loop_phase_deg = 180/pi*cph(loop_gain)
 
     * Margin
+    * A loop gain that never falls through 0 dB in the band has no margin to
+    * read. It gets 0 deg, which fails the row, and the log says why.
     let crossing_hz = -1
     let crossing_phase_deg = 1e99
-    meas ac crossing_hz when loop_gain_db=0 fall=last from=10e6 to=10e9
-    if crossing_hz <= 0
-        echo "loop bench error: the $configuration loop gain does not fall through 0 dB between 10 MHz and 10 GHz"
-        quit 1
+    let highest_db = -1e99
+    let lowest_db = 1e99
+    meas ac highest_db max loop_gain_db from=1e6 to=10e9
+    meas ac lowest_db min loop_gain_db from=1e6 to=10e9
+    if (highest_db > 0) and (lowest_db < 0)
+        meas ac crossing_hz when loop_gain_db=0 fall=last from=1e6 to=10e9
     end
-    meas ac crossing_phase_deg find loop_phase_deg at=crossing_hz
-    if crossing_phase_deg > 1e98
-        echo "loop bench error: no $configuration loop phase at the crossing"
-        quit 1
+    if crossing_hz > 0
+        meas ac crossing_phase_deg find loop_phase_deg at=crossing_hz
+    end
+    if (crossing_hz <= 0) or (crossing_phase_deg > 1e98)
+        echo "loop $configuration: the loop gain does not fall through 0 dB between 1 MHz and 10 GHz (from $&highest_db to $&lowest_db dB there), margin read as 0 deg"
+        let crossing_phase_deg = -180
+        let crossing_hz = 0
     end
 
     * Fold the margin into -180 to 180 deg, because the unwrapped phase

@@ -31,29 +31,9 @@ vphase phase 0 pulse(0 1 20.5n 50p 50p 18.95n 40n)
 breset reset 0 v = v(vdd)*v(phase)
 bresetb resetb 0 v = v(vdd)*(1 - v(phase))
 
-* INPUT RESISTORS
-* Four kit units of 2/3.6 um in series per side, as in R_IN
-xrinp1 sourcep rinp_1 vss rppd w=2u l=3.6u b=0 m=1
-xrinp2 rinp_1 rinp_2 vss rppd w=2u l=3.6u b=0 m=1
-xrinp3 rinp_2 rinp_3 vss rppd w=2u l=3.6u b=0 m=1
-xrinp4 rinp_3 inp vss rppd w=2u l=3.6u b=0 m=1
-xrinn1 sourcen rinn_1 vss rppd w=2u l=3.6u b=0 m=1
-xrinn2 rinn_1 rinn_2 vss rppd w=2u l=3.6u b=0 m=1
-xrinn3 rinn_2 rinn_3 vss rppd w=2u l=3.6u b=0 m=1
-xrinn4 rinn_3 inn vss rppd w=2u l=3.6u b=0 m=1
-
-* INTEGRATING CAPACITORS
-* Eight kit units of 10.15 x 10.15 um per side, from each input to the
-* opposite output
-xcintp inp outn cap_cmim w=10.15u l=10.15u m=8
-xcintn inn outp cap_cmim w=10.15u l=10.15u m=8
-
-* RESET SWITCHES
-* 10 NMOS and 13 PMOS units of 5/0.13 um across each C_INT
-xswitchnp inp reset outn vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xswitchpp inp resetb outn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
-xswitchnn inn reset outp vss sg13_lv_nmos w=5u l=0.13u ng=1 m=10
-xswitchpn inn resetb outp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=13
+* INTEGRATOR
+* R_IN, C_INT, the C_INT switches and the input short
+xnetwork sourcep sourcen inp inn outp outn reset resetb vdd vss integrator_network
 
 * No .nodeset and no .ic here, because the transient starts from the operating
 * point at VDD = 0 V and must leave the op-amp's second DC state on its own
@@ -63,9 +43,10 @@ set num_threads=1
 
 * TRANSIENT
 * Ends at 1.4 us, ten clock periods after the ramp. The last integrate phase
-* ends at 1.38 us and the last reset phase at 1.3995 us.
+* ends at 1.38 us and the last reset phase at 1.3995 us. Steps of 0.5 ns read
+* the figure within 1 uV of 20 ps steps at tt in a quarter of the time.
 let stop_time = 1.4e-6
-tran 20p 1.4u 0 100p
+tran 0.5n 1.4u 0 0.5n
 
 * A run that stops early leaves a shorter time vector, so check the last point
 let last_time = 0

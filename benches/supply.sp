@@ -20,31 +20,19 @@ vfeedbackn outn inp 0
 set num_threads=1
 
 * OPERATING POINT
+* For the log only, the ac bench holds it as figures. A missing net reads
+* 1e9 V, because a failed let keeps the old value.
 op
-
-* Start each error at 1e9 so that a missing net fails, because a failed
-* let keeps the old value and an if on a missing vector is quietly false
-let outp_error = 1e9
-let outn_error = 1e9
+let output_difference = 1e9
 let output_cm_error = 1e9
 let first_cm_error = 1e9
-let outp_error = v(outp) - v(vocm)
-let outn_error = v(outn) - v(vocm)
+let output_difference = v(outp) - v(outn)
 let output_cm_error = (v(outp) + v(outn))/2 - v(vocm)
 let first_cm_error = (v(xdut.n1p) + v(xdut.n1n))/2 - v(xdut.vrep)
-let outp_error_mv = 1e3*outp_error
-let outn_error_mv = 1e3*outn_error
+let output_difference_mv = 1e3*output_difference
 let output_cm_error_mv = 1e3*output_cm_error
 let first_cm_error_mv = 1e3*first_cm_error
-echo "supply operating point: outputs $&outp_error_mv and $&outn_error_mv mV from VOCM, common mode $&output_cm_error_mv mV, first stage $&first_cm_error_mv mV from VREP"
-if (abs(outp_error) > 0.01) or (abs(outn_error) > 0.01) or (abs(output_cm_error) > 0.01)
-    echo "supply bench error: an output or the output common mode is more than 10 mV from VOCM"
-    quit 1
-end
-if abs(first_cm_error) > 0.01
-    echo "supply bench error: first-stage common mode is more than 10 mV from VREP"
-    quit 1
-end
+echo "supply operating point: outputs $&output_difference_mv mV apart, common mode $&output_cm_error_mv mV from VOCM, first stage $&first_cm_error_mv mV from VREP"
 
 * SUPPLY CURRENT
 * The source's current is negative when it delivers, and it feeds the IBIAS

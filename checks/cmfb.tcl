@@ -8,17 +8,21 @@ namespace eval cmfb {
     variable usage {usage: tclsh checks/cmfb.tcl ?-jobs N? ?-limits FILE? ?-netlist FILE? ?-build DIR?
   Cuts both CMFB control lines of the ota netlist between driver and loads, writes the probed copy
   DIR/ota_probed.spice, and runs checks/cmfb.sp at every corner of the limits file. Prints the
-  common-mode loop margin and crossing of each line in the integrate and the reset configuration.
+  common-mode loop margin and crossing of each line in the integrate configuration and judges each
+  margin against the least margin. The reset configuration is judged by the cmstep bench.
   (defaults signoff/ota.limits.toml, build/xschem/ota.spice, build/cmfb, 1 job)
-Exit status 0 when every margin is read, 1 when a netlist, run or figure fails or a margin cannot be
-read, 2 on a usage error.}
+Exit status 0 when every margin is read and meets the least margin, 1 when a netlist, run or figure
+fails, a margin cannot be read or falls short, 2 on a usage error.}
 
     # Cut nets, and the cells on the load side of each
     variable lines {
         p3  {net P3 loads {ota_m3}}
         vgc {net VGC loads {ota_m5c ota_rf}}
     }
-    variable configurations {integrate reset}
+    variable configurations {integrate}
+
+    # Least margin of each loop, the phase_margin row of the differential loop
+    variable least_margin 50
 }
 
 # PROBED NETLIST
@@ -141,10 +145,13 @@ proc cmfb::run_figures {corner status output} {
 # TABLE
 
 # Margin and crossing of every line and configuration at every corner, the
-# worst readable margin of each line, then every margin that could not be read
+# worst readable margin of each line, then every margin that could not be
+# read. Returns the text, the count of unread margins and the margins under
+# the least margin.
 proc cmfb::table {results} {
     variable lines
     variable configurations
+    variable least_margin
     set text [format %-14s corner]
     foreach line [dict keys $lines] {
         foreach configuration $configurations {
@@ -155,6 +162,7 @@ proc cmfb::table {results} {
     set worst [dict create]
     set unread {}
     set missing 0
+    set short {}
     dict for {corner result} $results {
         lassign $result figures errors
         append text [format %-14s $corner]
@@ -169,6 +177,9 @@ proc cmfb::table {results} {
                 set margin [dict get $figures $name]
                 set crossing [expr {[dict get $figures crossing_${line}_${configuration}_hz]/1e6}]
                 append text [format "  %6.1f deg %6.1f MHz" $margin $crossing]
+                if {$margin < $least_margin} {
+                    lappend short "$corner [dict get $lines $line net] $configuration [format %.1f $margin] deg"
+                }
                 if {![dict exists $worst $line] || $margin < [lindex [dict get $worst $line] 0]} {
                     dict set worst $line [list $margin $corner $configuration]
                 }
@@ -186,7 +197,7 @@ proc cmfb::table {results} {
     foreach item $unread {
         append text "unread $item\n"
     }
-    list $text $missing
+    list $text $missing $short
 }
 
 # Run folder with the kit's .spiceinit and the probe deck, and its ngspice command
@@ -235,15 +246,25 @@ proc cmfb::main {arguments} {
         lassign $run status output
         dict set results $name [run_figures $name $status $output]
     }
-    lassign [table $results] text unread
+    lassign [table $results] text unread short
     puts -nonewline $text
+    puts "reset configuration: not probed, one cut does not open the common-mode loop there; the cmstep bench judges it"
 
-    # Every margin must be read
+    # Every margin read and at least the least margin
+    variable least_margin
+    set status 0
     if {$unread > 0} {
         puts "cmfb: $unread margins could not be read"
-        return 1
+        set status 1
     }
-    return 0
+    foreach item $short {
+        puts "cmfb: $item, under $least_margin deg"
+        set status 1
+    }
+    if {$status == 0} {
+        puts "cmfb PASS, every margin at least $least_margin deg"
+    }
+    return $status
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -382,8 +382,10 @@ proc corners::limit_text {row} {
 
 # BENCH RUNS
 
-# Bench deck with the corner's libraries, supply and temperature after its title line
+# Bench deck with the corner's libraries, supply and temperature after its
+# title line, and the integrator network that signoff/ota.toml includes
 proc corners::deck {bench_path corner netlist} {
+    variable root
     lassign [kit] pdk_root ngspice
     set models [file join $ngspice models]
     set lines [split [read_text $bench_path] "\n"]
@@ -393,7 +395,8 @@ proc corners::deck {bench_path corner netlist} {
         ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]" \
         ".param vdd=[dict get $corner vdd]" \
         ".temp [dict get $corner temp]" \
-        ".include [file normalize $netlist]"]
+        ".include [file normalize $netlist]" \
+        ".include [file join $root benches integrator_network.sp]"]
     join [linsert $lines 1 {*}$added] "\n"
 }
 

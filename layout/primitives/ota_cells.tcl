@@ -2,6 +2,7 @@
 namespace eval ota_cells {
     variable row_units 24           ;# longest row of MOS units before a second row
     variable strip_w 1              ;# rppd strip width, um
+    variable sense_strip_w 0.5      ;# RS strips, the kit's narrowest rppd
     variable strip_l 20             ;# longest rppd strip, um
     variable rppd_sheet 260.0       ;# kit rppd at the typical corner, Ohm/sq
     variable rppd_end 35.0          ;# each strip end, Ohm um over w
@@ -112,10 +113,9 @@ proc ota_cells::single {name group} {
         [expr {$units / 2}] [pair_pattern [expr {$units / 2}]] source
 }
 
-# rppd strips of strip_w, an even count a side when two sides interleave,
+# rppd strips of width, an even count a side when two sides interleave,
 # each strip long enough that the chain has the value at the typical corner
-proc ota_cells::resistor {name group} {
-    variable strip_w
+proc ota_cells::resistor {name group strip_w} {
     variable strip_l
     variable rppd_sheet
     variable rppd_end
@@ -203,9 +203,13 @@ proc ota_cells::build {sizes} {
     mirror ota_mop [dict get $sizes MOP] [dict create R [dict get $output MOP] A [dict get $output MOM]]
 
     # RESISTORS AND CAPACITORS
-    resistor ota_rb [dict get $sizes RB]
-    resistor ota_rf [dict get $sizes RF]
-    resistor ota_rs [dict get $sizes RS]
+    # RS is drawn narrow, because its body capacitance at VCM against CS
+    # makes the output CMFB overshoot a step of VOCM
+    variable strip_w
+    variable sense_strip_w
+    resistor ota_rb [dict get $sizes RB] $strip_w
+    resistor ota_rf [dict get $sizes RF] $strip_w
+    resistor ota_rs [dict get $sizes RS] $sense_strip_w
     capacitor ota_cc [dict get $sizes C_C]
     capacitor ota_cf [dict get $sizes CF]
     capacitor ota_cs [dict get $sizes CS]
