@@ -44,7 +44,7 @@ OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_m
     ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs ota_cp
 CHECKED_CELLS += $(OTA_CELLS)
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing ota-netlist corners fault-predictions cmfb
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing sizes ota-netlist corners fault-predictions cmfb
 .SECONDARY:
 
 # Sizes first, because the layout is drawn from them
@@ -111,8 +111,13 @@ gmid-slice: $(GMID_SOURCES)
 
 # Tables, then the sizes and their report, then the table check on the sized devices
 sizing: gmid
-	tclsh sizing/ota.tcl
+	$(MAKE) sizes
 	$(MAKE) gmid-check
+
+# Sizes and report alone. The width-fault builds use it, because their
+# patches change the sizes and not the tables or the devices' models.
+sizes: gmid
+	tclsh sizing/ota.tcl
 
 test:
 	tclsh tests/all.tcl

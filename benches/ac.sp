@@ -54,8 +54,9 @@ print op_first_cm_mv
 * DIFFERENTIAL GAIN
 ac dec 100 1 10g
 let gain_db = db(v(outp,outn)/v(inp,inn))
-let dc_gain_db = -1e9
-meas ac dc_gain_db find gain_db at=10
+let gain_10hz_db = -1e9
+meas ac gain_10hz_db find gain_db at=10
+let dc_gain_db = gain_10hz_db
 print dc_gain_db
 
 * A gain that never reaches 0 dB, or is still above it at 10 GHz, has no

@@ -110,9 +110,11 @@ foreach closed 0 1
         end
 
         * The next excursion on the other side over the first. Only the poles
-        * set it, while a zero in the VOCM path can raise the first.
+        * set it, while a zero in the VOCM path can raise the first. A first
+        * excursion under 0.1 % of the step is numerical noise, and so is
+        * their ratio.
         let ringing = 0
-        if (peak > 0) and (trough < 0)
+        if (peak > 1e-3) and (trough < 0)
             let ringing = -100*trough/peak
         end
         echo "ringing_{$configuration}_pct = $&ringing"
@@ -122,15 +124,16 @@ foreach closed 0 1
         * step about its final value. One still outside at the end of the
         * window reads the whole window.
         let deviation = abs(excursion)
+        let last_deviation = deviation[length(deviation) - 1]
         let settle = stop_time - step_time
-        if deviation[length(deviation) - 1] < tolerance
+        if last_deviation < tolerance
             let crossing = -1
             meas tran crossing when deviation=$&tolerance cross=last from=$&step_time to=$&stop_time
             if crossing > 0
                 let settle = crossing - step_time
             end
         else
-            echo "cmstep $configuration: still $&deviation[length(deviation) - 1] of the step from the final value at the end of the window"
+            echo "cmstep $configuration: still $&last_deviation of the step from the final value at the end of the window"
         end
         let settle_ns = 1e9*settle
         echo "settle_{$configuration}_ns = $&settle_ns"

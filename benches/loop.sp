@@ -69,7 +69,8 @@ echo "loop operating point: output common mode $&output_cm_error_mv mV from VOCM
 * to 10 GHz, because the integrate loop also rises through 0 dB at some tens
 * of kilohertz (20 kHz at tt), where the feedback through C_INT grows. The
 * band starts at 1 MHz rather than 10 MHz because with the input short the
-* reset loop falls through 0 dB near 9.5 MHz at ff_slowrc.
+* reset loop falls through 0 dB near 9.3 MHz at ff_slowrc. Nothing under
+* 100 kHz is read, so the sweep starts there.
 let supply = v(vdd)
 set supply = "$&supply"
 set integrate_margin = -1e99
@@ -86,14 +87,14 @@ foreach reset_on 0 1
     alter @iproben[acmag] = 0
     alter @vprobep[acmag] = 1
     alter @vproben[acmag] = 1
-    ac dec 100 1 10g
+    ac dec 100 100k 10g
     set voltage_plot = $curplot
 
     alter @vprobep[acmag] = 0
     alter @vproben[acmag] = 0
     alter @iprobep[acmag] = 1
     alter @iproben[acmag] = 1
-    ac dec 100 1 10g
+    ac dec 100 100k 10g
 
     * Differential voltages and currents at the probe
     * Currents count from the op-amp outputs into the feedback network, and
@@ -109,28 +110,30 @@ foreach reset_on 0 1
 
     * Margin
     * A loop gain that never falls through 0 dB in the band has no margin to
-    * read. It gets 0 deg, which fails the row, and the log says why.
+    * read. It gets 0 deg, which fails the row, and the log says why. The
+    * search starts a little under 1 MHz so that the 1 MHz point is in it,
+    * and a crossing under 1 MHz is then dropped.
     let crossing_hz = -1
     let crossing_phase_deg = 1e99
     let highest_db = -1e99
     let lowest_db = 1e99
-    meas ac highest_db max loop_gain_db from=1e6 to=10e9
-    meas ac lowest_db min loop_gain_db from=1e6 to=10e9
-    if (highest_db > 0) and (lowest_db < 0)
-        meas ac crossing_hz when loop_gain_db=0 fall=last from=1e6 to=10e9
+    let top_db = loop_gain_db[length(loop_gain_db) - 1]
+    meas ac highest_db max loop_gain_db from=0.99e6 to=10e9
+    meas ac lowest_db min loop_gain_db from=0.99e6 to=10e9
+    if (highest_db > 0) and (top_db < 0)
+        meas ac crossing_hz when loop_gain_db=0 fall=last from=0.99e6 to=10e9
     end
-    if crossing_hz > 0
+    if crossing_hz >= 1e6
         meas ac crossing_phase_deg find loop_phase_deg at=crossing_hz
     end
-    if (crossing_hz <= 0) or (crossing_phase_deg > 1e98)
-        echo "loop $configuration: the loop gain does not fall through 0 dB between 1 MHz and 10 GHz (from $&highest_db to $&lowest_db dB there), margin read as 0 deg"
+    if (crossing_hz < 1e6) or (crossing_phase_deg > 1e98)
+        echo "loop $configuration: the loop gain does not fall through 0 dB between 1 MHz and 10 GHz (from $&highest_db to $&lowest_db dB there, $&top_db dB at 10 GHz), margin read as 0 deg"
         let crossing_phase_deg = -180
         let crossing_hz = 0
     end
 
     * Fold the margin into -180 to 180 deg, because the unwrapped phase
-    * carries a turn of unknown sense from the resonance of C_INT with its
-    * inductor near 4.5 Hz
+    * starts at 100 kHz in any turn
     let margin_deg = 180 + crossing_phase_deg
     let margin_deg = margin_deg - 360*floor((margin_deg + 180)/360)
     let crossing_mhz = crossing_hz/1e6

@@ -178,7 +178,7 @@ proc cmfb::table {results} {
                 set crossing [expr {[dict get $figures crossing_${line}_${configuration}_hz]/1e6}]
                 append text [format "  %6.1f deg %6.1f MHz" $margin $crossing]
                 if {$margin < $least_margin} {
-                    lappend short "$corner [dict get $lines $line net] $configuration [format %.1f $margin] deg"
+                    lappend short "$corner [dict get $lines $line net] $configuration [format %.2f $margin] deg"
                 }
                 if {![dict exists $worst $line] || $margin < [lindex [dict get $worst $line] 0]} {
                     dict set worst $line [list $margin $corner $configuration]
@@ -254,7 +254,7 @@ proc cmfb::main {arguments} {
     variable least_margin
     set status 0
     if {$unread > 0} {
-        puts "cmfb: $unread margins could not be read"
+        puts "cmfb: [expr {$unread == 1 ? "1 margin" : "$unread margins"}] could not be read"
         set status 1
     }
     foreach item $short {

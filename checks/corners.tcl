@@ -3,33 +3,42 @@ package require Tcl 8.6
 namespace eval corners {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    variable usage {usage: tclsh checks/corners.tcl corners ?-jobs N? ?-limits FILE? ?-netlist FILE? ?-report FILE? ?-build DIR?
-       tclsh checks/corners.tcl faults ?-jobs N? ?-limits FILE? ?-build DIR? ?-only NAME?
-  corners   runs the ac, noise, offset, supply and loop benches on the ota netlist at every corner of the
-            limits file without mismatch, judges the rows of those benches and compares the figures at
-            tt and ff_fastrc with the ROWS block of the sizing report
-            (defaults signoff/ota.limits.toml, build/xschem/ota.spice, build/sizing/report.txt, build/corners)
+    variable usage {usage: tclsh checks/corners.tcl corners ?-jobs N? ?-limits FILE? ?-rows FILE? ?-netlist FILE? ?-report FILE? ?-build DIR?
+       tclsh checks/corners.tcl faults ?-jobs N? ?-limits FILE? ?-rows FILE? ?-build DIR? ?-only NAME?
+  corners   runs the ac, noise, offset, supply, loop and cmstep benches on the ota netlist at every
+            corner of the limits file without mismatch, judges the rows of those benches from the
+            limits file and our own rows from the rows file, and compares the figures at tt and
+            ff_fastrc with the ROWS block of the sizing report
+            (defaults signoff/ota.limits.toml, signoff/ota.toml, build/xschem/ota.spice,
+            build/sizing/report.txt, build/corners)
   faults    builds each width fault in a copy of the tracked files under DIR/NAME (default build/faults),
-            patched, with build/gmid linked in, runs make sizing ota-netlist there, then the fault's bench
+            patched, with build/gmid linked in, runs make sizes ota-netlist there, then the fault's bench
             at tt, and compares it with the copy's FAULT PREDICTIONS
   -jobs N   ngspice or make runs at a time (default 1)
-Gain is compared in dB, the others in % of the bench figure.
+A figure that a run does not print fails its row at that corner. Gain is compared in dB, the
+others in % of the bench figure.
 Exit status 0 when every row holds and every comparison is in its band, 1 on a failed row, run or
 comparison in corners and on any run or build that cannot finish in faults, 2 on a usage error,
 3 in faults when every comparison ran and one or more is a miss.}
 
     # Figures of each bench, in the order they print
     variable benches {
-        ac     {dc_gain_db ugf_mhz psrr_1mhz_db cmrr_1mhz_db}
+        ac     {op_diff_mv op_cm_mv op_first_cm_mv dc_gain_db ugf_mhz psrr_1mhz_db cmrr_1mhz_db}
         noise  {vn_1mhz_nv}
         offset {vos_mv}
         supply {idd_ma}
         loop   {op_diff_mv pm_integrate_deg pm_reset_deg pm_deg}
+        cmstep {step_mv overshoot_pct settle_ns}
     }
 
-    # Rows judged here, and the digits shown
+    # Rows judged here, and the digits shown: the specification's from the
+    # limits file, then our own from the rows file
     variable rows {
-        dc_gain 2 unity_gain 2 phase_margin 2 input_noise 3 offset 3 supply_current 3 psrr 1 cmrr 1
+        dc_gain 2 unity_gain 2 phase_margin 2 input_noise 3 offset 3 supply_current 3 cm_stability 2
+        psrr 1 cmrr 1
+    }
+    variable own_rows {
+        op_output_difference 2 op_output_cm 2 op_first_stage_cm 2 cm_step 2 cm_settling 1
     }
     variable row_keys {name figure min max unit cell samples statistic stretch about}
     variable corner_keys {name process vdd temp res cap}
@@ -309,7 +318,7 @@ proc corners::limit_row {blocks name path} {
     set figure [typed $keys figure string $where]
     if {![regexp {^([a-z]+)\.([a-z0-9_]+)$} $figure -> bench short]
         || ![dict exists $benches $bench] || $short ni [dict get $benches $bench]} {
-        fail BAD_LIMITS "$where: figure $figure is not one that the ac, noise, offset or supply bench prints"
+        fail BAD_LIMITS "$where: figure $figure is not one that the [join [dict keys $benches] {, }] benches print"
     }
     set row [dict create name $name bench $bench figure $short \
         unit [typed $keys unit string $where ""] stretch [typed $keys stretch boolean $where 0]]
@@ -325,13 +334,22 @@ proc corners::limit_row {blocks name path} {
     return $row
 }
 
-# Corners and the rows judged here
-proc corners::read_limits {path} {
+# Corners and the rows judged here, our own rows from a second file when
+# one is given
+proc corners::read_limits {path {own_path ""}} {
     variable rows
+    variable own_rows
     set blocks [read_toml $path]
-    set result [dict create corners [limit_corners $blocks $path] rows [dict create]]
+    set result [dict create corners [limit_corners $blocks $path] rows [dict create] digits $rows]
     foreach name [dict keys $rows] {
         dict set result rows $name [limit_row $blocks $name $path]
+    }
+    if {$own_path ne ""} {
+        set own_blocks [read_toml $own_path]
+        foreach {name digits} $own_rows {
+            dict set result rows $name [limit_row $own_blocks $name $own_path]
+            dict set result digits $name $digits
+        }
     }
     return $result
 }
@@ -476,7 +494,8 @@ proc corners::run_jobs {jobs limit} {
     return $results
 }
 
-# Figures of one run's output. Each is printed once as "name = number".
+# Figures of one run's output, each printed once as "name = number". A
+# figure that is not printed is left out, and its row fails at that corner.
 proc corners::read_figures {output names} {
     set found [dict create]
     foreach line [split $output "\n"] {
@@ -494,12 +513,14 @@ proc corners::read_figures {output names} {
         }
         dict set found $name $value
     }
+    if {[dict size $found] == 0} {
+        fail NO_FIGURE "none of [join $names {, }] in the output"
+    }
     set result [dict create]
     foreach name $names {
-        if {![dict exists $found $name]} {
-            fail NO_FIGURE "no $name in the output"
+        if {[dict exists $found $name]} {
+            dict set result $name [dict get $found $name]
         }
-        dict set result $name [dict get $found $name]
     }
     return $result
 }
@@ -512,16 +533,13 @@ proc corners::first_error {output} {
     lindex [split [string trim $output] "\n"] end
 }
 
-# Outcome of one bench run: {ok FIGURES}, {operating_point LINES} when the
-# bench failed its own operating-point check, or {failed REASON}
+# Outcome of one bench run: {ok FIGURES} or {failed REASON}. The benches
+# print their operating point and go on, so only a run that cannot finish,
+# prints an error or no figure at all fails here.
 proc corners::outcome {bench status output} {
     variable benches
-    set point [lindex [regexp -inline -line "^$bench operating point: .*\$" $output] 0]
     set error [lindex [regexp -inline -line "^$bench bench error: .*\$" $output] 0]
     if {$status != 0} {
-        if {[regexp {more than 10 mV from (VOCM|VREP)$} $error] && $point ne ""} {
-            return [list operating_point [list $point $error]]
-        }
         if {$error eq ""} {
             set error [first_error $output]
         }
@@ -677,22 +695,21 @@ proc corners::figure_text {value digits} {
 
 # Table of every row at every corner, the failures it found and its text
 proc corners::corner_table {limits figures} {
-    variable rows
     set names [dict keys [dict get $limits corners]]
     set width [expr {max(10, [tcl::mathfunc::max {*}[lmap name $names {string length $name}]]) + 1}]
     set out {}
     set failures {}
-    set header [format "%-15s %-8s" row unit]
+    set header [format "%-20s %-8s" row unit]
     foreach name $names {
         append header [format " %${width}s" $name]
     }
     append header [format "  %-10s %-14s %8s  %s" limit worst margin verdict]
     lappend out $header
 
-    dict for {name digits} $rows {
+    dict for {name digits} [dict get $limits digits] {
         set row [dict get $limits rows $name]
         set values [dict create]
-        set text [format "%-15s %-8s" $name [dict get $row unit]]
+        set text [format "%-20s %-8s" $name [dict get $row unit]]
         set missing 0
         foreach corner $names {
             set key [list $corner [dict get $row bench]]
@@ -756,6 +773,15 @@ proc corners::prediction_table {limits figures report} {
                 continue
             }
             set bench [dict get $figures $key [dict get $row figure]]
+
+            # A relative deviation needs a positive bench figure, and a 0 MHz
+            # unity-gain figure is a failing reading rather than a broken run
+            if {[dict get $prediction kind] eq "relative" && [number $bench] && $bench <= 0} {
+                lappend out [format "%-20s %-10s %9.2f %9.2f %11s %6s  %s" $label $corner $bench $predicted - \
+                    "[dict get $prediction band] $unit" "MISS, no relative deviation from a bench figure of [figure_text $bench 2]"]
+                lappend failures "$label at $corner: bench figure [figure_text $bench 2], no relative deviation"
+                continue
+            }
             set deviation [deviation [dict get $prediction kind] $predicted $bench]
             set verdict pass
             if {![within $deviation [dict get $prediction band]]} {
@@ -776,7 +802,7 @@ proc corners::check_corners {options} {
     set build [dict get $options -build]
 
     # INPUTS
-    set limits [read_limits $limits_path]
+    set limits [read_limits $limits_path [dict get $options -rows]]
     set report [read_report [dict get $options -report]]
     if {![file isfile $netlist]} {
         fail NO_NETLIST "no netlist $netlist"
@@ -800,7 +826,6 @@ proc corners::check_corners {options} {
         lassign [outcome [lindex $key 1] $status $output] kind value
         switch -- $kind {
             ok {dict set figures $key $value}
-            operating_point {lappend run_failures "[join $key " "]: operating point, [join $value "; "]"}
             failed {lappend run_failures "[join $key " "]: $value"}
         }
     }
@@ -808,7 +833,7 @@ proc corners::check_corners {options} {
     # TABLES
     lassign [corner_table $limits $figures] table row_failures
     lassign [prediction_table $limits $figures $report] comparisons prediction_failures
-    set text "CORNERS, benches on [relative_path $netlist] without mismatch, limits from [relative_path $limits_path]\n$table\n\n"
+    set text "CORNERS, benches on [relative_path $netlist] without mismatch, limits from [relative_path $limits_path], own rows from [relative_path [dict get $options -rows]]\n$table\n\n"
     append text "PREDICTIONS, sizing code ([relative_path [dict get $options -report]]) against the benches\n$comparisons\n"
     set failures [concat $run_failures $row_failures $prediction_failures]
     if {$failures eq {}} {
@@ -860,12 +885,19 @@ proc corners::fault_compare {name fault result report limits} {
     set row [dict get $limits rows [dict get $fault row]]
     set notes {}
     set bench none
-    if {$kind eq "ok"} {
+    if {[dict exists $value [dict get $fault figure]]} {
         set bench [dict get $value [dict get $fault figure]]
         set caught [expr {[margin $bench $row] < 0 ? "fails" : "meets"}]
         lappend notes "bench [format %.2f $bench] [dict get $row unit] $caught [dict get $row name] ([limit_text $row])"
     } else {
-        lappend notes "bench failed its operating-point check" {*}[lmap line $value {string cat "  " $line}]
+        lappend notes "bench printed no [dict get $fault figure]"
+    }
+
+    # The bench's own lines on its operating point and on a figure it could
+    # not form, such as a gain that never reaches 0 dB
+    set bench_name [dict get $fault bench]
+    foreach line [regexp -all -inline -line "^$bench_name (operating point|unity gain|rejection): .*\$" $output] {
+        lappend notes $line
     }
     if {$predicted eq "none"} {
         set reason "no reason given"
@@ -877,7 +909,9 @@ proc corners::fault_compare {name fault result report limits} {
 
     set deviation -
     set verdict MISS
-    if {$kind eq "ok" && $predicted ne "none"} {
+    if {$bench ne "none" && $bench <= 0} {
+        lappend notes "no relative deviation from a bench figure of [figure_text $bench 2]"
+    } elseif {$bench ne "none" && $predicted ne "none"} {
         set deviation [deviation relative $predicted $bench]
         if {[within $deviation $fault_band]} {
             set verdict pass
@@ -894,7 +928,7 @@ proc corners::check_faults {options} {
     variable fault_corner
     variable fault_band
     set build [dict get $options -build]
-    set limits [read_limits [dict get $options -limits]]
+    set limits [read_limits [dict get $options -limits] [dict get $options -rows]]
     if {![dict exists $limits corners $fault_corner]} {
         fail NO_CORNER "the limits file has no corner $fault_corner"
     }
@@ -911,13 +945,13 @@ proc corners::check_faults {options} {
     foreach name $chosen {
         set folder [file normalize [file join $build $name]]
         fault_copy $name [dict get $faults $name] $folder
-        lappend jobs [list $name $folder {make sizing ota-netlist} [file join $folder build make.log]]
+        lappend jobs [list $name $folder {make sizes ota-netlist} [file join $folder build make.log]]
     }
     dict for {name result} [run_jobs $jobs [dict get $options -jobs]] {
         lassign $result status output
         if {$status != 0} {
             set tail [join [lrange [split [string trim $output] "\n"] end-9 end] "\n"]
-            fail BUILD_FAILED "$name: make sizing ota-netlist in the copy exited with $status:\n$tail"
+            fail BUILD_FAILED "$name: make sizes ota-netlist in the copy exited with $status:\n$tail"
         }
     }
 
@@ -975,7 +1009,8 @@ proc corners::options {arguments defaults} {
 proc corners::main {arguments} {
     variable root
     set arguments [lassign $arguments mode]
-    set common [dict create -jobs 1 -limits [file join $root signoff ota.limits.toml]]
+    set common [dict create -jobs 1 -limits [file join $root signoff ota.limits.toml] \
+        -rows [file join $root signoff ota.toml]]
     switch -- $mode {
         corners {
             check_corners [options $arguments [dict merge $common [dict create \

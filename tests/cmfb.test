@@ -22,18 +22,21 @@ proc read_text {path} {
 
 # CHECK RUNS
 
-# Output and exit status of the check at tt on a case netlist, with the ideal
-# op-amp core of the cmstep cases put ahead of it
+# Exit status and output of the check at tt on a case netlist, with our
+# ideal core put ahead of it. Each case runs once, later tests reuse it.
 proc check {case} {
+    if {[info exists ::checked($case)]} {
+        return $::checked($case)
+    }
     set run [makeDirectory cmfb[incr ::runs]]
     set netlist [file join $run ota.spice]
     set channel [open $netlist w]
-    puts $channel [read_text [file join $::root tests cases cmstep ideal_cm_loop.sp]]
+    puts $channel [read_text [file join $::cases ideal_core.sp]]
     puts $channel [read_text [file join $::cases $case.spice]]
     close $channel
 
     set command [list tclsh [file join $::root checks cmfb.tcl] -limits [file join $::cases tt.toml] \
-        -netlist $netlist -build [file join $run build]]
+        -netlist $netlist -build [file join $run build] -jobs 1]
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set code [dict get $options -errorcode]
@@ -41,18 +44,26 @@ proc check {case} {
             return -code error "check did not run: $output"
         }
         set status [lindex $code 2]
+
+        # exec adds its own line after the output
+        regsub {\n?child process exited abnormally$} $output {} output
     }
-    list $status $output
+    set ::checked($case) [list $status $output]
 }
 
-# Margin and crossing of one line and configuration in the table
-proc reading {output net configuration} {
+# Margin and crossing in MHz of one line at tt, or unread
+proc reading {output net} {
     set header [lindex [split $output "\n"] 0]
     set row [lindex [regexp -inline -line {^tt .*$} $output] 0]
-    set columns [regexp -all -inline {\S+ (integrate|reset)} $header]
-    set index [expr {[lsearch -exact [lmap {column -} $columns {set column}] "$net $configuration"]}]
-    set cells [regexp -all -inline {\S+ deg +\S+ MHz|unread} $row]
-    lindex $cells $index
+    set index [lsearch -exact [regexp -all -inline {\S+ integrate} $header] "$net integrate"]
+    if {$index < 0} {
+        return "no $net column"
+    }
+    set cell [lindex [regexp -all -inline {\S+ deg +\S+ MHz|unread} $row] $index]
+    if {![regexp {^(\S+) deg +(\S+) MHz$} $cell -> margin crossing]} {
+        return $cell
+    }
+    list $margin $crossing
 }
 
 proc near {value want tolerance} {
@@ -62,76 +73,165 @@ proc near {value want tolerance} {
     return "$value against $want +/- $tolerance"
 }
 
+# Margin against the hand value, crossing against 100 MHz
+proc loop_reading {output net margin tolerance} {
+    set cell [reading $output $net]
+    if {[llength $cell] != 2} {
+        return "$net reads $cell"
+    }
+    lassign $cell read crossing
+    list [near $read $margin $tolerance] [near $crossing 100.0 1.0]
+}
+
+# Verdict lines after the table
+proc verdicts {output} {
+    regexp -all -inline -line {^cmfb[: ].*$} $output
+}
+
+set reset_line "reset configuration: not probed, one cut does not open the common-mode loop there; the cmstep bench judges it"
+
 # IDEAL LOOPS
 # T(f) = T0/((1 + jf/f1)(1 + jf/f2)) with f1 = 1 MHz. P3: f2 = 100 MHz and
 # T0 = sqrt(2) sqrt(1 + 100^2) = 141.43 put the crossing at 100 MHz, and the
 # margin is 180 - atan(100) - 45 = 45.573 deg. VGC: f2 = 100 MHz/tan(30 deg)
 # = 173.2 MHz and T0 = sqrt(1 + 100^2) sqrt(1 + 1/3) = 115.48 give
 # 180 - 89.427 - 30 = 60.573 deg at 100 MHz.
-test cmfb-ideal-margins {the ideal loops read 45.57 and 60.57 deg within 0.5 deg} -body {
+test cmfb-ideal-margins {the ideal loops read 45.57 and 60.57 deg, and P3 under 50 deg fails} -body {
     lassign [check loops] status output
-    set result [list $status]
-    foreach {net want} {P3 45.573 VGC 60.573} {
-        foreach configuration {integrate reset} {
-            regexp {(\S+) deg +(\S+) MHz} [reading $output $net $configuration] -> margin crossing
-            lappend result [near $margin $want 0.5] [near $crossing 100.0 1.0]
-        }
+    list $status [loop_reading $output P3 45.573 0.5] [loop_reading $output VGC 60.573 0.5] [verdicts $output]
+} -result {1 {ok ok} {ok ok} {{cmfb: tt P3 integrate 45.57 deg, under 50 deg}}}
+
+# LEAST MARGIN
+# Same loops with the margin M = 180 - atan(100) - atan(100 MHz/f2)
+# = 90.573 - atan(100 MHz/f2) at a 100 MHz crossing.
+# 49.5 deg: atan(100 MHz/f2) = 41.073 deg, f2 = 114.74 MHz,
+# T0 = 100.005 sqrt(1 + (100/114.74)^2) = 100.005 x 1.3265 = 132.65.
+# 50.5 deg: 40.073 deg, f2 = 118.87 MHz, T0 = 100.005 x 1.3068 = 130.69.
+# P3 has two drivers into 1 kOhm behind a unit forward gain, so each gives
+# T0/2000 (66.327 and 65.343 mS). VGC has one driver into the two 2 kOhm of
+# RF in parallel, so T0/1000 (132.65 and 130.69 mS).
+test cmfb-p3-short {P3 at 49.5 deg fails while VGC at 50.5 deg passes} -body {
+    lassign [check p3_short] status output
+    list $status [loop_reading $output P3 49.5 0.1] [loop_reading $output VGC 50.5 0.1] [verdicts $output]
+} -result {1 {ok ok} {ok ok} {{cmfb: tt P3 integrate 49.50 deg, under 50 deg}}}
+
+test cmfb-vgc-short {VGC at 49.5 deg fails while P3 at 50.5 deg passes} -body {
+    lassign [check vgc_short] status output
+    list $status [loop_reading $output P3 50.5 0.1] [loop_reading $output VGC 49.5 0.1] [verdicts $output]
+} -result {1 {ok ok} {ok ok} {{cmfb: tt VGC integrate 49.50 deg, under 50 deg}}}
+
+test cmfb-limit-pass {both lines at 50.5 deg pass} -body {
+    lassign [check limit_pass] status output
+    list $status [loop_reading $output P3 50.5 0.1] [loop_reading $output VGC 50.5 0.1] [verdicts $output]
+} -result {0 {ok ok} {ok ok} {{cmfb PASS, every margin at least 50 deg}}}
+
+# RESET CONFIGURATION
+test cmfb-reset-line {every run that reaches the table says once why reset is not probed} -body {
+    lmap case {loops p3_short vgc_short limit_pass positive_p3 positive_vgc} {
+        lassign [check $case] status output
+        list $case [llength [lsearch -all -exact [split $output "\n"] $reset_line]]
     }
-    set result
-} -result {0 ok ok ok ok ok ok ok ok}
+} -result {{loops 1} {p3_short 1} {vgc_short 1} {limit_pass 1} {positive_p3 1} {positive_vgc 1}}
 
 # FAILURES
-test cmfb-positive-feedback {a line of positive feedback is unread and fails the check} -body {
+test cmfb-positive-p3 {a P3 line of positive feedback is unread and fails the check} -body {
     lassign [check positive_p3] status output
-    list $status [reading $output P3 integrate] [regexp -line {^cmfb: 2 margins could not be read$} $output]
-} -result {1 unread 1}
+    list $status [reading $output P3] [loop_reading $output VGC 60.573 0.5] \
+        [regexp -line {^unread tt: integrate p3 loop gain at 10 kHz .* no negative-feedback loop to read$} $output] \
+        [verdicts $output]
+} -result {1 unread {ok ok} 1 {{cmfb: 1 margin could not be read}}}
+
+test cmfb-positive-vgc {a VGC line of positive feedback is unread and fails the check} -body {
+    lassign [check positive_vgc] status output
+    list $status [loop_reading $output P3 50.5 0.1] [reading $output VGC] \
+        [regexp -line {^unread tt: integrate vgc loop gain at 10 kHz .* no negative-feedback loop to read$} $output] \
+        [verdicts $output]
+} -result {1 {ok ok} unread 1 {{cmfb: 1 margin could not be read}}}
 
 test cmfb-no-load {a netlist without the M3 mirror has nothing to cut and fails} -body {
     lassign [check no_m3] status output
-    list $status [string match "*no ota_m3 instance on P3 to cut*" $output]
-} -result {1 1}
+    list $status $output
+} -result {1 {cmfb: no ota_m3 instance on P3 to cut}}
 
 test cmfb-no-driver {a netlist without the P3 drivers fails} -body {
     lassign [check no_p3_driver] status output
-    list $status [string match "*nothing but the loads on P3*" $output]
+    list $status $output
+} -result {1 {cmfb: nothing but the loads on P3, so no driver side to cut from}}
+
+test cmfb-garbled {a netlist cut off in the middle fails in ngspice} -body {
+    lassign [check garbled] status output
+    list $status [string match "cmfb: tt: ngspice exited with 1: *" $output]
 } -result {1 1}
 
-test cmfb-garbled {a netlist cut off in the middle fails} -body {
-    lindex [check garbled] 0
-} -result 1
+test cmfb-no-ota-netlist {a netlist of the cells alone fails} -body {
+    lassign [check no_ota] status output
+    list $status $output
+} -result {1 {cmfb: the netlist holds 0 subcircuits ota with the op-amp's ports, not one}}
 
 test cmfb-no-ota {a netlist without the subcircuit ota fails} -body {
     list [catch {cmfb::probed_netlist ".subckt other A B\n.ends\n"} message] $message
 } -result {1 {the netlist holds 0 subcircuits ota with the op-amp's ports, not one}}
 
-# WORST MARGIN
-# Unequal margins in both orders of corner and configuration
-proc figures {p3_integrate p3_reset vgc_integrate vgc_reset} {
+# TABLE
+# Made-up margins of the integrate configuration at two corners
+proc figures {p3 vgc {errors {}}} {
     set figures [dict create]
-    foreach {name value} [list p3_integrate $p3_integrate p3_reset $p3_reset \
-            vgc_integrate $vgc_integrate vgc_reset $vgc_reset] {
-        dict set figures margin_${name}_deg $value
-        dict set figures crossing_${name}_hz 1e8
+    foreach {line margin} [list p3 $p3 vgc $vgc] {
+        dict set figures margin_${line}_integrate_deg $margin
+        dict set figures crossing_${line}_integrate_hz 1e8
     }
-    list $figures {}
+    list $figures $errors
 }
 
+proc worst_lines {text} {
+    regexp -all -inline -line {^worst .*$} $text
+}
+
+test cmfb-columns {the table has one integrate column a line} -body {
+    lassign [cmfb::table [dict create tt [figures 60 70]]] text
+    regexp -all -inline {\S+ \S+} [lindex [split $text "\n"] 0]
+} -result {{P3 integrate} {VGC integrate}}
+
+# Lower P3 first and lower VGC last, then the other way round
 test cmfb-worst-first {the lower margin wins when it comes first} -body {
-    lassign [cmfb::table [dict create tt [figures 40 50 70 60] ss [figures 45 55 65 75]]] text missing
-    list $missing [regexp -all -inline -line {^worst .*$} $text]
-} -result {0 {{worst readable P3: 40.0 deg at tt, integrate} {worst readable VGC: 60.0 deg at tt, reset}}}
+    lassign [cmfb::table [dict create tt [figures 40 60] ss [figures 45 55]]] text missing short
+    list $missing [worst_lines $text] $short
+} -result {0 {{worst readable P3: 40.0 deg at tt, integrate} {worst readable VGC: 55.0 deg at ss, integrate}} {{tt P3 integrate 40.00 deg} {ss P3 integrate 45.00 deg}}}
 
 test cmfb-worst-last {the lower margin wins when it comes last} -body {
-    lassign [cmfb::table [dict create tt [figures 55 45 75 65] ss [figures 50 40 60 70]]] text missing
-    list $missing [regexp -all -inline -line {^worst .*$} $text]
-} -result {0 {{worst readable P3: 40.0 deg at ss, reset} {worst readable VGC: 60.0 deg at ss, integrate}}}
+    lassign [cmfb::table [dict create tt [figures 45 55] ss [figures 40 60]]] text missing short
+    list $missing [worst_lines $text] $short
+} -result {0 {{worst readable P3: 40.0 deg at ss, integrate} {worst readable VGC: 55.0 deg at tt, integrate}} {{tt P3 integrate 45.00 deg} {ss P3 integrate 40.00 deg}}}
 
-test cmfb-missing-figure {a missing margin counts as unread} -body {
-    lassign [figures 40 50 70 60] figures
-    dict unset figures margin_vgc_reset_deg
-    lassign [cmfb::table [dict create tt [list $figures {}]]] text missing
-    set missing
-} -result 1
+# 50.0 deg meets the least margin, 49.9 does not
+test cmfb-short-p3-first {short margins on both lines, P3 at the first corner} -body {
+    lassign [cmfb::table [dict create tt [figures 49.9 50.0] ss [figures 50.1 48.0]]] text missing short
+    list $missing [worst_lines $text] $short
+} -result {0 {{worst readable P3: 49.9 deg at tt, integrate} {worst readable VGC: 48.0 deg at ss, integrate}} {{tt P3 integrate 49.90 deg} {ss VGC integrate 48.00 deg}}}
+
+test cmfb-short-vgc-first {short margins on both lines, VGC at the first corner} -body {
+    lassign [cmfb::table [dict create tt [figures 50.0 48.0] ss [figures 49.9 50.1]]] text missing short
+    list $missing [worst_lines $text] $short
+} -result {0 {{worst readable P3: 49.9 deg at ss, integrate} {worst readable VGC: 48.0 deg at tt, integrate}} {{tt VGC integrate 48.00 deg} {ss P3 integrate 49.90 deg}}}
+
+# A margin a hair under the limit prints with enough digits to show it
+test cmfb-short-digits {49.96 deg prints as 49.96, not as 50.0} -body {
+    lassign [cmfb::table [dict create tt [figures 49.96 60.0]]] text missing short
+    set short
+} -result {{tt P3 integrate 49.96 deg}}
+
+test cmfb-all-met {margins at or above 50 deg leave the short list empty} -body {
+    lassign [cmfb::table [dict create tt [figures 50.0 70.0] ss [figures 65.0 50.0]]] text missing short
+    list $missing $short
+} -result {0 {}}
+
+test cmfb-missing-figure {a missing margin counts as unread and is neither worst nor short} -body {
+    lassign [figures 40 60 {{integrate vgc loop gain at 10 kHz is 41.2 dB at 179.4 deg}}] figures errors
+    dict unset figures margin_vgc_integrate_deg
+    lassign [cmfb::table [dict create tt [list $figures $errors]]] text missing short
+    list $missing [worst_lines $text] $short [regexp -all -inline -line {^unread .*$} $text] \
+        [regexp -inline -line {^tt .*$} $text]
+} -result {1 {{worst readable P3: 40.0 deg at tt, integrate}} {{tt P3 integrate 40.00 deg}} {{unread tt: integrate vgc loop gain at 10 kHz is 41.2 dB at 179.4 deg}} {{tt                40.0 deg  100.0 MHz  unread              }}}
 
 test cmfb-garbled-figure {a margin that is not a number fails the run} -body {
     list [catch {cmfb::run_figures tt 0 "margin_p3_integrate_deg = 4x5\n"} message] $message

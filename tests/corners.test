@@ -103,9 +103,10 @@ test figures-good {every figure read once, measure lines of other names left out
     corners::read_figures $good_output $ac_names
 } -result {dc_gain_db 7.015568e+01 ugf_mhz 2.615675e+02 psrr_1mhz_db 2.301736e+02 cmrr_1mhz_db -2.502884e+02}
 
-test figures-missing {a figure that is not printed fails} -body {
-    code {corners::read_figures [string map {"ugf_mhz = 2.615675e+02\n" ""} $good_output] $ac_names}
-} -result {CORNERS NO_FIGURE}
+# A figure left out is no value at that corner, and its row fails in the table
+test figures-missing {a figure that is not printed is left out} -body {
+    dict keys [corners::read_figures [string map {"ugf_mhz = 2.615675e+02\n" ""} $good_output] $ac_names]
+} -result {dc_gain_db psrr_1mhz_db cmrr_1mhz_db}
 
 test figures-repeated {a figure printed twice fails} -body {
     code {corners::read_figures "$good_output\nugf_mhz = 2.6e+02" $ac_names}
@@ -123,16 +124,14 @@ test figures-other-bench {a run of another bench has none of the figures} -body 
 
 # OUTCOME OF A RUN
 
-set point_failure {noise operating point: outputs 1 and 1 mV from VOCM, common mode 1 mV, first stage 15 mV from VREP
-noise bench error: first-stage common mode is more than 10 mV from VREP}
+set point_output {noise operating point: outputs 0 mV apart, common mode 1 mV from VOCM, first stage 15 mV from VREP
+vn_1mhz_nv = 6.5}
 
-test outcome-good {exit 0 and every figure is ok} -body {
-    lindex [corners::outcome ac 0 $good_output] 0
-} -result ok
-
-test outcome-operating-point {the bench's own operating-point failure keeps both lines} -body {
-    corners::outcome noise 1 $point_failure
-} -result [list operating_point [split $point_failure "\n"]]
+# The benches print their operating point and go on, so a point far off is
+# no failure of the run
+test outcome-operating-point {a run with its operating point far off is ok with its figure} -body {
+    corners::outcome noise 0 $point_output
+} -result {ok {vn_1mhz_nv 6.5}}
 
 test outcome-other-bench-error {another bench error is a failed run} -body {
     corners::outcome ac 1 "ac operating point: fine\nac bench error: no gain at 10 Hz"
@@ -148,7 +147,7 @@ test outcome-error-line {an error line fails a run that exits 0} -body {
 
 test outcome-no-figure {exit 0 without figures fails} -body {
     corners::outcome supply 0 "Note: Simulation executed from .control section"
-} -result {failed {no idd_ma in the output}}
+} -result {failed {none of idd_ma in the output}}
 
 # ROW READER
 
@@ -403,16 +402,28 @@ test check-prediction-past {a gain prediction 1.2 dB off fails, the row still pa
         [regexp -inline -line {^  dc gain dB at tt: .*$} $output]
 } -result {1 pass {{  dc gain dB at tt: sizing 81.20 against bench 80.00, +1.20 dB}}}
 
-test check-operating-point {a run that fails its operating-point check fails the check and names it} -body {
+test check-operating-point-inside {a first stage 15 mV above VREP prints its figure and meets the own row} -body {
     lassign [stand_in first_cm_15mv.sp] status output
-    list $status [regexp -all -line {^  \S+ (ac|noise|offset|supply): operating point, .* from VREP$} $output] \
-        [table_row $output supply_current]
-} -result {1 8 {none none max 3 - - FAIL}}
+    list $status [table_row $output op_first_stage_cm] [lindex [table_row $output supply_current] end]
+} -result {0 {15.00 15.00 -60 to 110 tt +75.00 pass} pass}
+
+test check-operating-point-past {a first stage 111 mV above VREP fails the own row, every other row still runs} -body {
+    lassign [stand_in first_cm_111mv.sp] status output
+    list $status [table_row $output op_first_stage_cm] [lindex [table_row $output supply_current] end] \
+        [regexp -all -line {^  \S+ (ac|noise|offset|supply|loop|cmstep): .*$} $output] \
+        [regexp -inline -line {^  op_first_stage_cm: .*$} $output]
+} -result {1 {111.00 111.00 -60 to 110 tt -1.00 FAIL} pass 0 {{  op_first_stage_cm: 111.00 at tt against -60 to 110}}}
+
+test check-never-unity {a gain that never reaches 0 dB reads 0 MHz and fails unity_gain, the output row too} -body {
+    lassign [stand_in gain_half.sp] status output
+    list $status [table_row $output unity_gain] [lindex [table_row $output op_output_cm] end] \
+        [regexp -all -line {^  unity gain MHz at (tt|ff_fastrc): bench figure 0.00, no relative deviation$} $output]
+} -result {1 {0.00 0.00 min 200 tt -200.00 FAIL} FAIL 2}
 
 test check-garbled {a garbled cell fails every run} -body {
     lassign [stand_in garbled.sp] status output
-    list $status [regexp -all -line {^  \S+ (ac|noise|offset|supply): ngspice exited with .*$} $output]
-} -result {1 8}
+    list $status [regexp -all -line {^  \S+ (ac|noise|offset|supply|loop|cmstep): ngspice exited with .*$} $output]
+} -result {1 12}
 
 test check-no-netlist {a missing netlist fails before any run} -body {
     stand_in none.sp
@@ -439,13 +450,13 @@ test check-kit-sections {supply current through kit devices rises from tt to ff_
 } -result {1 1}
 
 # FAULT COMPARISON
-# Runs at tt: noise of 4.89 kOhm, sqrt(4 k T R) = 9.003 nV/rtHz, noise and ac of
-# a model 15 mV off VREP, the 300 MHz ac, and a garbled cell
+# Runs at tt: noise of 4.89 kOhm, sqrt(4 k T R) = 9.003 nV/rtHz, the ac of a
+# gain that never reaches 0 dB, the 300 MHz ac, and a garbled cell
 
 set limits [corners::read_limits $two]
 set fault_runs {
     noise_9nv noise noise_9nv.sp
-    point_noise noise first_cm_15mv.sp
+    never_ac ac gain_half.sp
     passing_ac ac passing.sp
     garbled_ac ac garbled.sp
 }
@@ -472,11 +483,18 @@ foreach {predicted want} {9.89 pass 9.92 MISS 8.12 pass 8.09 MISS} {
     } -result $want
 }
 
-test fault-operating-point {a bench that fails its operating-point check is a miss with its lines} -body {
-    lassign [corners::fault_compare input_pair_width $pair [dict get $fault_results point_noise] $report $limits] verdict lines
-    list $verdict [regexp -all -line {^ +noise operating point: .* first stage 15 mV from VREP$} $lines] \
-        [regexp -all -line {^ +noise bench error: first-stage common mode .*$} $lines]
-} -result {MISS 1 1}
+test fault-never-unity {a faulted ac that never reaches 0 dB is a miss that carries the bench's own lines} -body {
+    lassign [corners::fault_compare tail_width $tail [dict get $fault_results never_ac] $report $limits] verdict lines
+    list $verdict [regexp {bench 0\.00 MHz fails unity_gain \(min 200\)} $lines] \
+        [regexp -all -line {^ +ac unity gain: the differential gain never reaches 0 dB .*$} $lines] \
+        [regexp -all -line {^ +ac operating point: .*$} $lines]
+} -result {MISS 1 1 0}
+
+test fault-never-unity-predicted {a prediction against a 0 MHz bench figure is a miss, not a crash} -body {
+    set changed [corners::read_report [edited [file join $cases report.txt] {"none     150.00" "12.50     150.00"}]]
+    lassign [corners::fault_compare tail_width $tail [dict get $fault_results never_ac] $changed $limits] verdict lines
+    list $verdict [regexp -all -line {^ +no relative deviation from a bench figure of 0.00$} $lines]
+} -result {MISS 1}
 
 test fault-no-figure {a prediction without a figure is a miss with the sizing code's reason} -body {
     lassign [corners::fault_compare tail_width $tail [dict get $fault_results passing_ac] $report $limits] verdict lines

@@ -1,10 +1,10 @@
-* Op-amp netlist whose CMFB lines are two ideal loops of known margin. The
-* op-amp itself is the ideal core of the cmstep cases, which the test puts
-* ahead of this file. Each loop runs from its
-* load cell, through a pole there, into its driver cell, through a second
-* pole, and back as a current into a resistor on the cut net.
+* Op-amp netlist whose CMFB lines are two ideal loops of known margin, on
+* the ideal core of ideal_core.sp that the test puts ahead of this file.
+* Each loop runs from its load cell, through a pole there, into its driver
+* cell, through a second pole, and back as a current into a resistor on the
+* cut net.
 .subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
-xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_cm_loop margin=60 cloop=12.5p
+xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_core
 xm3 P3 L3P L3N VSS VSS ota_m3
 xmca NCL P3 L3P VSS VSS VSS ota_mc
 xmcb NCL P3 L3N VSS VSS VSS ota_mc

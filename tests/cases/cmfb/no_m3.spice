@@ -1,6 +1,6 @@
 * The loops of loops.spice without the M3 mirror, so P3 has no load side to cut
 .subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
-xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_cm_loop margin=60 cloop=12.5p
+xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_core
 xmca NCL P3 L3P VSS VSS VSS ota_mc
 xmcb NCL P3 L3N VSS VSS VSS ota_mc
 xm5c L5P L5N VGC VSS VSS VSS ota_m5c

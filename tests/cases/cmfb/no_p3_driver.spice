@@ -1,6 +1,6 @@
 * The loops of loops.spice with the P3 drivers gone, so P3 has only its load
 .subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
-xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_cm_loop margin=60 cloop=12.5p
+xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_core
 xm3 P3 L3P L3N VSS VSS ota_m3
 xm5c L5P L5N VGC VSS VSS VSS ota_m5c
 xrf VGC G5P VGC G5N VSS ota_rf

@@ -1,7 +1,7 @@
 * The loops of loops.spice with the P3 return turned over, so the first-stage
 * line is positive feedback at low frequency
 .subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
-xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_cm_loop margin=60 cloop=12.5p
+xcore VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP ideal_core
 xm3 P3 L3P L3N VSS VSS ota_m3
 xmca NCL P3 L3P VSS VSS VSS ota_mc gain=-70.714m
 xmcb NCL P3 L3N VSS VSS VSS ota_mc gain=-70.714m

@@ -1,7 +1,7 @@
 * Ideal op-amp for the bench tests, built from controlled sources and
 * capacitors only so that nothing in it is noisy but rnoise
 .subckt ideal_ota VDD VSS INP INN OUTP OUTN VOCM IBIAS N1P N1N VREP
-+ a0=1e4 fp=1k vos=0 rnoise=1 supply_gain=1e-6 common_gain=1e-6 idd=1m output_cm=0 first_cm=0
++ a0=1e4 fp=1k vos=0 rnoise=1 supply_gain=1e-6 common_gain=1e-6 idd=1m output_cm=0 first_cm=0 first_split=0
 
 * INPUT
 * vos puts the inner INP below the pin, so INP must sit vos above INN
@@ -32,10 +32,13 @@ eoutp OUTP output_cm middle VSS 0.5
 eoutn OUTN output_cm middle VSS -0.5
 
 * FIRST STAGE
+* first_split puts N1P that far above N1N, half each way about the common mode
 vreplica VDD VREP 0.55
 vfirst first_cm VREP {first_cm}
-en1p N1P first_cm middle VSS 1m
-en1n N1N first_cm middle VSS -1m
+vsplitp split_p first_cm {first_split/2}
+vsplitn first_cm split_n {first_split/2}
+en1p N1P split_p middle VSS 1m
+en1n N1N split_n middle VSS -1m
 
 * SUPPLY CURRENT
 isupply VDD VSS {idd}

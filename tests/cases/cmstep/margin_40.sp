@@ -1,5 +1,0 @@
-* 40 deg, first peak near 8 mV
-.include ideal_cm_loop.sp
-.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
-xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_cm_loop margin=40 cloop=40p
-.ends

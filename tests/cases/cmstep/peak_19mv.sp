@@ -1,5 +1,0 @@
-* 50 deg, first peak near 19 mV in the integrate configuration
-.include ideal_cm_loop.sp
-.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
-xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_cm_loop margin=50 cloop=10.7p
-.ends

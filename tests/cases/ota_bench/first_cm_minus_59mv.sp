@@ -1,0 +1,5 @@
+* first-stage common mode 59 mV below VREP
+.include ideal_ota.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_ota first_cm=-59m
+.ends

@@ -1,0 +1,5 @@
+* N1P 130 mV above VREP and N1N 30 mV below, 50 mV in common
+.include ideal_ota.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_ota first_cm=50m first_split=160m
+.ends

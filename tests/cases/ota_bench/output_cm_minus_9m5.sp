@@ -1,0 +1,5 @@
+* output common mode 9.5 mV below VOCM
+.include ideal_ota.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS n1p n1n vrep ideal_ota output_cm=-9.5m
+.ends

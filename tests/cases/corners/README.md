@@ -1,6 +1,6 @@
 # Corner check cases
 
-Stand-ins for the cell `ota` that corners.test runs through `checks/corners.tcl`, with the limits and sizing report they are judged against.
+Stand-ins for the cell `ota` that corners.test runs through `checks/corners.tcl`, with the limits and sizing report they are judged against. Our own rows come from `signoff/ota.toml`.
 Each cell wraps the ideal op-amp of `../ota_bench/ideal_ota.sp` (see that folder's README) in a subcircuit `ota` with the cell's ports and the inner nets N1P, N1N and VREP.
 
 | File | Content | Expected by hand |
@@ -8,7 +8,9 @@ Each cell wraps the ideal op-amp of `../ota_bench/ideal_ota.sp` (see that folder
 | passing.sp | 80 dB, 30 kHz pole, 1 Ohm at INP, 1 mA | dc_gain_db 80.000, ugf_mhz 300.0, vn_1mhz_nv 0.1287, vos_mv 0, idd_ma 1.020, psrr and cmrr 120 dB, every row met |
 | slow.sp | 80 dB, 10 kHz pole | ugf_mhz 100.0, unity_gain fails at both corners |
 | noise_9nv.sp | passing.sp with 4.89 kOhm at INP | vn_1mhz_nv 9.003 |
-| first_cm_15mv.sp | passing.sp with the first-stage common mode 15 mV above VREP | every bench fails its operating-point check |
+| first_cm_15mv.sp | passing.sp with the first-stage common mode 15 mV above VREP | op_first_cm_mv 15.00, inside the -60 to 110 mV row, every other row met |
+| first_cm_111mv.sp | the same 111 mV above VREP | op_first_stage_cm fails at both corners, every bench still runs |
+| gain_half.sp | gain 0.5 with the outputs 96 mV below VOCM | ugf_mhz 0 fails unity_gain, op_output_cm fails, no relative deviation from 0 MHz |
 | kit_devices.sp | passing.sp with a kit sg13_lv_nmos (5/0.5 um, Vgs 0.6 V) and an rppd (2/36 um) from VDD to VSS | idd_ma above 1.020 and higher at ff_fastrc than at tt |
 | garbled.sp | cut off in the middle of a line | every run fails |
 | limits_two.toml | the op-amp rows with the corners tt and ff_fastrc only | |

@@ -1,6 +1,7 @@
 # Start-up bench cases
 
 Stand-ins for the cell `ota` that startup.test runs through the startup bench at tt.
+The deck includes `benches/integrator_network.sp` as signoff does, so R_IN, C_INT, the C_INT switches and the input short switch with the clock around each stand-in, and the bench steps at 0.5 ns.
 Each file wraps the ideal op-amp of `ideal_start.sp` in a subcircuit `ota` with the cell's ports.
 
 The differential path is a 1 mS transconductance into a single pole, as in the op-amp bench cases.
@@ -24,3 +25,4 @@ The offset is `integrate_cm` from 39.6 ns to 20.5 ns of each 40 ns period and `r
 - The ramp ends at 1 us and the bench samples at 1.38 and 1.3994 us. While VOCM ramps at 0.65 V/us, a 20 ns pole lags it by 13 mV. After the 380 ns to the integrate sample that lag has fallen by exp(-19) to 0.07 nV, and the settled model reads -7.3e-11 V there.
 - With tau = 0.2 ns each offset has settled within about 19 ns of its last change.
 - With `rise` at 0 the outputs sit at 0 V, so the error is 0 - 0.65 V = -650 mV.
+- The model's output common mode does not see its inputs, so neither the network nor its input short enters a figure. At 0.5 ns steps the runs read the values above to the last printed digit, -7.28e-11 V for the settled model.
