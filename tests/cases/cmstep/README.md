@@ -62,10 +62,3 @@ settle_152ns comes within 1 % of its true final value only at 168 ns.
 | garbled.sp | cut off in the middle of a line | the run fails |
 
 The test also runs the deck without a cell, which must fail.
-
-## Known misses
-
-oscillating.sp and drift.sp fail today.
-The bench's still line (benches/cmstep.sp line 133) indexes a vector inside echo, which ngspice cannot do, so it prints an error line and no deviation.
-signoff voids a run with an error line, so such a run gives no settle_ns at all.
-With the deviation first taken into a vector by `let`, both cases read as in the table.
