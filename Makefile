@@ -178,6 +178,7 @@ fault-predictions: gmid
 # OWN CMFB CHECK
 
 # Both CMFB control lines cut by probe in a copy of the netlist, the margin of
-# each in the integrate and the reset configuration at every corner
+# each in the integrate configuration at every corner against 50 deg. One cut
+# does not open the loop in reset, which the cmstep bench judges.
 cmfb: build/xschem/ota.spice
 	tclsh checks/cmfb.tcl -jobs $(JOBS)
