@@ -24,7 +24,7 @@ Each unit is one 5 um finger of the group's length. Rows are palindromes where t
 | `ota_mop` | MOP (R), MOM | mirror | 1, 1 | order, dummies, ring |
 | `ota_rb` | RB | resistor_array | 2 strips of 1 um | order, dummies, ring |
 | `ota_rf` | RF both sides | resistor_array | 24 strips a side | centroid, order, dummies, ring |
-| `ota_rs` | RS both sides | resistor_array | 10 strips a side | centroid, order, dummies, ring |
+| `ota_rs` | RS both sides | resistor_array | 6 strips of 0.5 um a side | centroid, order, dummies, ring |
 | `ota_cc` | C_C both sides | capacitor_array | 7 units a side, 10.15 um | order, dummies, ring |
 | `ota_cf` | CF both sides | capacitor_array | 4 units a side, 10.15 um | centroid, order, dummies, ring |
 | `ota_cs` | CS both sides | capacitor_array | 2 units a side, 8.5 by 7.74 um | centroid, order, dummies, ring |
@@ -33,6 +33,7 @@ Each unit is one 5 um finger of the group's length. Rows are palindromes where t
 - An odd unit count has no common centroid, neither in a row nor on a full grid of two members. M5 (3), M5C, MC, MO, MOP and MOM (1 each) and C_C (7) are therefore drawn in turn and held to their dummies and ring only. C_C sits on two rows of seven (`ABABABA` over `BABABAB`), whose centroids differ by a seventh of the row pitch in y.
 - The singletons are diodes. MR4 and MCL are pairs whose halves are joined in the schematic, so each gets end dummies and a ring and MR4 keeps the unit of M4. MB2 is a single unit, which no pair can halve, and sits in the ring cell of the guard_ring primitive without dummies.
 - The resistor strips are 1 um wide and at most 20 um long. The count is the next one that keeps a strip within 20 um, even where two sides interleave, and the length is set so that the chain has the sized value at the typical corner, with the kit's end resistance.
+- RS is drawn in strips of 0.5 um, the kit's narrowest rppd, 15.87 um long. Its body capacitance to the substrate sits at VCM against CS and makes the output CMFB overshoot a step of VOCM (see the op-amp note). By the kit model's area and edge terms the narrow strips carry 9.7 fF a side against 28 fF for the 1 um strips. The cell passes the kit's DRC and LVS in a scratch configuration (400 um2).
 - CS has no unit size in the sizes. Two capacitors need a unit at least 8.5 um wide for their straps, so each side is two units of 8.5 by 7.74 um, 200 fF a side.
 
 The values were compared with a direct ngspice run of the cells at the typical corner.
@@ -41,7 +42,7 @@ The values were compared with a direct ngspice run of the cells at the typical c
 |---|---|---|
 | `ota_rb` | 9502 Ohm | 9500 Ohm |
 | `ota_rf` | 115.57 kOhm a side | 115.56 kOhm |
-| `ota_rs` | 49.18 kOhm a side | 49.19 kOhm |
+| `ota_rs` | 49.19 kOhm a side | 49.19 kOhm |
 | `ota_cc` | 1.0931 pF a side | 1.0931 pF |
 | `ota_cf` | 0.6246 pF a side | 0.6246 pF |
 | `ota_cs` | 200.0 fF a side | 200 fF |
