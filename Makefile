@@ -132,10 +132,12 @@ clean:
 # OP-AMP SCHEMATIC
 
 # xschem netlist of ota with the kit's xschemrc and our symbols, then the
-# subcircuit of every primitive it uses
+# subcircuit of every primitive it uses. Dummies with every terminal on one
+# net are left out of those, which saves a quarter of each simulation and
+# changes no figure.
 ota-netlist: build/xschem/ota.spice
 
-build/xschem/ota.spice: xschem/ota.sch build/layout/.done
+build/xschem/ota.spice: xschem/ota.sch xschem/drop_dummies.tcl build/layout/.done
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem
 	{ echo 'source $$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc'; \
@@ -149,7 +151,7 @@ build/xschem/ota.spice: xschem/ota.sch build/layout/.done
 	{ echo '* written by make ota-netlist from xschem/ota.sch and the primitive subcircuits'; \
 	  grep -v '^\.end$$' build/xschem/ota_xschem.spice; \
 	  for cell in $$(awk '/^x/ {print $$NF}' build/xschem/ota_xschem.spice | sort -u); do \
-	      cat build/layout/$$cell.spice || exit 1; \
+	      tclsh xschem/drop_dummies.tcl < build/layout/$$cell.spice || exit 1; \
 	  done; } > build/xschem/ota.part
 	mv build/xschem/ota.part $@
 

@@ -204,9 +204,17 @@ proc sweep::read_job {path device length grid} {
     set count [expr {[llength [dict get $grid vsb]] * [llength $vdss] * [llength $vgss]}]
     set fields [expr {4 + [llength $values]}]
 
-    set lines [split [string trimright [read_text $path] "\n"] "\n"]
+    set text [string trimright [read_text $path] "\n"]
+    set lines [split $text "\n"]
     if {[llength $lines] != $count} {
         fail ROW_COUNT "$path holds [llength $lines] rows, the grid needs $count"
+    }
+
+    # Only digits, signs, points, exponents and blanks, so that each row
+    # reads as a list and string is double takes what number would
+    if {[regexp -indices {[^-+0-9.eE \t\r\n]} $text where]} {
+        set row [expr {[regexp -all "\n" [string range $text 0 [lindex $where 0]]] + 1}]
+        fail NOT_A_NUMBER "$path row $row has a character that is not part of a number"
     }
 
     set rows {}
@@ -214,13 +222,15 @@ proc sweep::read_job {path device length grid} {
     foreach vsb [dict get $grid vsb] {
         foreach vds $vdss {
             foreach vgs $vgss {
-                set line [regexp -all -inline {\S+} [lindex $lines $index]]
+                set row [lindex $lines $index]
                 incr index
-                if {[llength $line] != $fields} {
-                    fail ROW_FIELDS "$path row $index has [llength $line] fields, not $fields"
+                if {[llength $row] != $fields} {
+                    fail ROW_FIELDS "$path row $index has [llength $row] fields, not $fields"
                 }
-                if {[catch {lmap field $line {number $field}} row]} {
-                    fail NOT_A_NUMBER "$path row $index: $row"
+                foreach field $row {
+                    if {![string is double -strict $field]} {
+                        fail NOT_A_NUMBER "$path row $index: not a number: '$field'"
+                    }
                 }
 
                 # Scale column first, then v(g) v(d) v(b)

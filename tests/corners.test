@@ -490,6 +490,12 @@ test fault-never-unity {a faulted ac that never reaches 0 dB is a miss that carr
         [regexp -all -line {^ +ac operating point: .*$} $lines]
 } -result {MISS 1 1 0}
 
+test fault-notes-whole-lines {a faulted noise run carries its operating-point line once and nothing else of it} -body {
+    lassign [corners::fault_compare input_pair_width $pair [dict get $fault_results noise_9nv] $report $limits] verdict lines
+    list [regexp -all -line {^ +noise operating point: outputs .* from VREP$} $lines] \
+        [regexp -all -line {^ +operating point$} $lines] [llength [split $lines "\n"]]
+} -result {1 0 3}
+
 test fault-never-unity-predicted {a prediction against a 0 MHz bench figure is a miss, not a crash} -body {
     set changed [corners::read_report [edited [file join $cases report.txt] {"none     150.00" "12.50     150.00"}]]
     lassign [corners::fault_compare tail_width $tail [dict get $fault_results never_ac] $changed $limits] verdict lines

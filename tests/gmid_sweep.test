@@ -244,15 +244,16 @@ test gmid_sweep-join-cut {join fails on a job output cut inside its last row} -b
     }
 } -result {{GMID_SWEEP ROW_FIELDS} 0}
 
-test gmid_sweep-join-garbled {join fails on a number with two points, a letter or nan} -body {
+test gmid_sweep-join-garbled {join fails on a number with two points, a letter, nan or a bare exponent} -body {
     lmap damage {
         {regsub {e-} $line {.1e-}}
         {regsub {^(\s*\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+[-0-9.]+)e} $line {\1xe}}
         {regsub {^(\s*\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+)\S+} $line {\1nan}}
+        {regsub {e[-+][0-9]+} $line {e}}
     } {
         lindex [damaged_join "edit_line \$job 7 [list $damage]"] 0
     }
-} -result {{GMID_SWEEP NOT_A_NUMBER} {GMID_SWEEP NOT_A_NUMBER} {GMID_SWEEP NOT_A_NUMBER}}
+} -result {{GMID_SWEEP NOT_A_NUMBER} {GMID_SWEEP NOT_A_NUMBER} {GMID_SWEEP NOT_A_NUMBER} {GMID_SWEEP NOT_A_NUMBER}}
 
 test gmid_sweep-join-order {join fails on two rows swapped} -body {
     damaged_join {

@@ -307,5 +307,86 @@ test op-supply {supply current within 2 % of the sizing code's 1.95 mA} -body {
     list [expr {abs($idd / 1.95e-3 - 1) < 0.02}] [format %.2f [expr {$idd * 1e3}]]
 } -result {1 1.95}
 
+# DUMMIES LEFT OUT FOR SIMULATION
+
+source [file join $root xschem drop_dummies.tcl]
+
+proc filtered {text} {
+    lindex [dummies::filter $text] 0
+}
+
+test dummies-mos {an NMOS with all four terminals on B is left out} -body {
+    dummies::filter ".subckt c DA B\nXD1 B B B B sg13_lv_nmos w=5u l=0.5u ng=1 m=1\n.ends"
+} -result [list ".subckt c DA B\n.ends" 1]
+
+test dummies-drain-on-net {a device with its gate on its source and its drain on DA is kept} -body {
+    filtered ".subckt c DA S B\nXD1 DA S S B sg13_lv_nmos w=5u l=0.5u ng=1 m=1\n.ends"
+} -result ".subckt c DA S B\nXD1 DA S S B sg13_lv_nmos w=5u l=0.5u ng=1 m=1\n.ends"
+
+test dummies-diode {a diode-connected unit with drain, gate and source on G is kept} -body {
+    filtered "XR1 G G G B sg13_lv_pmos w=5u l=1u ng=1 m=1"
+} -result "XR1 G G G B sg13_lv_pmos w=5u l=1u ng=1 m=1"
+
+test dummies-resistor {an rppd on SUB at all three terminals goes, one with an end on A1 stays} -body {
+    dummies::filter "XD1 SUB SUB SUB rppd w=0.5u l=15.87u b=0 m=1\nXA1 A1 A1_1 SUB rppd w=0.5u l=15.87u b=0 m=1"
+} -result [list "XA1 A1 A1_1 SUB rppd w=0.5u l=15.87u b=0 m=1" 1]
+
+test dummies-capacitor {a cap_cmim with both plates on VSS goes, one from TA to BA stays} -body {
+    dummies::filter "XD1 VSS VSS cap_cmim w=8.5u l=7.74u m=1\nXA1 TA BA cap_cmim w=8.5u l=7.74u m=1"
+} -result [list "XA1 TA BA cap_cmim w=8.5u l=7.74u m=1" 1]
+
+test dummies-other-model {a device of a model that is not the kit's fails} -body {
+    catch {dummies::filter "XD1 B B B B nokit_nmos w=5u l=0.5u"} message options
+    list [dict get $options -errorcode] $message
+} -result {{DUMMIES UNKNOWN_MODEL} {no kit device of model nokit_nmos: XD1 B B B B nokit_nmos w=5u l=0.5u}}
+
+test dummies-short-line {an NMOS line with three terminals fails} -body {
+    catch {dummies::filter "XD1 B B B sg13_lv_nmos w=5u l=0.5u"} message options
+    list [dict get $options -errorcode] $message
+} -result {{DUMMIES BAD_LINE} {sg13_lv_nmos needs 4 terminals: XD1 B B B sg13_lv_nmos w=5u l=0.5u}}
+
+test dummies-cut-line {a line cut before its model fails rather than pass as another model} -body {
+    catch {dummies::filter "XA1 TA BA cap_cmim w=8.5u l=7.74u m=1\nXD2 VSS VSS"} message
+    set message
+} -result "no kit device of model VSS: XD2 VSS VSS"
+
+test netlist-no-dummies {the built netlist holds no kit device with every terminal on one net} -body {
+    set found {}
+    foreach line [split [read_text $netlist] "\n"] {
+        set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
+        set model [lindex $words end]
+        set count [dict get {sg13_lv_nmos 4 sg13_lv_pmos 4 rppd 3 cap_cmim 2 other 0} \
+            [expr {$model in {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim} ? $model : "other"}]]
+        if {$count > 0 && [llength [lsort -unique [lrange $words 1 $count]]] == 1} {
+            lappend found $line
+        }
+    }
+    set found
+} -result {}
+
+# The same operating point with the dummies put back, from the cell files
+# as the layout build wrote them
+test dummies-operating-point {the netlist with its dummies gives the same operating point within 1 uV} -body {
+    set text [read_text $netlist]
+    set start [string first "\n.ends" $text]
+    set whole [string range $text 0 [string first "\n" $text [expr {$start + 1}]]]
+    foreach cell [lsort -unique [regexp -all -inline -line {\S+$} [join [regexp -all -inline -line {^x.*$} $whole] "\n"]]] {
+        append whole [read_text [file join $root build layout $cell.spice]] "\n"
+    }
+    set folder [makeDirectory dummies_op]
+    set path [file join $folder whole.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $whole
+    close $channel
+    set whole_figures [operating_point $path $folder]
+    set differences {}
+    dict for {name value} $op_figures {
+        if {abs([dict get $whole_figures $name] - $value) > 1e-6} {
+            lappend differences $name
+        }
+    }
+    list [expr {[regexp -all {sg13_lv_nmos|sg13_lv_pmos} $whole] > [regexp -all {sg13_lv_nmos|sg13_lv_pmos} $text]}] $differences
+} -result {1 {}}
+
 cleanupTests
 file delete -force $scratch

@@ -41,7 +41,7 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 | Folder | Content |
 |---|---|
 | `layout/primitives/` | generators (`pair.tcl`, `mirror.tcl`, `resistor_array.tcl`, `capacitor_array.tcl`, `reset_switch.tcl`, `guard_ring.tcl`), shared drawing code, `build.tcl` that draws the sign-off cells and the op-amp cells `ota_*` from the sizes |
-| `xschem/` | op-amp schematic `ota.sch` and its generator `ota_sch.tcl`; `make ota-netlist` writes `build/xschem/ota.spice`, the schematic that `signoff/ota.toml` reads |
+| `xschem/` | op-amp schematic `ota.sch` and its generator `ota_sch.tcl`; `make ota-netlist` writes `build/xschem/ota.spice`, the schematic that `signoff/ota.toml` reads, with the cells' dummies that have every terminal on one net left out by `drop_dummies.tcl` |
 | `gmid/` | sweep driver and deck (`make gmid` writes `build/gmid/DEVICE_CORNER.tbl`), table reader `lookup.tcl`, table check `check.tcl` (`make gmid-check`) |
 | `sizing/` | sizing code `ota.tcl` and the sizes it writes, `sizes.tcl`, which the generators read (`make sizes` writes them without the table check) |
 | `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |

@@ -2,6 +2,8 @@
 
 Every device group of the sized op-amp is a primitive cell, drawn by `layout/primitives/build.tcl` from `sizing/sizes.tcl`. The schematic `xschem/ota.sch` instantiates only these cells, and `make ota-netlist` writes `build/xschem/ota.spice`, the xschem netlist of `ota` followed by the subcircuit of every cell it uses. signoff reads that file as the schematic of `ota` (`signoff/ota.toml`).
 
+The cell subcircuits in that netlist leave out the dummies whose terminals all sit on one net (`xschem/drop_dummies.tcl`), 160 of them today (44 MOS, 6 rppd and 110 cap_cmim). They carry no current and load no node, and signoff's LVS drops shorted dummies as well. Without them a cmstep run takes about three quarters of the processor time, and the operating point at tt is the same within 1 uV (`tests/ota_netlist.test`). The cells' own files keep them for the primitives' LVS.
+
 ## Cells
 
 Each unit is one 5 um finger of the group's length. Rows are palindromes where the counts allow, so every member's centroid is the middle of the array.
