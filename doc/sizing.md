@@ -187,4 +187,4 @@ The table check, `make gmid-check`, runs a direct ngspice operating point of eve
 
 ## Running it
 
-`make sizing` runs `make gmid`, then `tclsh sizing/ota.tcl`, then `make gmid-check` on `build/sizing/devices.tcl`, in about 100 s with three jobs when the tables are rebuilt. The sizing code prints the report, writes it to `build/sizing/report.txt` and exits 1 when a device leaves saturation, a row's limit or a design rule (gmf/gm1 of at least 1.2, zero in the left half-plane, output pole at least 2.5 times the unity-gain frequency, sense dividers at least ten times the output resistance) is missed at any corner. The design choices (lengths, gm/ID targets, unit counts, the unity-gain target) sit at the top of `sizing/ota.tcl`.
+`make sizing` runs `make gmid`, then `tclsh sizing/ota.tcl` (`make sizes`), then `make gmid-check` on `build/sizing/devices.tcl`, in about 100 s with three jobs when the tables are rebuilt. The width-fault builds run `make sizes` alone, because their patches change only the sizes. The sizing code prints the report, writes it to `build/sizing/report.txt` and exits 1 when a device leaves saturation, a row's limit or a design rule (gmf/gm1 of at least 1.2, zero in the left half-plane, output pole at least 2.5 times the unity-gain frequency, sense dividers at least ten times the output resistance) is missed at any corner. The design choices (lengths, gm/ID targets, unit counts, the unity-gain target) sit at the top of `sizing/ota.tcl`.
