@@ -164,8 +164,8 @@ Before the RS change below, the same check on the netlist of 8d11142 (RS in 1 um
 
 `benches/cmstep.sp` steps VOCM by 10 mV at 10 ns with a 100 ps edge, in the integrate and the reset configuration. The sources stay at 0.65 V, so only the common-mode loop sees the step. The initial value is the mean of the output common mode over the 10 ns before the step and the final value the mean over 150 to 250 ns after it. overshoot_pct is the largest excursion past the final value in the sense of the step over the step, the worse of the two configurations. step_mv is the step seen at the output, and settle_ns the time until the common mode stays within 1 % of it.
 
-- The window follows the settling. The good design settles to 1 % in 76 to 105 ns at the seven corners, and its final value moves by under 0.1 % of the step out to 1.5 us. One run takes about 16 s against about 140 s for the old current step of 1.5 us.
-- 0.5 ns steps read the overshoot within 0.05 points of 0.1 ns steps at tt. A larger largest step of 2 ns read 0.5 points high.
+- The window follows the settling. The good design settles to 1 % in 76 to 105 ns at the seven corners (cm_settling in `make corners`). In a scratch run at tt its final value moved by under 0.1 % of the step out to 1.5 us. One run takes about 16 s against about 140 s for the old current step of 1.5 us.
+- In scratch runs at tt, 0.5 ns steps read the overshoot within 0.05 points of 0.1 ns steps, and a largest step of 2 ns read 0.5 points high.
 - A current step into the outputs, the old bench, read 0 % with CS and without it, because the load capacitance shapes that response before the loop acts (DR12).
 - `tests/cmstep.test` reads ideal second-order loops of 30 to 80 deg within 0.03 points of the hand overshoot (the test allows 1 point), a falling step with the same overshoot and a step of -10 mV, and a loop that never settles as 250 ns.
 
@@ -190,7 +190,7 @@ The study script `doc/study/cm_sense_sweep.tcl` gives both figures side by side 
 
 On 8d11142 the step read 13.59 % at sf_highr_lowc and 13.51 % at ss_fastrc, within 3 points of the 15 % limit, so we improved the output CMFB. RS is now drawn in strips of 0.5 um, the kit's narrowest rppd, which carry about a third of the body capacitance of the 1 um strips. The step then reads 6.12 to 10.13 % at the seven corners and 7.83 to 8.41 % on the 40 samples (CI run at 3705e0e), and the VGC margin moves by under 1 deg.
 
-Two other fixes were tried and dropped.
+Two other fixes were tried and dropped, in scratch runs on hand-edited copies of the netlist of 8d11142 that are not kept.
 
 - A larger CS. 400 fF reads 8.46 % at tt on the 1 um strips but loads the outputs and takes the unity-gain frequency at ss_slowrc to 196.6 MHz, under its row.
 - A replica of RS and CS on the VOCM side of the MO pair, which gives VOCM the same doublet. It read 6.48 % at tt and 8.44 % at the worst corner, but it only reshapes the VOCM path. A disturbance entering at the outputs still sees the doublet, and the CS fault then read 13.7 to 15.0 %, so the replica hid a poorer loop.
@@ -199,7 +199,7 @@ The narrow strips help the design without CS as well, because its loop had mainl
 
 ### Start-up
 
-The start-up bench ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD, and reads the output common mode against VOCM at the end of the last integrate and reset phases. Steps of 0.5 ns read the figure within 1 uV of the 20 ps steps used before at tt, in a quarter of the time.
+The start-up bench ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD, and reads the output common mode against VOCM at the end of the last integrate and reset phases. Steps of 0.5 ns read the figure within 1 uV of the 20 ps steps used before at tt, in a quarter of the time (a scratch run of both at tt).
 
 | Corner | Old network (CI run at 8d11142) | Shared network (CI run at 3705e0e) |
 |---|---|---|
