@@ -190,7 +190,7 @@ The study script `doc/study/cm_sense_sweep.tcl` gives both figures side by side 
 
 On 8d11142 the step read 13.59 % at sf_highr_lowc and 13.51 % at ss_fastrc, within 3 points of the 15 % limit, so we improved the output CMFB. RS is now drawn in strips of 0.5 um, the kit's narrowest rppd, which carry about a third of the body capacitance of the 1 um strips. The step then reads 6.12 to 10.13 % at the seven corners and 7.83 to 8.41 % on the 40 samples (CI run at 3705e0e), and the VGC margin moves by under 1 deg.
 
-Two other fixes were tried and dropped, in scratch runs on hand-edited copies of the netlist of 8d11142 that are not kept.
+Two other fixes were tried and dropped, in scratch runs on copies of the netlist of 8d11142 with the change written into the text, which are not kept.
 
 - A larger CS. 400 fF reads 8.46 % at tt on the 1 um strips but loads the outputs and takes the unity-gain frequency at ss_slowrc to 196.6 MHz, under its row.
 - A replica of RS and CS on the VOCM side of the MO pair, which gives VOCM the same doublet. It read 6.48 % at tt and 8.44 % at the worst corner, but it only reshapes the VOCM path. A disturbance entering at the outputs still sees the doublet, and the CS fault then read 13.7 to 15.0 %, so the replica hid a poorer loop.
