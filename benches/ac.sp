@@ -35,8 +35,8 @@ set num_threads=1
 
 * OPERATING POINT
 * Printed as figures and never a reason to stop, so a faulted op-amp still
-* gives every figure below. Each starts at 1e9 so that a missing net prints
-* a figure that fails, because a failed let keeps the old value.
+* gives every figure below. A missing net is an ngspice error, which voids
+* the run. Each starts at 1e9 anyway, because a failed let keeps the old value.
 op
 let output_difference = 1e9
 let output_cm_error = 1e9

@@ -46,8 +46,9 @@ iproben feedbackn 0 dc 0 ac 0
 set num_threads=1
 
 * OPERATING POINT
-* Printed and never a reason to stop. A missing net reads 1e9 V, because a
-* failed let keeps the old value.
+* Printed and never a reason to stop. A missing net is an ngspice error,
+* which voids the run. Each starts at 1e9 anyway, because a failed let keeps
+* the old value.
 op
 let output_difference = 1e9
 let output_cm_error = 1e9

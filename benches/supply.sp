@@ -20,8 +20,9 @@ vfeedbackn outn inp 0
 set num_threads=1
 
 * OPERATING POINT
-* For the log only, the ac bench holds it as figures. A missing net reads
-* 1e9 V, because a failed let keeps the old value.
+* For the log only, the ac bench holds it as figures. A missing net is an
+* ngspice error, which voids the run. Each starts at 1e9 anyway, because a
+* failed let keeps the old value.
 op
 let output_difference = 1e9
 let output_cm_error = 1e9

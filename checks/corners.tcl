@@ -896,7 +896,7 @@ proc corners::fault_compare {name fault result report limits} {
     # The bench's own lines on its operating point and on a figure it could
     # not form, such as a gain that never reaches 0 dB
     set bench_name [dict get $fault bench]
-    foreach {line kind} [regexp -all -inline -line "^$bench_name (operating point|unity gain|rejection): .*\$" $output] {
+    foreach {line subject} [regexp -all -inline -line "^$bench_name (operating point|unity gain|rejection): .*\$" $output] {
         lappend notes $line
     }
     if {$predicted eq "none"} {
