@@ -43,10 +43,10 @@ set num_threads=1
 
 * TRANSIENT
 * Ends at 1.4 us, ten clock periods after the ramp. The last integrate phase
-* ends at 1.38 us and the last reset phase at 1.3995 us. Steps of 0.5 ns read
-* the figure within 1 uV of 20 ps steps at tt in a quarter of the time.
+* ends at 1.38 us and the last reset phase at 1.3995 us. Steps of 1 ns read
+* the figure within 12 uV of 20 ps steps at tt in a fifth of the time.
 let stop_time = 1.4e-6
-tran 0.5n 1.4u 0 0.5n
+tran 1n 1.4u 0 1n
 
 * A run that stops early leaves a shorter time vector, so check the last point
 let last_time = 0
