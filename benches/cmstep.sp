@@ -43,8 +43,8 @@ set num_threads=1
 * the final value the mean of the last 100 ns. The good design settles to
 * 1 % within about 90 ns at tt, and its final value moves by under 0.1 % of
 * the step out to 1.5 us. Steps of 0.5 ns read the overshoot within 0.05
-* points of 0.1 ns steps at tt. The reset configuration has no fast peak and
-* reads the same with 1 ns steps, to 0.01 ns and 0.001 points, in less time.
+* points of 0.1 ns steps at tt. Keep them in both configurations: with a
+* largest step of 1 ns ngspice crawls for minutes on the ideal stand-ins.
 let step_time = 10n
 let stop_time = 260n
 let final_from = 160n
@@ -61,11 +61,7 @@ foreach closed 0 1
     end
     alterparam closed=$closed
     reset
-    if $closed = 0
-        tran 0.5n 260n
-    else
-        tran 1n 260n
-    end
+    tran 0.5n 260n
 
     * A run that stops early leaves a shorter time vector
     let last_time = time[length(time) - 1]
