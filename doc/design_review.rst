@@ -118,12 +118,12 @@ The op-amp met every row on the schematic while none of its three faults was cau
      - The loop and startup benches had no input short, while cmstep and the CMFB check had one, so the benches reset different circuits.
      - medium
      - One description of the integrator network shared by every bench that resets.
-     - Covered. ``benches/integrator_network.sp`` holds R_IN, C_INT, the C_INT switches and the input short, and loop, startup, cmstep and ``checks/cmfb.sp`` instantiate it. With it the reset loop crosses at 9.3 to 25.5 MHz rather than 150 to 183 MHz and reads 95.1 to 98.0 deg against 90.1 to 94.6 deg before, and start-up reads -3.56 to +5.07 mV against -3.59 to +5.05 mV (the op-amp note gives both tables).
+     - Covered. ``benches/integrator_network.sp`` holds R_IN, C_INT, the C_INT switches and the input short, and loop, startup, cmstep and ``checks/cmfb.sp`` instantiate it. With it the reset loop crosses at 9.3 to 25.5 MHz rather than 150 to 183 MHz and reads 95.1 to 98.0 deg against 90.1 to 94.6 deg before, and start-up reads -3.55 to +5.07 mV against -3.59 to +5.05 mV (the op-amp note gives both tables).
    * - DR16
      - A CI budget of 60 minutes of wall time on this machine is 480 processor-minutes. The extracted cmstep would take the whole 2-core budget alone.
      - high
      - 120 processor-minutes for the whole run, the schematic stages at most half. .ci/run prints the wall and processor time of each stage.
-     - .ci/run prints the stage table. A clean-clone run at 8d11142 took 6259 s of wall time and 290 processor-minutes on this 8-core machine, 265 of them in signoff's op-amp configuration. At 3705e0e it took 1189 s and 56.9 processor-minutes, with every check, fault, corner and sample kept. The cmstep window, cheaper loop and startup sweeps, a netlist without the dummies that have every terminal on one net, and faster table joins made the difference. That is under the 60 processor-minutes that the plan leaves to the schematic stages, with 3 to spare.
+     - .ci/run prints the stage table. A clean-clone run at 8d11142 took 6259 s of wall time and 290 processor-minutes on this 8-core machine, 265 of them in signoff's op-amp configuration. With every check, fault, corner and sample kept, clean-clone runs of this work took 56.9 (3705e0e), 52.0 (8f3bf9b), 60.4 (d3aa65d) and 61.3 processor-minutes (f229b97), about 20 minutes of wall time each. The cmstep window, cheaper loop and startup runs, a netlist without the dummies that have every terminal on one net, and faster table joins made the difference. The same stage varies by up to a quarter from run to run with the load on the machine (sizing took 382 to 509 s), so the whole run sits at the 60 processor-minutes that the plan leaves to the schematic stages and is not yet safely under it.
    * - DR17
      - The CS fault patched the schematic only, and the width faults reach the layout only if their build redraws it.
      - high

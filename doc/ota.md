@@ -46,7 +46,7 @@ The first-stage bound follows from the headroom that the sizing code reports at 
 
 ## Rows on the schematic
 
-signoff holds the schematic item of each sample row on 40 fixed-seed samples at tt, and the startup row, which has no samples, at the seven corners. `signoff run signoff/ota.toml` in the clean-clone CI run at commit 3705e0e met every row on the schematic. It ended in SIGNOFF OPEN because the layout items wait for the op-amp layout.
+signoff holds the schematic item of each sample row on 40 fixed-seed samples at tt, and the startup row, which has no samples, at the seven corners. `signoff run signoff/ota.toml` in the clean-clone CI run at commit f229b97 met every row on the schematic, with the same figures as at 3705e0e except startup, which now takes 1 ns steps. It ended in SIGNOFF OPEN because the layout items wait for the op-amp layout.
 
 | Row | Worst | Range | Limit |
 |---|---|---|---|
@@ -57,7 +57,7 @@ signoff holds the schematic item of each sample row on 40 fixed-seed samples at 
 | offset | 4.22 mV, 3 sigma about the mean | -4.22 to +3.70 mV | within +/- 6 mV |
 | supply_current | 2.08 mA | 1.77 to 2.08 mA | at most 3 mA |
 | cm_stability | 8.41 % | 7.83 to 8.41 % | at most 15 % |
-| startup (seven corners) | 5.07 mV at ss_fastrc | -3.56 to +5.07 mV | within +/- 10 mV |
+| startup (seven corners) | 5.07 mV at ss_fastrc | -3.55 to +5.07 mV | within +/- 10 mV |
 | psrr (stretch) | 88.5 dB | 88.5 to 130.6 dB | at least 50 dB |
 | cmrr (stretch) | 78.5 dB | 78.5 to 103.7 dB | at least 50 dB |
 | op_output_difference (own) | -2.50 mV | -2.50 to +2.50 mV | within +/- 10 mV |
@@ -165,7 +165,7 @@ Before the RS change below, the same check on the netlist of 8d11142 (RS in 1 um
 `benches/cmstep.sp` steps VOCM by 10 mV at 10 ns with a 100 ps edge, in the integrate and the reset configuration. The sources stay at 0.65 V, so only the common-mode loop sees the step. The initial value is the mean of the output common mode over the 10 ns before the step and the final value the mean over 150 to 250 ns after it. overshoot_pct is the largest excursion past the final value in the sense of the step over the step, the worse of the two configurations. step_mv is the step seen at the output, and settle_ns the time until the common mode stays within 1 % of it.
 
 - The window follows the settling. The good design settles to 1 % in 76 to 105 ns at the seven corners (cm_settling in `make corners`). In a scratch run at tt its final value moved by under 0.1 % of the step out to 1.5 us. One run takes about 16 s against about 140 s for the old current step of 1.5 us.
-- In scratch runs at tt, 0.5 ns steps read the overshoot within 0.05 points of 0.1 ns steps, and a largest step of 2 ns read 0.5 points high.
+- In scratch runs at tt, 0.5 ns steps read the overshoot within 0.05 points of 0.1 ns steps, and a largest step of 2 ns read 0.5 points high. A largest step of 1 ns made ngspice crawl for minutes on the ideal stand-ins of the tests, so both configurations keep 0.5 ns.
 - A current step into the outputs, the old bench, read 0 % with CS and without it, because the load capacitance shapes that response before the loop acts (DR12).
 - `tests/cmstep.test` reads ideal second-order loops of 30 to 80 deg within 0.03 points of the hand overshoot (the test allows 1 point), a falling step with the same overshoot and a step of -10 mV, and a loop that never settles as 250 ns.
 
@@ -199,17 +199,17 @@ The narrow strips help the design without CS as well, because its loop had mainl
 
 ### Start-up
 
-The start-up bench ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD, and reads the output common mode against VOCM at the end of the last integrate and reset phases. Steps of 0.5 ns read the figure within 1 uV of the 20 ps steps used before at tt, in a quarter of the time (a scratch run of both at tt).
+The start-up bench ramps VDD from 0 in 1 us with the clock running, with no node preset and IBIAS fed through 43 kOhm from VDD, and reads the output common mode against VOCM at the end of the last integrate and reset phases. Steps of 1 ns read the figure within 12 uV of the 20 ps steps used before at tt, in about a fifth of the time (a scratch run of both at tt), and within 11 uV of 0.5 ns steps at every corner.
 
-| Corner | Old network (CI run at 8d11142) | Shared network (CI run at 3705e0e) |
+| Corner | Old network (CI run at 8d11142) | Shared network (CI run at f229b97) |
 |---|---|---|
-| tt | 1.04 mV | 1.08 mV |
+| tt | 1.04 mV | 1.07 mV |
 | ss_slowrc | 4.88 mV | 4.90 mV |
-| ff_fastrc | -3.57 mV | -3.54 mV |
+| ff_fastrc | -3.57 mV | -3.53 mV |
 | ss_fastrc | 5.05 mV | 5.07 mV |
-| ff_slowrc | -3.59 mV | -3.56 mV |
+| ff_slowrc | -3.59 mV | -3.55 mV |
 | sf_highr_lowc | 0.34 mV | 0.37 mV |
-| fs_lowr_highc | 1.74 mV | 1.76 mV |
+| fs_lowr_highc | 1.74 mV | 1.75 mV |
 
 The error is the output CMFB's systematic error at each corner, and the outputs are within 10 mV of VOCM from 1.02 to 1.14 us at every corner.
 
