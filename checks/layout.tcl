@@ -15,17 +15,14 @@ Exit status 0 on pass, 1 on a failed check or unreadable input, 2 on a usage err
 
 set gateLayers {nmos nmos nfet nmos hvnmos nmos pmos pmos pfet pmos hvpmos pmos
     ppolyres res mimcap cap mimcapcontact cap} ;# layer, polarity
-set unitModels {rppd res cap_cmim cap} ;# two-terminal models that are checked
 set tapLayers {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}}
 set diffusionLayers {mos {ndiff ndiffc pdiff pdiffc hvndiff hvndiffc hvpdiff hvpdiffc} res {poly polycont}}
 set limit 1 ;# one 5 nm grid step in internal units
 set micron 200 ;# internal units per um
 
-# FAILURE
+source [file join [file dirname [file normalize [info script]]] layout_read.tcl]
 
-proc bad {message} {
-    return -code error -errorcode {LAYOUT INPUT} $message
-}
+# FAILURE
 
 proc finish {code reason} {
     if {$code == 0} {
@@ -36,7 +33,12 @@ proc finish {code reason} {
     exit $code
 }
 
-# EXACT FRACTIONS
+# POSITIONS
+
+# Gate centres are held as whole numbers of a fraction of the 5 nm grid, set
+# once for the cell so that every centre is exact, and centroids are compared
+# by cross-multiplying sums and counts.
+set steps 1 ;# position units per grid step
 
 proc gcd {a b} {
     set a [expr {abs($a)}]
@@ -47,459 +49,16 @@ proc gcd {a b} {
     return $a
 }
 
-proc fraction {num den} {
-    if {$den < 0} {
-        set num [expr {-$num}]
-        set den [expr {-$den}]
-    }
-    set g [gcd $num $den]
-    if {$g > 1} {
-        set num [expr {$num / $g}]
-        set den [expr {$den / $g}]
-    }
-    list $num $den
-}
-
-proc fraction_add {a b} {
-    lassign $a an ad
-    lassign $b bn bd
-    fraction [expr {$an * $bd + $bn * $ad}] [expr {$ad * $bd}]
-}
-
-proc fraction_difference {a b} {
-    lassign $a an ad
-    lassign $b bn bd
-    fraction [expr {abs($an * $bd - $bn * $ad)}] [expr {$ad * $bd}]
-}
-
-proc fraction_compare {a b} {
-    lassign $a an ad
-    lassign $b bn bd
-    set d [expr {$an * $bd - $bn * $ad}]
-    expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}
-}
-
-proc fraction_value {a} {
-    lassign $a num den
-    expr {double($num) / $den}
-}
-
 proc plural {count word} {
     expr {$count == 1 ? "1 $word" : "$count ${word}s"}
 }
 
-proc um {a} {
-    format %.5f [expr {[fraction_value $a] / $::micron}]
+proc um {value {count 1}} {
+    format %.5f [expr {double($value) / ($count * $::steps * $::micron)}]
 }
 
-proc nm {a} {
-    format %.3f [expr {[fraction_value $a] * 1000.0 / $::micron}]
-}
-
-# FILE TEXT
-
-proc read_lines {path kind} {
-    if {$path eq ""} {
-        bad "no $kind file given"
-    }
-    if {![file isfile $path]} {
-        bad "$kind file $path not found"
-    }
-    if {[catch {open $path r} f]} {
-        bad "$kind file $path cannot be opened"
-    }
-    set text [read $f]
-    close $f
-    if {$text eq ""} {
-        bad "$kind file $path is empty"
-    }
-
-    # Magic ends every line with a newline, so a missing one means the write was cut short
-    if {[string index $text end] ne "\n"} {
-        bad "$kind file $path is truncated, last line has no newline"
-    }
-    split [string range $text 0 end-1] "\n"
-}
-
-# MAG READER
-
-proc is_integer {args} {
-    foreach value $args {
-        if {![string is entier -strict $value]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-proc read_mag {path} {
-    set lines [read_lines $path .mag]
-    set where "$path line"
-    if {[lindex $lines 0] ne "magic"} {
-        bad "$where 1 is not 'magic', not a Magic cell"
-    }
-
-    set layers [dict create]
-    set properties [dict create]
-    set section ""
-    set header [dict create]
-    set ended 0
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {$ended} {
-            bad "$where $number follows << end >>"
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> name]} {
-            set section $name
-            if {$name eq "end"} {
-                set ended 1
-            }
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        if {$keyword eq "use"} {
-            bad "$path holds subcell [lindex $words 1], flatten the cell first"
-        }
-
-        if {$section eq ""} {
-            if {$keyword ni {tech magscale timestamp} || [llength $words] < 2} {
-                bad "$where $number not understood: $line"
-            }
-            if {[dict exists $header $keyword]} {
-                bad "$where $number repeats the $keyword line"
-            }
-            dict set header $keyword [lrange $words 1 end]
-            continue
-        }
-
-        switch -- $section {
-            labels {
-                switch -- $keyword {
-                    rlabel - flabel {
-                        if {[llength $words] < 8} {
-                            bad "$where $number is a short label line: $line"
-                        }
-                    }
-                    port {
-                        if {[llength $words] < 2 || ![is_integer [lindex $words 1]]} {
-                            bad "$where $number is a bad port line: $line"
-                        }
-                    }
-                    default {
-                        bad "$where $number not understood in labels: $line"
-                    }
-                }
-            }
-            properties {
-                if {$keyword ne "string" || [llength $words] < 2} {
-                    bad "$where $number not understood in properties: $line"
-                }
-                dict set properties [lindex $words 1] [lrange $words 2 end]
-            }
-            default {
-                if {$keyword ne "rect" || [llength $words] != 5 || ![is_integer {*}[lrange $words 1 4]]} {
-                    bad "$where $number is not a rect line: $line"
-                }
-                lassign $words - x1 y1 x2 y2
-                if {$x1 >= $x2 || $y1 >= $y2} {
-                    bad "$where $number has an empty or inverted rect: $line"
-                }
-                dict lappend layers $section [list $x1 $y1 $x2 $y2]
-            }
-        }
-    }
-
-    if {!$ended} {
-        bad "$path has no << end >> line, the file is truncated"
-    }
-    if {![dict exists $header tech] || [dict get $header tech] ne "ihp-sg13g2"} {
-        bad "$path is not an ihp-sg13g2 cell"
-    }
-    if {![dict exists $header timestamp] || ![is_integer [dict get $header timestamp]]} {
-        bad "$path has no timestamp line"
-    }
-    set stamp [dict get $header timestamp]
-
-    # Magic drops the magscale line when every coordinate is even, and then
-    # writes lambda (10 nm), so those are doubled to the 5 nm of the .ext
-    if {![dict exists $header magscale]} {
-        set scaled {}
-        dict for {layer rects} $layers {
-            set doubled {}
-            foreach rect $rects {
-                lappend doubled [lmap value $rect {expr {2 * $value}}]
-            }
-            dict set scaled $layer $doubled
-        }
-        return [dict create layers $scaled timestamp $stamp properties $properties]
-    }
-    if {[dict get $header magscale] ne "1 2"} {
-        bad "$path has 'magscale [dict get $header magscale]', only 1 2 (5 nm) or none (10 nm) is read"
-    }
-    dict create layers $layers timestamp $stamp properties $properties
-}
-
-proc bounding_box {layers} {
-    set box {}
-    dict for {layer rects} $layers {
-        if {$layer eq "checkpaint"} {
-            continue
-        }
-        foreach rect $rects {
-            if {$box eq {}} {
-                set box $rect
-                continue
-            }
-            lassign $box bx1 by1 bx2 by2
-            lassign $rect x1 y1 x2 y2
-            set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] \
-                [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
-        }
-    }
-    return $box
-}
-
-# EXT READER
-
-proc net_name {token where} {
-    if {![regexp {^"([^"]*)"$} $token -> name] || $name eq ""} {
-        bad "$where has a bad net name $token"
-    }
-    return $name
-}
-
-proc read_ext {path} {
-    set lines [read_lines $path .ext]
-    set header [dict create]
-    set declared [dict create]
-    set aliases {}
-    set devices {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set where "$path line $number"
-        set words [regexp -all -inline {\S+} $line]
-        foreach word $words {
-            if {[string first \" $word] >= 0 && ![regexp {^"[^"]*"$} $word]} {
-                bad "$where has a broken quoted name: $line"
-            }
-        }
-        set count [llength $words]
-        set keyword [lindex $words 0]
-        switch -- $keyword {
-            timestamp - version - tech - style - scale {
-                if {$count < 2 || [dict exists $header $keyword]} {
-                    bad "$where is a bad or repeated $keyword line"
-                }
-                dict set header $keyword [lrange $words 1 end]
-            }
-            resistclasses - parameters {
-                if {$count < 2} {
-                    bad "$where is a short $keyword line"
-                }
-            }
-            port {
-                if {$count != 8 || ![is_integer {*}[lrange $words 2 6]]} {
-                    bad "$where is a bad port line"
-                }
-                dict set declared [net_name [lindex $words 1] $where] 1
-            }
-            node - substrate {
-                if {$count < 7 || ![string is double -strict [lindex $words 2]]
-                        || ![string is double -strict [lindex $words 3]]
-                        || ![is_integer [lindex $words 4] [lindex $words 5]]
-                        || ![is_integer {*}[lrange $words 7 end]]} {
-                    bad "$where is a bad $keyword line"
-                }
-                dict set declared [net_name [lindex $words 1] $where] 1
-            }
-            cap - resist {
-                if {$count != 4 || ![string is double -strict [lindex $words 3]]} {
-                    bad "$where is a bad $keyword line"
-                }
-                net_name [lindex $words 1] $where
-                net_name [lindex $words 2] $where
-            }
-            merge - equiv {
-                if {$count < 3} {
-                    bad "$where is a short $keyword line"
-                }
-                lappend aliases [list [net_name [lindex $words 1] $where] [net_name [lindex $words 2] $where]]
-            }
-            attr {
-                if {$count < 8} {
-                    bad "$where is a short attr line"
-                }
-            }
-            killnode {
-                if {$count != 2} {
-                    bad "$where is a bad killnode line"
-                }
-            }
-            device {
-                lappend devices [read_device $words $where]
-            }
-            use {
-                bad "$path holds subcell [lindex $words 1], extract the flattened cell"
-            }
-            default {
-                bad "$where not understood: $line"
-            }
-        }
-    }
-
-    foreach keyword {timestamp version tech style scale} {
-        if {![dict exists $header $keyword]} {
-            bad "$path has no $keyword line"
-        }
-    }
-    if {[dict get $header tech] ne "ihp-sg13g2"} {
-        bad "$path is not an ihp-sg13g2 extraction"
-    }
-    if {[dict get $header scale] ne "1000 1 0.5"} {
-        bad "$path has scale [dict get $header scale], need 1000 1 0.5 (5 nm units)"
-    }
-
-    # Nets
-    set parent [dict create]
-    foreach name [dict keys $declared] {
-        dict set parent $name $name
-    }
-    foreach pair $aliases {
-        foreach name $pair {
-            if {![dict exists $parent $name]} {
-                dict set parent $name $name
-            }
-        }
-        lassign $pair a b
-        set ra [net_root parent $a]
-        set rb [net_root parent $b]
-        if {$ra ne $rb} {
-            dict set parent $rb $ra
-        }
-    }
-    foreach device $devices {
-        foreach role {substrate gate one two} {
-            set name [dict get $device $role]
-            if {$name eq ""} {
-                continue
-            }
-            if {![dict exists $parent $name]} {
-                bad "$path device at [dict get $device x] [dict get $device y] names net $name that no node line declares"
-            }
-        }
-    }
-    set nets [dict create]
-    foreach name [dict keys $parent] {
-        dict set nets $name [net_root parent $name]
-    }
-    if {![is_integer [dict get $header timestamp]]} {
-        bad "$path has a bad timestamp line"
-    }
-    dict create devices $devices nets $nets timestamp [dict get $header timestamp]
-}
-
-proc net_root {parentVar name} {
-    upvar 1 $parentVar parent
-    while {[dict get $parent $name] ne $name} {
-        set name [dict get $parent $name]
-    }
-    return $name
-}
-
-proc read_device {words where} {
-    set class [lindex $words 1]
-    set model [lindex $words 2]
-    switch -- $class {
-        msubckt {
-            set kind mos
-            set count 10
-        }
-        rsubckt - csubckt {
-            if {![dict exists $::unitModels $model]} {
-                bad "$where is an $class device $model, only [join [dict keys $::unitModels] { and }] are checked"
-            }
-            set kind [dict get $::unitModels $model]
-            set count [expr {$class eq "rsubckt" ? 10 : 7}]
-        }
-        default {
-            bad "$where is a device of class $class, only msubckt, rsubckt and csubckt devices are checked"
-        }
-    }
-    if {![is_integer {*}[lrange $words 3 6]]} {
-        bad "$where has a bad device position"
-    }
-    lassign [lrange $words 3 6] x1 y1 x2 y2
-
-    set parameters [dict create]
-    set index 7
-    while {$index < [llength $words] && [regexp {^([A-Za-z_]\w*)=(.*)$} [lindex $words $index] -> key value]} {
-        dict set parameters $key $value
-        incr index
-    }
-    set terminals [lrange $words $index end]
-    if {[llength $terminals] != $count} {
-        set noun [dict get {mos MOS res resistor cap capacitor} $kind]
-        bad "$where has [llength $words] fields, a $noun device line needs [expr {$index + $count}]"
-    }
-    foreach key {l w} {
-        if {![dict exists $parameters $key] || ![is_integer [dict get $parameters $key]]} {
-            bad "$where has no whole-number $key"
-        }
-    }
-    foreach key {nf m} {
-        if {![dict exists $parameters $key]} {
-            dict set parameters $key 1
-        } elseif {![is_integer [dict get $parameters $key]] || [dict get $parameters $key] < 1} {
-            bad "$where has a bad $key"
-        }
-    }
-
-    # A capacitor has no gate, and Magic gives its substrate as None
-    if {$class eq "csubckt"} {
-        lassign $terminals substrate one length1 attributes1 two length2 attributes2
-        set gate ""
-        set lengths [list $length1 $length2]
-        set attributeList [list $attributes1 $attributes2]
-    } else {
-        lassign $terminals substrate gate glength gattributes one length1 attributes1 two length2 attributes2
-        set gate [net_name $gate $where]
-        set lengths [list $glength $length1 $length2]
-        set attributeList [list $gattributes $attributes1 $attributes2]
-    }
-    if {![is_integer {*}$lengths]} {
-        bad "$where has a bad terminal length"
-    }
-    foreach attributes $attributeList {
-        terminal_attributes $attributes $where
-    }
-    if {$class eq "csubckt" && $substrate eq "\"None\""} {
-        set substrate ""
-    } else {
-        set substrate [net_name $substrate $where]
-    }
-    dict create kind $kind model $model x $x1 y $y1 x2 $x2 y2 $y2 \
-        l [dict get $parameters l] w [dict get $parameters w] \
-        nf [dict get $parameters nf] m [dict get $parameters m] \
-        substrate $substrate gate $gate \
-        one [net_name $one $where] two [net_name $two $where]
-}
-
-# A terminal ends in 0 or in area,perimeter of its diffusion. A perimeter under
-# 2 sqrt(area) fits no shape, even one that Magic shares among devices, so it
-# marks a value cut short with the rest of the file.
-proc terminal_attributes {text where} {
-    if {$text eq "0"} {
-        return
-    }
-    if {![regexp {^(\d+),(\d+)$} $text -> area perimeter]} {
-        bad "$where has a bad terminal area and perimeter '$text'"
-    }
-    if {$perimeter * $perimeter < 4 * $area} {
-        bad "$where has a perimeter of $perimeter for an area of $area, the line is cut short"
-    }
+proc nm {value {count 1}} {
+    format %.3f [expr {double($value) * 1000.0 / ($count * $::steps * $::micron)}]
 }
 
 # GATE REGIONS
@@ -556,7 +115,21 @@ proc gate_regions {layers} {
             lappend regions [region $polarity $group]
         }
     }
-    return $regions
+
+    # Centres in the finest step that holds every one whole
+    set ::steps 1
+    foreach region $regions {
+        set twice [expr {2 * [dict get $region area]}]
+        foreach key {sumX sumY} {
+            set den [expr {$twice / [gcd [dict get $region $key] $twice]}]
+            set ::steps [expr {$::steps * $den / [gcd $::steps $den]}]
+        }
+    }
+    lmap region $regions {
+        set twice [expr {2 * [dict get $region area]}]
+        dict set region x [expr {[dict get $region sumX] * $::steps / $twice}]
+        dict set region y [expr {[dict get $region sumY] * $::steps / $twice}]
+    }
 }
 
 proc rect_root {parent i} {
@@ -578,7 +151,7 @@ proc region {polarity rects} {
         incr sumY [expr {$a * ($y1 + $y2)}]
     }
     dict create polarity $polarity rects $rects area $area box [bounding_box [dict create gate $rects]] \
-        x [fraction $sumX [expr {2 * $area}]] y [fraction $sumY [expr {2 * $area}]]
+        sumX $sumX sumY $sumY
 }
 
 # DEVICES ON GATES
@@ -619,7 +192,7 @@ proc place_devices {regions devices diffusion} {
             }
             incr index
         }
-        set label "$model at ([um [list $x1 1]], [um [list $y1 1]]) um"
+        set label "$model at ([um [expr {$x1 * $::steps}]], [um [expr {$y1 * $::steps}]]) um"
         if {$found < 0} {
             bad "device $label lies on no [expr {$polarity eq {} ? {gate} : $polarity}] region of the .mag"
         }
@@ -638,7 +211,7 @@ proc place_devices {regions devices diffusion} {
         set count [llength $labels]
         if {$count != 1} {
             lassign [lindex [dict get $region rects] 0] x y
-            bad "[dict get $region polarity] gate region at ([um [list $x 1]], [um [list $y 1]]) um holds $count devices in the .ext"
+            bad "[dict get $region polarity] gate region at ([um [expr {$x * $::steps}]], [um [expr {$y * $::steps}]]) um holds $count devices in the .ext"
         }
     }
     return $placed
@@ -707,7 +280,7 @@ proc unit_size {device} {
 
 proc size_text {size} {
     lassign $size model w l nf m
-    set text "$model W [um [list $w 1]] L [um [list $l 1]] um"
+    set text "$model W [um [expr {$w * $::steps}]] L [um [expr {$l * $::steps}]] um"
     if {$nf != 1} {
         append text " nf $nf"
     }
@@ -817,7 +390,7 @@ proc check_centroid {group devices nets} {
 
     # Units of each member
     set problems {}
-    set sums [lrepeat $count {{0 1} {0 1}}]
+    set sums [lrepeat $count {0 0}]
     set units [lrepeat $count 0]
     set sizes [lrepeat $count {}]
     foreach device $devices {
@@ -831,7 +404,7 @@ proc check_centroid {group devices nets} {
         }
         foreach index $hits {
             lassign [lindex $sums $index] sumX sumY
-            lset sums $index [list [fraction_add $sumX [dict get $device cx]] [fraction_add $sumY [dict get $device cy]]]
+            lset sums $index [list [expr {$sumX + [dict get $device cx]}] [expr {$sumY + [dict get $device cy]}]]
             lset units $index [expr {[lindex $units $index] + 1}]
             set size [unit_size $device]
             if {$size ni [lindex $sizes $index]} {
@@ -847,18 +420,17 @@ proc check_centroid {group devices nets} {
             return [list "centroid $group: $member has no unit device on it, FAIL" "centroid $group, $member has no unit"]
         }
         lassign $sum sumX sumY
-        set mean [list [fraction [lindex $sumX 0] [expr {[lindex $sumX 1] * $number}]] \
-            [fraction [lindex $sumY 0] [expr {[lindex $sumY 1] * $number}]]]
-        lappend means $mean
-        lappend figures "$member ([um [lindex $mean 0]], [um [lindex $mean 1]]) um [plural $number unit]"
+        lappend figures "$member ([um $sumX $number], [um $sumY $number]) um [plural $number unit]"
     }
 
     # Units in the stated ratio, equal where none is stated, and of one size
-    set share {}
+    set inRatio 1
     foreach number $units ratio $ratios {
-        lappend share [fraction $number $ratio]
+        if {$number * [lindex $ratios 0] != [lindex $units 0] * $ratio} {
+            set inRatio 0
+        }
     }
-    if {[llength [lsort -unique $share]] > 1} {
+    if {!$inRatio} {
         set counts [lmap member $group number $units {string cat "$member " [plural $number unit]}]
         if {[llength [lsort -unique $ratios]] > 1} {
             lappend problems "units not in the ratio [join $ratios :], [join $counts {, }]"
@@ -873,29 +445,33 @@ proc check_centroid {group devices nets} {
         lappend problems "unit sizes differ, [join $texts {, }]"
     }
 
-    # Worst pair by the larger of its x and y differences, first pair on a tie
-    set limit [list $::limit 1]
+    # Worst pair by the larger of its x and y differences, first pair on a tie.
+    # A pair's differences are held times the product of its unit counts.
+    set limit [expr {$::limit * $::steps}]
     set worst {}
-    set worstSize {-1 1}
     set off 0
     for {set i 0} {$i < $count} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set dx [fraction_difference [lindex $means $i 0] [lindex $means $j 0]]
-            set dy [fraction_difference [lindex $means $i 1] [lindex $means $j 1]]
-            if {[fraction_compare $dx $limit] > 0 || [fraction_compare $dy $limit] > 0} {
+            lassign [lindex $sums $i] xi yi
+            lassign [lindex $sums $j] xj yj
+            set ni [lindex $units $i]
+            set nj [lindex $units $j]
+            set scale [expr {$ni * $nj}]
+            set dx [expr {abs($xi * $nj - $xj * $ni)}]
+            set dy [expr {abs($yi * $nj - $yj * $ni)}]
+            if {$dx > $limit * $scale || $dy > $limit * $scale} {
                 set off 1
             }
-            set size [expr {[fraction_compare $dx $dy] >= 0 ? $dx : $dy}]
-            if {[fraction_compare $size $worstSize] > 0} {
-                set worstSize $size
-                set worst [list [lindex $group $i] [lindex $group $j] $dx $dy]
+            set size [expr {max($dx, $dy)}]
+            if {$worst eq {} || $size * [lindex $worst end] > [lindex $worst 2] * $scale} {
+                set worst [list [lindex $group $i] [lindex $group $j] $size $dx $dy $scale]
             }
         }
     }
-    lassign $worst a b dx dy
-    set line "centroid $group: [join $figures {, }], worst $a-$b dx [nm $dx] nm dy [nm $dy] nm, limit 5 nm"
+    lassign $worst a b - dx dy scale
+    set line "centroid $group: [join $figures {, }], worst $a-$b dx [nm $dx $scale] nm dy [nm $dy $scale] nm, limit 5 nm"
     if {$off} {
-        lappend problems "off by dx [nm $dx] nm dy [nm $dy] nm ($a-$b)"
+        lappend problems "off by dx [nm $dx $scale] nm dy [nm $dy $scale] nm ($a-$b)"
     }
     if {$problems eq {}} {
         return [list "$line, pass" ""]
@@ -911,22 +487,18 @@ proc check_centroid {group devices nets} {
 
 proc sort_by {key devices} {
     lsort -command [list apply {{key a b} {
-        fraction_compare [dict get $a $key] [dict get $b $key]
+        set d [expr {[dict get $a $key] - [dict get $b $key]}]
+        expr {$d < 0 ? -1 : ($d > 0 ? 1 : 0)}
     }} $key] $devices
-}
-
-proc fraction_scale {a factor} {
-    lassign $a num den
-    fraction [expr {$num * $factor}] $den
 }
 
 # Spacings of neighbours sorted along a line, and the smallest of them
 proc spacings {line} {
     set spacings {}
     foreach a [lrange $line 0 end-1] b [lrange $line 1 end] {
-        lappend spacings [fraction_difference [dict get $b along] [dict get $a along]]
+        lappend spacings [expr {[dict get $b along] - [dict get $a along]}]
     }
-    list $spacings [lindex [lsort -command fraction_compare $spacings] 0]
+    list $spacings [lindex [lsort -integer $spacings] 0]
 }
 
 # Runs of units along one line, a new run wherever a spacing exceeds twice
@@ -937,11 +509,11 @@ proc runs {line} {
     if {$spacings eq {}} {
         return [list $line]
     }
-    set split [fraction_scale $smallest 2]
+    set split [expr {2 * $smallest}]
     set runs {}
     set run [list [lindex $line 0]]
     foreach device [lrange $line 1 end] spacing $spacings {
-        if {[fraction_compare $spacing $split] > 0} {
+        if {$spacing > $split} {
             lappend runs $run
             set run {}
         }
@@ -957,7 +529,7 @@ proc lines {devices} {
     set start {}
     foreach device [sort_by cross $devices] {
         set cross [dict get $device cross]
-        if {$line ne {} && [fraction_compare [fraction_difference $cross $start] [list $::limit 1]] > 0} {
+        if {$line ne {} && $cross - $start > $::limit * $::steps} {
             lappend lines $line
             set line {}
         }
@@ -971,21 +543,19 @@ proc lines {devices} {
 
 # Nearest device of another size beyond a row end, within two pitches
 proc beyond {devices end sign pitch} {
-    set reach [fraction_scale $pitch 2]
+    set reach [expr {2 * $pitch}]
     set nearest {}
     foreach device $devices {
         if {[dict get $device axis] ne [dict get $end axis]
                 || [unit_size $device] eq [unit_size $end]
-                || [fraction_compare [fraction_difference [dict get $device cross] [dict get $end cross]] [list $::limit 1]] > 0} {
+                || abs([dict get $device cross] - [dict get $end cross]) > $::limit * $::steps} {
             continue
         }
-        lassign [dict get $device along] dn dd
-        lassign [dict get $end along] en ed
-        set distance [fraction [expr {$sign * ($dn * $ed - $en * $dd)}] [expr {$dd * $ed}]]
-        if {[lindex $distance 0] <= 0 || [fraction_compare $distance $reach] > 0} {
+        set distance [expr {$sign * ([dict get $device along] - [dict get $end along])}]
+        if {$distance <= 0 || $distance > $reach} {
             continue
         }
-        if {$nearest eq {} || [fraction_compare $distance [lindex $nearest 0]] < 0} {
+        if {$nearest eq {} || $distance < [lindex $nearest 0]} {
             set nearest [list $distance $device]
         }
     }
@@ -1052,7 +622,7 @@ proc check_dummies {devices nets members} {
         # One pitch throughout
         lassign [spacings $row] spacings pitch
         foreach a [lrange $row 0 end-1] spacing $spacings {
-            if {[fraction_compare [fraction_difference $spacing $pitch] [list $::limit 1]] > 0} {
+            if {abs($spacing - $pitch) > $::limit * $::steps} {
                 lappend problems "$name has a spacing of [um $spacing] um after $coordinate [um [dict get $a along]] um, pitch [um $pitch] um"
                 break
             }
