@@ -6,27 +6,27 @@ PRIMITIVE_SOURCES = $(wildcard layout/primitives/*.tcl)
 CONFIGS = primitives ota
 
 # Own layout checks of each cell
-CHECK_pair   = -centroid "DA DB" -dummies -ring p
-CHECK_pair_p1 = -centroid "DA DB" -dummies -ring n
+CHECK_pair   = -centroid "DA@GA DB@GB" -dummies -ring p
+CHECK_pair_p1 = -centroid "DA@GA DB@GB" -dummies -ring n
 CHECK_ring_p = -ring p
 CHECK_ring_n = -ring n
-CHECK_tail_mirror = -centroid "G:1 DA:22" -order "R:G A:DA" -dummies -ring p
-CHECK_mirror_p1 = -centroid "G:2 DA:4 DB:4" -order "R:G A:DA B:DB" -dummies -ring n
+CHECK_tail_mirror = -centroid "G:1@G DA:22@G" -order "R:G A:DA" -dummies -ring p
+CHECK_mirror_p1 = -centroid "G:2@G DA:4@G DB:4@G" -order "R:G A:DA B:DB" -dummies -ring n
 CHECK_rin    = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
 CHECK_cint   = -centroid "TA TB" -centroid "BA BB" -order "A:TA B:TB" -dummies -ring p
 CHECK_reset_switch = -dummies -ring p -ring n
-CHECK_pair_n1 = -centroid "DA DB" -dummies -ring p
+CHECK_pair_n1 = -centroid "DA@GA DB@GB" -dummies -ring p
 CHECKED_CELLS = pair pair_p1 pair_n1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
 # Op-amp cells. Odd unit counts and single units have no common centroid,
 # so those cells are held to their dummies and ring only.
-CHECK_ota_m2 = -centroid "DA DB" -dummies -ring p
-CHECK_ota_m3 = -centroid "G:1 DA:5 DB:5" -order "R:G A:DA B:DB" -dummies -ring n
-CHECK_ota_m4 = -centroid "DA DB" -dummies -ring n
+CHECK_ota_m2 = -centroid "DA@G DB@G" -dummies -ring p
+CHECK_ota_m3 = -centroid "G:1@G DA:5@G DB:5@G" -order "R:G A:DA B:DB" -dummies -ring n
+CHECK_ota_m4 = -centroid "DA@GA DB@GB" -dummies -ring n
 CHECK_ota_m5 = -dummies -ring p
 CHECK_ota_m5c = -dummies -ring p
-CHECK_ota_bias = -centroid "G:1 DA:22 DB:1 DC:1 DE:2 DF:2 DH:2" -order "R:G A:DA B:DB C:DC E:DE F:DF H:DH" -dummies -ring p
-CHECK_ota_biasp = -centroid "G DA" -order "R:G A:DA" -dummies -ring n
+CHECK_ota_bias = -centroid "G:1@G DA:22@G DB:1@G DC:1@G DE:2@G DF:2@G DH:2@G" -order "R:G A:DA B:DB C:DC E:DE F:DF H:DH" -dummies -ring p
+CHECK_ota_biasp = -centroid "G@G DA@G" -order "R:G A:DA" -dummies -ring n
 CHECK_ota_mb2 = -ring p
 CHECK_ota_mr4 = -dummies -ring n
 CHECK_ota_mc = -dummies -ring p

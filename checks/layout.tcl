@@ -5,10 +5,15 @@ set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid
   -ext FILE             Magic extraction of the same flattened cell, scale 1000 1 0.5
   -centroid {NET ...}   matched group, repeatable. A MOS unit has its drain or source on NET, a cap_cmim
                         unit a plate, an rppd unit is any resistor joined to NET through resistors.
-                        NET:COUNT gives every member a unit-count ratio (a mirror), else counts are equal
+                        NET:COUNT gives every member a unit-count ratio (a mirror), else counts are equal.
+                        NET@GATE names the gate of every MOS unit of the member, else the units of a
+                        member (of every member, with counts) share the gate that most of them have
   -order {L:NET ...}    the cell's property pattern (letters L, D for a dummy, / between rows from the
                         bottom) against the order of the units in the layout
-  -dummies              every row ends in an off dummy of the row's size, one pitch from its last unit
+  -dummies              every row ends in an off dummy of the row's size, one pitch from its last unit.
+                        A cap_cmim array fills its grid with dummies all round. A MOS dummy has its
+                        terminals on its bulk or on nets that no active device reaches, an rppd dummy
+                        both ends on its ring net
   -ring p|n             the p (psubdiff) tap ring encloses every NMOS and every rppd and cap_cmim, the
                         n (nsubdiff) ring every PMOS, repeatable
 Exit status 0 on pass, 1 on a failed check or unreadable input, 2 on a usage error.}
@@ -351,13 +356,67 @@ proc member_hits {device roots chainRoots chain nets} {
     return $hits
 }
 
+# Every MOS unit of a member on the member's gate: the stated net, else the
+# gate that most units of the member share, of the whole group for a mirror
+proc check_gates {group gates gated counted nets} {
+    set problems {}
+    set pool {}
+    foreach units $gated {
+        lappend pool {*}$units
+    }
+    foreach member $group gate $gates units $gated {
+        if {$gate ne ""} {
+            if {![dict exists $nets $gate]} {
+                lappend problems "gate $gate of $member is no net of the cell"
+                continue
+            }
+            set expected [dict get $nets $gate]
+        } else {
+            set tally [dict create]
+            foreach device [expr {$counted ? $pool : $units}] {
+                dict incr tally [dict get $nets [dict get $device gate]]
+            }
+            if {[dict size $tally] == 0} {
+                continue
+            }
+            set ranked [lsort -integer -decreasing -stride 2 -index 1 $tally]
+            lassign $ranked expected most - next
+            if {$next eq $most} {
+                lappend problems "no gate is named for $member and its units are gated by\
+                    [join [dict keys $tally] { and }] in equal numbers"
+                continue
+            }
+        }
+        foreach device $units {
+            set net [dict get $device gate]
+            if {[dict get $nets $net] ne $expected} {
+                lappend problems "unit at [device_place $device] on $member has its gate on $net\
+                    (diffusions [dict get $device one], [dict get $device two]), not on $expected"
+            }
+        }
+    }
+    return $problems
+}
+
+# Net, count and gate of a member written NET:COUNT@GATE, the last two optional
+proc member_parts {member} {
+    regexp {^([^:@]+)(?::([0-9]+))?(?:@([^:@]+))?$} $member -> name count gate
+    list $name $count $gate
+}
+
 proc check_centroid {group devices nets} {
     set names {}
     set ratios {}
+    set gates {}
+    set counted 0
     foreach member $group {
-        lassign [split $member :] name ratio
+        lassign [member_parts $member] name ratio gate
         lappend names $name
         lappend ratios [expr {$ratio eq "" ? 1 : $ratio}]
+        lappend gates $gate
+        if {$ratio ne ""} {
+            set counted 1
+        }
     }
     set chain [chains $devices $nets]
     set roots {}
@@ -393,6 +452,7 @@ proc check_centroid {group devices nets} {
     set sums [lrepeat $count {0 0}]
     set units [lrepeat $count 0]
     set sizes [lrepeat $count {}]
+    set gated [lrepeat $count {}]
     foreach device $devices {
         set hits [member_hits $device $roots $chainRoots $chain $nets]
         if {[llength $hits] > 1} {
@@ -401,6 +461,10 @@ proc check_centroid {group devices nets} {
         }
         if {$hits ne {} && [is_off $device $nets]} {
             lappend problems "device at [device_place $device] on [lindex $group [lindex $hits 0]] is off"
+        }
+        if {[llength $hits] == 1 && [dict get $device kind] eq "mos"} {
+            set index [lindex $hits 0]
+            lset gated $index [concat [lindex $gated $index] [list $device]]
         }
         foreach index $hits {
             lassign [lindex $sums $index] sumX sumY
@@ -413,8 +477,9 @@ proc check_centroid {group devices nets} {
         }
     }
 
+    lappend problems {*}[check_gates $group $gates $gated $counted $nets]
+
     set figures {}
-    set means {}
     foreach member $group sum $sums number $units {
         if {$number == 0} {
             return [list "centroid $group: $member has no unit device on it, FAIL" "centroid $group, $member has no unit"]
@@ -673,11 +738,120 @@ proc check_dummies {devices nets members} {
         }
     }
 
+    lappend problems {*}[check_grids $marked] {*}[check_ties $devices $nets]
+
     set line "dummies: [plural [llength $rows] row], [plural [llength $devices] device]"
     if {$problems ne {}} {
         return [list "$line, [join $problems {, }], FAIL" "dummies, [lindex $problems 0]"]
     }
-    list "$line, every row ends in an off dummy of its size one pitch from its last unit, pass" ""
+    list "$line, every row ends in an off dummy of its size one pitch from its last unit,\
+        every dummy is tied off, pass" ""
+}
+
+# Positions within one grid step of the first of their cluster, as cluster starts
+proc clusters {values} {
+    set starts {}
+    foreach value [lsort -integer -unique $values] {
+        if {$starts eq {} || $value - [lindex $starts end] > $::limit * $::steps} {
+            lappend starts $value
+        }
+    }
+    return $starts
+}
+
+proc cluster_of {starts value} {
+    set index [lsearch -bisect -integer $starts $value]
+    expr {$index < 0 ? 0 : $index}
+}
+
+# A cap_cmim array of one size fills a rectangular grid whose outer ring is
+# dummies. The row ends already catch a unit on a side, so corners are the
+# places that only the grid can miss.
+proc check_grids {marked} {
+    set sizes [dict create]
+    foreach device $marked {
+        if {[dict get $device kind] eq "cap" && [dict get $device axis] eq "x"} {
+            dict lappend sizes [unit_size $device] $device
+        }
+    }
+    set problems {}
+    dict for {size units} $sizes {
+        set columns [clusters [lmap device $units {dict get $device cx}]]
+        set rows [clusters [lmap device $units {dict get $device cy}]]
+        set nx [llength $columns]
+        set ny [llength $rows]
+        set places [dict create]
+        foreach device $units {
+            dict lappend places [list [cluster_of $columns [dict get $device cx]] [cluster_of $rows [dict get $device cy]]] $device
+        }
+        set missing {}
+        set units {}
+        for {set j 0} {$j < $ny} {incr j} {
+            for {set i 0} {$i < $nx} {incr i} {
+                set place "([um [lindex $columns $i]], [um [lindex $rows $j]]) um"
+                if {![dict exists $places [list $i $j]]} {
+                    lappend missing $place
+                    continue
+                }
+                set ring [expr {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1}]
+                if {$ring && ![dict get [lindex [dict get $places [list $i $j]] 0] dummy]} {
+                    lappend units $place
+                }
+            }
+        }
+        set name "cap_cmim array of ${nx} by $ny places"
+        if {$missing ne {}} {
+            lappend problems "$name misses [plural [llength $missing] place], first at [lindex $missing 0]"
+        }
+        if {$units ne {}} {
+            lappend problems "$name has [plural [llength $units] unit] in its outer ring, first at [lindex $units 0]"
+        }
+    }
+    return $problems
+}
+
+# Dummies tied to their bulk, rppd dummies to the ring net at both ends, and
+# any other terminal on a net that no active device reaches
+proc check_ties {devices nets} {
+    set active [dict create]
+    foreach device $devices {
+        if {![is_off $device $nets]} {
+            foreach role {substrate gate one two} {
+                set net [dict get $device $role]
+                if {$net ne ""} {
+                    dict set active [dict get $nets $net] 1
+                }
+            }
+        }
+    }
+    set problems {}
+    foreach device $devices {
+        if {![is_off $device $nets]} {
+            continue
+        }
+        set bulk [dict get $device substrate]
+        set bulkRoot [expr {$bulk eq "" ? "" : [dict get $nets $bulk]}]
+        set kind [dict get $device kind]
+        set place [device_place $device]
+        if {$kind eq "res"} {
+            set one [dict get $device one]
+            set two [dict get $device two]
+            if {[dict get $nets $one] ne $bulkRoot || [dict get $nets $two] ne $bulkRoot} {
+                lappend problems "rppd dummy at $place has its ends on $one and $two, not on the ring net $bulk"
+            }
+            continue
+        }
+        set roles [expr {$kind eq "mos" ? {gate gate one diffusion two diffusion} : {one plate two plate}}]
+        foreach {role word} $roles {
+            set net [dict get $device $role]
+            set root [dict get $nets $net]
+            if {$root ne $bulkRoot && [dict exists $active $root]} {
+                lappend problems "dummy at $place has its $word on $net, which active devices reach"
+                break
+            }
+        }
+    }
+    return $problems
 }
 
 # UNIT ORDER CHECK
@@ -889,15 +1063,15 @@ while {$arguments ne {}} {
                     if {[catch {llength $value} size] || $size < 2} {
                         usage_error "-centroid needs two or more different nets, got '$value'"
                     }
-                    set names [lmap member $value {lindex [split $member :] 0}]
+                    foreach member $value {
+                        if {![regexp {^[^:@]+(:[1-9][0-9]*)?(@[^:@]+)?$} $member]} {
+                            usage_error "-centroid member '$member' needs NET, NET:COUNT with a whole count, or either with @GATE"
+                        }
+                    }
+                    set names [lmap member $value {lindex [member_parts $member] 0}]
                     set stated [llength [lsearch -all $value *:*]]
                     if {[llength [lsort -unique $names]] != $size || ($stated != 0 && $stated != $size)} {
                         usage_error "-centroid needs two or more different nets, each with a count or none, got '$value'"
-                    }
-                    foreach member $value {
-                        if {$stated && ![regexp {^[^:]+:[1-9][0-9]*$} $member]} {
-                            usage_error "-centroid member '$member' needs NET:COUNT with a whole count"
-                        }
                     }
                     lappend groups $value
                 }
@@ -986,7 +1160,7 @@ if {$order ne {}} {
 if {$dummies} {
     set members {}
     foreach group $groups {
-        foreach member [lmap member $group {lindex [split $member :] 0}] {
+        foreach member [lmap member $group {lindex [member_parts $member] 0}] {
             if {[dict exists $nets $member]} {
                 lappend members [dict get $nets $member]
             }

@@ -115,6 +115,57 @@ test layout-centroid-hand {DA centroid matches the hand calculation} -body {
     list $units [expr {abs($x - 5.03125) < 5e-6}] [expr {abs($y - 2.40625) < 5e-6}]
 } -result {4 1 1}
 
+# GATE NETS
+
+set twin {-centroid {G:1 DA:6} -dummies -ring p}
+set twinGated {-centroid {G:1@G DA:6@G} -dummies -ring p}
+
+test layout-gate-twin {two rows TTTRTTT pass at 1:6, with and without the gate named} -body {
+    list [lindex [case mirror_twin {*}$twin] 0] [lindex [case mirror_twin {*}$twinGated] 0]
+} -result {0 0}
+
+test layout-gate-reference-on-s {a reference unit gated by S fails with its place and nets} -body {
+    lassign [case mirror_reference_on_s {*}$twin] status last output
+    lassign [case mirror_reference_on_s {*}$twinGated] gatedStatus gatedLast
+    list $status $last [expr {$gatedLast eq $last}] [verdict $output dummies]
+} -result {1 {layout check FAIL: centroid G DA, unit at (8.25000, 2.50000) um on G has its gate on S (diffusions G, S), not on G} 1 pass}
+
+test layout-gate-output-diode {an output unit gated by its drain DA fails} -body {
+    lassign [case mirror_output_diode {*}$twin] status last
+    lassign [case mirror_output_diode {*}$twinGated] gatedStatus gatedLast
+    list $status $last [expr {$gatedLast eq $last}]
+} -result {1 {layout check FAIL: centroid G DA, unit at (2.25000, 10.00000) um on DA has its gate on DA (diffusions DA, S), not on G} 1}
+
+test layout-gate-unstated-tie {without a named gate, a member gated half by G and half by S fails} -body {
+    lassign [case mirror_reference_on_s -centroid {G DA}] status last
+    list $status [string match "layout check FAIL: centroid G DA, no gate is named for G and its units are gated by S and G in equal numbers*" $last]
+} -result {1 1}
+
+test layout-gate-swapped {an A unit gated by GB fails, with and without the gates named} -body {
+    lassign [case gate_swapped {*}$all] status last
+    lassign [case gate_swapped -centroid {DA@GA DB@GB} -dummies -ring p] gatedStatus gatedLast
+    list $status $last $gatedStatus [expr {$gatedLast eq $last}]
+} -result {1 {layout check FAIL: centroid DA DB, unit at (8.25000, 2.50000) um on DA has its gate on GB (diffusions DA, S), not on GA} 1 1}
+
+test layout-gate-named-swapped {gates named the wrong way round fail every unit, in either order} -body {
+    lassign [case good -centroid {DA@GB DB@GA}] status last output
+    lassign [case good -centroid {DB@GA DA@GB}] otherStatus otherLast
+    list $status [regexp -all {has its gate on} [lindex [split $output "\n"] 1]] \
+        [string match "*on DA has its gate on GA*" $last] $otherStatus [string match "*on DB has its gate on GB*" $otherLast]
+} -result {1 4 1 1 1}
+
+test layout-gate-cascode {A and B units sharing G pass with G named and fail with GA named} -body {
+    lassign [case cascode_good -centroid {DA@GA DB@GB}] status last
+    list [lindex [case cascode_good {*}$all] 0] [lindex [case cascode_good -centroid {DA@G DB@G} -dummies -ring p] 0] \
+        $status $last
+} -result {0 0 1 {layout check FAIL: centroid DA DB, gate GA of DA is no net of the cell}}
+
+test layout-usage-gate {an empty gate, two gates or a count on one member only is a usage error} -body {
+    lmap value {{DA@ DB@GB} {DA@GA@GB DB} {DA:2@G DB@G}} {
+        lindex [case good -centroid $value] 0
+    }
+} -result {2 2 2}
+
 # UNEQUAL AND SHORTED MEMBERS
 
 test layout-count-4a-8b {four A units against eight B fail} -body {
@@ -162,10 +213,10 @@ test layout-size-mixed-rows {one wide A unit against two narrow B units a row fa
     list $status [regexp {unequal units, DA 3 units, DB 6 units, unit sizes differ, DA sg13_lv_nmos W 3.00000 L 0.50000 um, DB sg13_lv_nmos W 1.00000 L 0.50000 um, FAIL} $output]
 } -result {1 1}
 
-test layout-dead-unit {an A unit with its gate on the bulk fails} -body {
+test layout-dead-unit {an A unit with its gate on the bulk fails, and as an off device on DA} -body {
     lassign [case dead_unit -centroid {DA DB} -dummies] status last output
-    list $status [verdict $output dummies] $last
-} -result {1 pass {layout check FAIL: centroid DA DB, device at (16.25000, 2.50000) um on DA is off}}
+    list $status [regexp {dummy at \(16.25000, 2.50000\) um has its diffusion on DA} $output] $last
+} -result {1 1 {layout check FAIL: centroid DA DB, device at (16.25000, 2.50000) um on DA is off, dummies, dummy at (16.25000, 2.50000) um has its diffusion on DA, which active devices reach}}
 
 test layout-shorted-equiv {DA and DB joined into one net fail} -body {
     lassign [damaged good.mag good_shorted.ext] status last
@@ -223,10 +274,20 @@ test layout-dummies-on-member {off dummies with a diffusion on DA fail} -body {
         [regexp {left end at x 0.25000 um is off but has a terminal on a matched net} $output]
 } -result {1 1 1}
 
-test layout-dummies-off-source {dummies with the gate on B and both diffusions on S pass} -body {
+test layout-dummies-off-source {dummies with the gate on B and both diffusions on the source S fail} -body {
     lassign [case dummy_off_s {*}$all] status last output
-    list $status $last [verdict $output dummies]
-} -result {0 {layout check PASS} pass}
+    list $status $last [verdict $output centroid]
+} -result {1 {layout check FAIL: dummies, dummy at (0.25000, 2.50000) um has its diffusion on S, which active devices reach} pass}
+
+test layout-dummies-second-diffusion {a dummy with only its second diffusion on S fails} -body {
+    lassign [case dummy_source_s {*}$all] status last
+    list $status $last
+} -result {1 {layout check FAIL: dummies, dummy at (10.25000, 2.50000) um has its diffusion on S, which active devices reach}}
+
+test layout-dummies-on-input {a dummy with gate and diffusions on the input GA fails} -body {
+    lassign [case dummy_on_ga {*}$all] status last output
+    list $status [verdict $output centroid] $last
+} -result {1 pass {layout check FAIL: dummies, dummy at (0.25000, 2.50000) um has its gate on GA, which active devices reach}}
 
 test layout-dummies-away {a dummy 5 um from its row fails} -body {
     lassign [case dummy_away {*}$all] status last output
@@ -370,7 +431,7 @@ test layout-input-ext-unknown {unknown line kind fails} -body {
 
 test layout-input-ext-cut-value {last field cut with the field count and newline kept fails} -body {
     lassign [damaged good.mag good_cut_value.ext] status last
-    list $status [string match "*line 34 has a perimeter of 21 for an area of 68000, the line is cut short" $last]
+    list $status [string match "*line 31 has a perimeter of 21 for an area of 68000, the line is cut short" $last]
 } -result {1 1}
 
 test layout-input-ext-perimeter-under {perimeter just under twice the root of the area fails} -body {
@@ -421,7 +482,7 @@ test layout-input-ext-bad-attributes {garbled terminal area and perimeter fail} 
 
 test layout-input-ext-bad-fingers {a finger count of 0 fails} -body {
     lassign [damaged good.mag good_bad_nf.ext] status last
-    list $status [string match "*line 29 has a bad nf" $last]
+    list $status [string match "*line 26 has a bad nf" $last]
 } -result {1 1}
 
 test layout-size-fingers {A units of two fingers against B units of one fail} -body {
@@ -492,6 +553,11 @@ test layout-res-dummy-open {a dummy with its ends on two nets fails the dummy ch
     lassign [case res_dummy_open -dummies] status last
     list $status [string match "*left end at x 0.50000 um is a unit, its terminals B and R1 are not tied together" $last]
 } -result {1 1}
+
+test layout-res-dummy-floating {a dummy with both ends on a net of its own fails, the ring net is named} -body {
+    lassign [case res_dummy_floating {*}$resistor] status last output
+    list $status [verdict $output centroid] [verdict $output {unit order}] $last
+} -result {1 pass pass {layout check FAIL: dummies, rppd dummy at (0.50000, 2.00000) um has its ends on DF and DF, not on the ring net B}}
 
 test layout-res-long-unit {one B unit 4.1 um long against 4 um fails the unit size} -body {
     lassign [case res_long_b -centroid {A1 B1}] status last
@@ -574,6 +640,23 @@ test layout-cap-no-ring {a cap array without a tap ring fails the ring check} -b
     list $status $last
 } -result {1 {layout check FAIL: ring p, no psubdiff/psubdiffcont in the cell}}
 
+set claimedCapacitor [concat $capacitor -order {{A:TA B:TB}}]
+
+test layout-cap-claimed {cap_good with its claimed pattern passes the order} -body {
+    lassign [case cap_claimed {*}$claimedCapacitor] status last output
+    list $status [verdict $output {unit order}]
+} -result {0 pass}
+
+test layout-cap-corner-missing {an array without its top right dummy fails, whatever the claim says} -body {
+    lassign [case cap_corner_missing {*}$claimedCapacitor] status last output
+    list $status [verdict $output {centroid TA}] [verdict $output {unit order}] $last
+} -result {1 pass pass {layout check FAIL: dummies, cap_cmim array of 6 by 6 places misses 1 place, first at (37.50000, 37.50000) um}}
+
+test layout-cap-corner-missing-first {an array without its bottom left dummy fails} -body {
+    lassign [case cap_corner_missing_first {*}$claimedCapacitor] status last output
+    list $status [verdict $output {unit order}] $last
+} -result {1 pass {layout check FAIL: dummies, cap_cmim array of 6 by 6 places misses 1 place, first at (2.50000, 2.50000) um}}
+
 test layout-cap-cut-line {a cap_cmim line without its last field fails} -body {
     lassign [check -mag [file join $cases cap_good.mag] -ext [file join $cases cap_cut_line.ext] -dummies] status last
     list $status [string match "*has 15 fields, a capacitor device line needs 16" $last]
@@ -643,5 +726,10 @@ test layout-tg-no-pmos {an n ring with no PMOS to enclose fails} -body {
     lassign [case tg_nmos_only -ring p -ring n] status last output
     list $status [verdict $output {ring p}] $last
 } -result {1 pass {layout check FAIL: ring n has no pmos device to enclose}}
+
+test layout-tg-dummy-on-a {an NMOS dummy gated by its bulk with a diffusion on A fails} -body {
+    lassign [case tg_dummy_on_a -dummies -ring p -ring n] status last output
+    list $status [verdict $output {ring p}] $last
+} -result {1 pass {layout check FAIL: dummies, dummy at (6.25000, 2.50000) um has its diffusion on A, which active devices reach}}
 
 cleanupTests

@@ -331,16 +331,14 @@ rect 8260 7126 8328 7326
 rect 8260 7526 8328 7726
 rect 8260 7926 8328 8126
 << labels >>
-rlabel metal1 -240 -400 -210 -370 0 B
+rlabel metal1 -240 -400 -210 -370 0 TA
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 TA
+rlabel metal1 -280 -400 -250 -370 0 BA
 port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 BA
+rlabel metal1 -320 -400 -290 -370 0 TB
 port 3 nsew
-rlabel metal1 -360 -400 -330 -370 0 TB
+rlabel metal1 -360 -400 -330 -370 0 BB
 port 4 nsew
-rlabel metal1 -400 -400 -370 -370 0 BB
+rlabel metal1 -400 -400 -370 -370 0 B
 port 5 nsew
-rlabel metal1 -440 -400 -410 -370 0 B
-port 6 nsew
 << end >>

@@ -82,18 +82,16 @@ rect 2360 326 2428 526
 rect 2360 726 2428 926
 rect 2360 1126 2428 1274
 << labels >>
-rlabel metal1 -240 -400 -210 -370 0 B
+rlabel metal1 -240 -400 -210 -370 0 GA
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 S
+rlabel metal1 -280 -400 -250 -370 0 DA
 port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 GA
+rlabel metal1 -320 -400 -290 -370 0 S
 port 3 nsew
-rlabel metal1 -360 -400 -330 -370 0 DA
+rlabel metal1 -360 -400 -330 -370 0 GB
 port 4 nsew
-rlabel metal1 -400 -400 -370 -370 0 GB
+rlabel metal1 -400 -400 -370 -370 0 DB
 port 5 nsew
-rlabel metal1 -440 -400 -410 -370 0 DB
+rlabel metal1 -440 -400 -410 -370 0 B
 port 6 nsew
-rlabel metal1 -480 -400 -450 -370 0 B
-port 7 nsew
 << end >>

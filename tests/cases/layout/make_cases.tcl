@@ -13,17 +13,13 @@ proc unit {x y gate drain {source S} args} {
     dict merge $device $args
 }
 
-# One row from a pattern such as DABBAD, D being a dummy with its gate on B.
-# The first device puts B on its second terminal, the others on their first,
-# so that the dummy check has to look at both.
+# One row from a pattern such as DABBAD, D being a dummy tied to the bulk B
 proc row {pattern {y 0}} {
     set devices {}
     set x 0
     foreach letter [split $pattern ""] {
-        if {$letter eq "D" && $devices eq {}} {
-            lappend devices [unit $x $y B S B]
-        } elseif {$letter eq "D"} {
-            lappend devices [unit $x $y B B S]
+        if {$letter eq "D"} {
+            lappend devices [unit $x $y B B B]
         } else {
             lappend devices [unit $x $y G$letter D$letter]
         }
@@ -97,6 +93,11 @@ proc gate_rects {device} {
 
 proc kind {device} {
     expr {[dict exists $device kind] ? [dict get $device kind] : "mos"}
+}
+
+# Bulk of a MOS device and ring net of an rppd, B unless given
+proc bulk {device} {
+    expr {[dict exists $device bulk] ? [dict get $device bulk] : "B"}
 }
 
 # RINGS
@@ -175,9 +176,9 @@ proc ring_layers {sides {side p}} {
 proc nets_of {devices} {
     set nets {}
     foreach device $devices {
-        foreach key {gate one two} {
-            if {[dict get $device $key] ne "" && [dict get $device $key] ni $nets} {
-                lappend nets [dict get $device $key]
+        foreach net [list [dict get $device gate] [dict get $device one] [dict get $device two] [bulk $device]] {
+            if {$net ne "" && $net ni $nets && $net ne "B"} {
+                lappend nets $net
             }
         }
     }
@@ -279,7 +280,7 @@ proc ext_text {devices} {
             switch -- $kind {
                 res {
                     append text "device rsubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] w=$w l=$l\
-                        \"sub!\" \"$gate\" 0 0 \"$one\" 200 17200,572 \"$two\" 200 17200,572\n"
+                        \"[bulk $device]\" \"$gate\" 0 0 \"$one\" 200 17200,572 \"$two\" 200 17200,572\n"
                 }
                 cap {
                     append text "device csubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] w=$w l=$l\
@@ -287,7 +288,7 @@ proc ext_text {devices} {
                 }
                 default {
                     append text "device msubckt $model $x $y [expr {$x + 1}] [expr {$y + 1}] l=$l w=$w\
-                        \"B\" \"$gate\" 200 0 \"$one\" 1000 68000,2136 \"$two\" 1000 68000,2136\n"
+                        \"[bulk $device]\" \"$gate\" 200 0 \"$one\" 1000 68000,2136 \"$two\" 1000 68000,2136\n"
                 }
             }
         }
@@ -387,6 +388,15 @@ cell rows_3um_1um "three rows of B A B, A one unit of 100 by 600, B two of 100 b
 set bridge [retie [row DABABAD] 3 gate GA one DA two DB]
 cell bridge "row DABXBAD, X with its drain on DA and its source on DB" $bridge [ring_of $bridge]
 
+# GATE NETS OF MATCHED UNITS
+
+set gated [row DABBAABBAD]
+cell gate_swapped "row DABBAABBAD, the second A unit with its gate on GB" [retie $gated 4 gate GB] [ring_of $gated]
+set cascode [lmap device $gated {
+    expr {[dict get $device gate] eq "B" ? $device : [dict replace $device gate G]}
+}]
+cell cascode_good "row DABBAABBAD, A and B units sharing the gate G" $cascode [ring_of $cascode]
+
 # ACTIVE DEVICES AT THE ROW ENDS
 
 set ends [row DABBAD]
@@ -416,6 +426,13 @@ cell dummy_far_2 "left dummy two grid steps beyond the pitch" $far [ring_of $far
 set near [move [row DABBAD] 0 2 0]
 cell dummy_near_2 "left dummy two grid steps inside the pitch" $near [ring_of $near]
 
+# DUMMIES ON SIGNAL NETS
+
+set loaded [retie [row DABBAD] 5 two S]
+cell dummy_source_s "right dummy off with its second diffusion on the source S" $loaded $ring
+set loaded [retie [row DABBAD] 0 gate GA one GA two GA]
+cell dummy_on_ga "left dummy with its gate and both diffusions on the input GA" $loaded $ring
+
 # GOOD LAYOUTS
 
 set off [row DABBAD]
@@ -425,7 +442,8 @@ set square {}
 foreach letter [split DABBAD ""] x {0 1400 2800 4200 5600 7000} {
     set gate [expr {$letter eq "D" ? "B" : "G$letter"}]
     set drain [expr {$letter eq "D" ? "B" : "D$letter"}]
-    lappend square [unit $x 0 $gate $drain S l 1000]
+    set source [expr {$letter eq "D" ? "B" : "S"}]
+    lappend square [unit $x 0 $gate $drain $source l 1000]
 }
 cell square "row DABBAD of square 1000 by 1000 gates at a pitch of 1400" $square [ring_of $square]
 set blocks [concat [row DABBAD] [shift [resize [row DCEECD] * w 400] 0 2800]]
@@ -490,6 +508,9 @@ set shorted [retie $resistors 5 one An2 two An2]
 cell res_shorted_unit "third A unit with both ends on An2, shorted in metal" $shorted [ring_of $shorted] $claim
 set open [retie $resistors 0 one B two R1]
 cell res_dummy_open "left dummy with one end on B and the other on its body net" $open [ring_of $open] $claim
+set floating [retie $resistors 0 one DF two DF]
+cell res_dummy_floating "left dummy with both ends on DF, joined to each other and to nothing else" \
+    $floating [ring_of $floating] $claim
 set long [resistor_row DABBAABBAD]
 set long [lreplace $long 3 3 [dict merge [lindex $long 3] {l 820 y -10}]]
 cell res_long_b "one B unit 820 long against 800, centre kept" $long [ring_of $long] $claim
@@ -535,6 +556,14 @@ cell cap_dummy_on_ta "corner dummy with its top plate on TA" $plate [ring_of $ca
 set bridged [retie $capacitors 7 two BB]
 cell cap_bridge "one A unit with its bottom plate on BB" $bridged [ring_of $capacitors]
 cell cap_unring "cap_good without a tap ring" $capacitors
+set claimed [dict create pattern [join $grid /]]
+cell cap_claimed "cap_good with its pattern claimed" $capacitors [ring_of $capacitors] $claimed
+set cornerless [lrange $capacitors 0 end-1]
+cell cap_corner_missing "cap_good without its top right dummy, the claim DDDDDD/.../DDDDD to match" \
+    $cornerless [ring_of $capacitors] [dict create pattern [join [lreplace $grid end end DDDDD] /]]
+set cornerless [lrange $capacitors 1 end]
+cell cap_corner_missing_first "cap_good without its bottom left dummy, the claim DDDDD/.../DDDDDD to match" \
+    $cornerless [ring_of $capacitors] [dict create pattern [join [lreplace $grid 0 0 DDDDD] /]]
 
 # MIRRORS
 
@@ -566,6 +595,14 @@ cell mirror_19 "mirror rows TTTTTTT, TTTRTTT, TTTTTTT with the centre unit of th
 cell mirror_two_refs "rows TTTTTTT, TTRRRTT, TTTTTTT, three reference units and 18 outputs, 1:6" \
     [mirror_grid {DTTTTTTTD DTTRRRTTD DTTTTTTTD}] [ring_of $mirror]
 
+# Two rows TTTRTTT, as the tail mirror draws them. Unit 4 is the lower
+# reference and unit 10 an output of the upper row.
+set twin [mirror_grid {DTTTRTTTD DTTTRTTTD}]
+cell mirror_twin "rows TTTRTTT and TTTRTTT, 2 reference units and 12 outputs, 1:6" $twin [ring_of $twin]
+cell mirror_reference_on_s "mirror_twin with the lower reference gated by S, its drain still on G, so 12:1" \
+    [retie $twin 4 gate S] [ring_of $twin]
+cell mirror_output_diode "mirror_twin with one output unit gated by its drain DA" [retie $twin 10 gate DA] [ring_of $twin]
+
 # TRANSMISSION GATES
 
 # NMOS row in a p ring below a PMOS row in an n ring
@@ -573,7 +610,7 @@ proc gate_rows {} {
     set nmos [list [unit 0 0 B B B] [unit 400 0 CK A Z] [unit 800 0 CK Z A] [unit 1200 0 B B B]]
     set pmos {}
     foreach device [list [unit 0 3000 V V V] [unit 400 3000 CKB A Z] [unit 800 3000 CKB Z A] [unit 1200 3000 V V V]] {
-        lappend pmos [dict merge $device {model sg13_lv_pmos}]
+        lappend pmos [dict merge $device {model sg13_lv_pmos bulk V}]
     }
     list $nmos $pmos
 }
@@ -586,6 +623,8 @@ set nswap [ring_layers [dict values [ring_sides [box_of $nmos]]] n]
 cell tg_swapped "transmission gate with the p ring around the PMOS and the n ring around the NMOS" \
     [concat $nmos $pmos] [dict merge $pswap $nswap]
 cell tg_nmos_only "tg_good without its PMOS devices, both rings kept" $nmos [dict merge $pring $nring]
+cell tg_dummy_on_a "tg_good with the right NMOS dummy gated by B and its first diffusion on A" \
+    [concat [retie $nmos 3 one A] $pmos] [dict merge $pring $nring]
 
 # DAMAGED COPIES
 

@@ -229,14 +229,12 @@ rect 3560 3126 3628 3326
 rect 3560 3526 3628 3726
 rect 3560 3926 3628 4126
 << labels >>
-rlabel metal1 -240 -400 -210 -370 0 B
+rlabel metal1 -240 -400 -210 -370 0 G
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 G
+rlabel metal1 -280 -400 -250 -370 0 DA
 port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 DA
+rlabel metal1 -320 -400 -290 -370 0 S
 port 3 nsew
-rlabel metal1 -360 -400 -330 -370 0 S
+rlabel metal1 -360 -400 -330 -370 0 B
 port 4 nsew
-rlabel metal1 -400 -400 -370 -370 0 B
-port 5 nsew
 << end >>

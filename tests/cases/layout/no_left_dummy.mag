@@ -89,6 +89,4 @@ rlabel metal1 -400 -400 -370 -370 0 DB
 port 5 nsew
 rlabel metal1 -440 -400 -410 -370 0 B
 port 6 nsew
-rlabel metal1 -480 -400 -450 -370 0 B
-port 7 nsew
 << end >>

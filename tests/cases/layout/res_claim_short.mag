@@ -99,48 +99,46 @@ rect 4060 726 4128 926
 << labels >>
 rlabel metal1 -240 -400 -210 -370 0 R1
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 B
+rlabel metal1 -280 -400 -250 -370 0 R2
 port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 R2
+rlabel metal1 -320 -400 -290 -370 0 A1
 port 3 nsew
-rlabel metal1 -360 -400 -330 -370 0 A1
+rlabel metal1 -360 -400 -330 -370 0 An1
 port 4 nsew
-rlabel metal1 -400 -400 -370 -370 0 An1
+rlabel metal1 -400 -400 -370 -370 0 R3
 port 5 nsew
-rlabel metal1 -440 -400 -410 -370 0 R3
+rlabel metal1 -440 -400 -410 -370 0 B1
 port 6 nsew
-rlabel metal1 -480 -400 -450 -370 0 B1
+rlabel metal1 -480 -400 -450 -370 0 Bn1
 port 7 nsew
-rlabel metal1 -520 -400 -490 -370 0 Bn1
+rlabel metal1 -520 -400 -490 -370 0 R4
 port 8 nsew
-rlabel metal1 -560 -400 -530 -370 0 R4
+rlabel metal1 -560 -400 -530 -370 0 Bn2
 port 9 nsew
-rlabel metal1 -600 -400 -570 -370 0 Bn2
+rlabel metal1 -600 -400 -570 -370 0 R5
 port 10 nsew
-rlabel metal1 -640 -400 -610 -370 0 R5
+rlabel metal1 -640 -400 -610 -370 0 An2
 port 11 nsew
-rlabel metal1 -680 -400 -650 -370 0 An2
+rlabel metal1 -680 -400 -650 -370 0 R6
 port 12 nsew
-rlabel metal1 -720 -400 -690 -370 0 R6
+rlabel metal1 -720 -400 -690 -370 0 An3
 port 13 nsew
-rlabel metal1 -760 -400 -730 -370 0 An3
+rlabel metal1 -760 -400 -730 -370 0 R7
 port 14 nsew
-rlabel metal1 -800 -400 -770 -370 0 R7
+rlabel metal1 -800 -400 -770 -370 0 Bn3
 port 15 nsew
-rlabel metal1 -840 -400 -810 -370 0 Bn3
+rlabel metal1 -840 -400 -810 -370 0 R8
 port 16 nsew
-rlabel metal1 -880 -400 -850 -370 0 R8
+rlabel metal1 -880 -400 -850 -370 0 B2
 port 17 nsew
-rlabel metal1 -920 -400 -890 -370 0 B2
+rlabel metal1 -920 -400 -890 -370 0 R9
 port 18 nsew
-rlabel metal1 -960 -400 -930 -370 0 R9
+rlabel metal1 -960 -400 -930 -370 0 A2
 port 19 nsew
-rlabel metal1 -1000 -400 -970 -370 0 A2
+rlabel metal1 -1000 -400 -970 -370 0 R10
 port 20 nsew
-rlabel metal1 -1040 -400 -1010 -370 0 R10
+rlabel metal1 -1040 -400 -1010 -370 0 B
 port 21 nsew
-rlabel metal1 -1080 -400 -1050 -370 0 B
-port 22 nsew
 << properties >>
 string pattern DABBAABBA
 << end >>

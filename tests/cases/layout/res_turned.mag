@@ -99,48 +99,46 @@ rect -926 4060 -726 4128
 << labels >>
 rlabel metal1 370 -240 400 -210 0 R1
 port 1 nsew
-rlabel metal1 370 -280 400 -250 0 B
+rlabel metal1 370 -280 400 -250 0 R2
 port 2 nsew
-rlabel metal1 370 -320 400 -290 0 R2
+rlabel metal1 370 -320 400 -290 0 A1
 port 3 nsew
-rlabel metal1 370 -360 400 -330 0 A1
+rlabel metal1 370 -360 400 -330 0 An1
 port 4 nsew
-rlabel metal1 370 -400 400 -370 0 An1
+rlabel metal1 370 -400 400 -370 0 R3
 port 5 nsew
-rlabel metal1 370 -440 400 -410 0 R3
+rlabel metal1 370 -440 400 -410 0 B1
 port 6 nsew
-rlabel metal1 370 -480 400 -450 0 B1
+rlabel metal1 370 -480 400 -450 0 Bn1
 port 7 nsew
-rlabel metal1 370 -520 400 -490 0 Bn1
+rlabel metal1 370 -520 400 -490 0 R4
 port 8 nsew
-rlabel metal1 370 -560 400 -530 0 R4
+rlabel metal1 370 -560 400 -530 0 Bn2
 port 9 nsew
-rlabel metal1 370 -600 400 -570 0 Bn2
+rlabel metal1 370 -600 400 -570 0 R5
 port 10 nsew
-rlabel metal1 370 -640 400 -610 0 R5
+rlabel metal1 370 -640 400 -610 0 An2
 port 11 nsew
-rlabel metal1 370 -680 400 -650 0 An2
+rlabel metal1 370 -680 400 -650 0 R6
 port 12 nsew
-rlabel metal1 370 -720 400 -690 0 R6
+rlabel metal1 370 -720 400 -690 0 An3
 port 13 nsew
-rlabel metal1 370 -760 400 -730 0 An3
+rlabel metal1 370 -760 400 -730 0 R7
 port 14 nsew
-rlabel metal1 370 -800 400 -770 0 R7
+rlabel metal1 370 -800 400 -770 0 Bn3
 port 15 nsew
-rlabel metal1 370 -840 400 -810 0 Bn3
+rlabel metal1 370 -840 400 -810 0 R8
 port 16 nsew
-rlabel metal1 370 -880 400 -850 0 R8
+rlabel metal1 370 -880 400 -850 0 B2
 port 17 nsew
-rlabel metal1 370 -920 400 -890 0 B2
+rlabel metal1 370 -920 400 -890 0 R9
 port 18 nsew
-rlabel metal1 370 -960 400 -930 0 R9
+rlabel metal1 370 -960 400 -930 0 A2
 port 19 nsew
-rlabel metal1 370 -1000 400 -970 0 A2
+rlabel metal1 370 -1000 400 -970 0 R10
 port 20 nsew
-rlabel metal1 370 -1040 400 -1010 0 R10
+rlabel metal1 370 -1040 400 -1010 0 B
 port 21 nsew
-rlabel metal1 370 -1080 400 -1050 0 B
-port 22 nsew
 << properties >>
 string pattern DABBAABBAD
 << end >>

@@ -64,8 +64,4 @@ rect 2360 1126 2428 1274
 << labels >>
 rlabel metal1 -240 -400 -210 -370 0 B
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 S
-port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 B
-port 3 nsew
 << end >>

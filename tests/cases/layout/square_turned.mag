@@ -142,18 +142,16 @@ rect -526 8260 -326 8328
 rect -926 8260 -726 8328
 rect -1274 8260 -1126 8328
 << labels >>
-rlabel metal1 370 -240 400 -210 0 B
+rlabel metal1 370 -240 400 -210 0 GA
 port 1 nsew
-rlabel metal1 370 -280 400 -250 0 S
+rlabel metal1 370 -280 400 -250 0 DA
 port 2 nsew
-rlabel metal1 370 -320 400 -290 0 GA
+rlabel metal1 370 -320 400 -290 0 S
 port 3 nsew
-rlabel metal1 370 -360 400 -330 0 DA
+rlabel metal1 370 -360 400 -330 0 GB
 port 4 nsew
-rlabel metal1 370 -400 400 -370 0 GB
+rlabel metal1 370 -400 400 -370 0 DB
 port 5 nsew
-rlabel metal1 370 -440 400 -410 0 DB
+rlabel metal1 370 -440 400 -410 0 B
 port 6 nsew
-rlabel metal1 370 -480 400 -450 0 B
-port 7 nsew
 << end >>

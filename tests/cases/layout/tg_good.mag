@@ -124,18 +124,16 @@ rect 1560 3326 1628 3526
 rect 1560 3726 1628 3926
 rect 1560 4126 1628 4274
 << labels >>
-rlabel metal1 -240 -400 -210 -370 0 B
+rlabel metal1 -240 -400 -210 -370 0 CK
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 CK
+rlabel metal1 -280 -400 -250 -370 0 A
 port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 A
+rlabel metal1 -320 -400 -290 -370 0 Z
 port 3 nsew
-rlabel metal1 -360 -400 -330 -370 0 Z
+rlabel metal1 -360 -400 -330 -370 0 V
 port 4 nsew
-rlabel metal1 -400 -400 -370 -370 0 V
+rlabel metal1 -400 -400 -370 -370 0 CKB
 port 5 nsew
-rlabel metal1 -440 -400 -410 -370 0 CKB
+rlabel metal1 -440 -400 -410 -370 0 B
 port 6 nsew
-rlabel metal1 -480 -400 -450 -370 0 B
-port 7 nsew
 << end >>

@@ -140,26 +140,24 @@ rect 5160 326 5228 526
 rect 5160 726 5228 926
 rect 5160 1126 5228 1274
 << labels >>
-rlabel metal1 -240 -400 -210 -370 0 B
+rlabel metal1 -240 -400 -210 -370 0 GA
 port 1 nsew
-rlabel metal1 -280 -400 -250 -370 0 S
+rlabel metal1 -280 -400 -250 -370 0 DA
 port 2 nsew
-rlabel metal1 -320 -400 -290 -370 0 GA
+rlabel metal1 -320 -400 -290 -370 0 S
 port 3 nsew
-rlabel metal1 -360 -400 -330 -370 0 DA
+rlabel metal1 -360 -400 -330 -370 0 GB
 port 4 nsew
-rlabel metal1 -400 -400 -370 -370 0 GB
+rlabel metal1 -400 -400 -370 -370 0 DB
 port 5 nsew
-rlabel metal1 -440 -400 -410 -370 0 DB
+rlabel metal1 -440 -400 -410 -370 0 GC
 port 6 nsew
-rlabel metal1 -480 -400 -450 -370 0 GC
+rlabel metal1 -480 -400 -450 -370 0 DC
 port 7 nsew
-rlabel metal1 -520 -400 -490 -370 0 DC
+rlabel metal1 -520 -400 -490 -370 0 GE
 port 8 nsew
-rlabel metal1 -560 -400 -530 -370 0 GE
+rlabel metal1 -560 -400 -530 -370 0 DE
 port 9 nsew
-rlabel metal1 -600 -400 -570 -370 0 DE
+rlabel metal1 -600 -400 -570 -370 0 B
 port 10 nsew
-rlabel metal1 -640 -400 -610 -370 0 B
-port 11 nsew
 << end >>

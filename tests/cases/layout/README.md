@@ -33,6 +33,8 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | wide_b_by_one | B units 100 by 1001, one grid step wider than A |
 | rows_3um_1um | three rows of B A B, A one unit of 100 by 600, B two of 100 by 200 |
 | bridge | row DABXBAD, X with its drain on DA and its source on DB |
+| gate_swapped | row DABBAABBAD, the second A unit with its gate on GB |
+| cascode_good | row DABBAABBAD, A and B units sharing the gate G |
 | diode_ends | both row ends diode-connected on DA |
 | ga_ends | both row ends with gate and one diffusion on GA, the other on B |
 | mirror_no_dummies | mirror row ROOR, no dummies, the ends are the diode-connected reference |
@@ -43,6 +45,8 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | dummy_far_1 | left dummy one grid step (5 nm) beyond the pitch, at the limit |
 | dummy_far_2 | left dummy two grid steps beyond the pitch |
 | dummy_near_2 | left dummy two grid steps inside the pitch |
+| dummy_source_s | right dummy off with its second diffusion on the source S |
+| dummy_on_ga | left dummy with its gate and both diffusions on the input GA |
 | dummy_off_s | dummies with the gate on B and both diffusions on S |
 | square | row DABBAD of square 1000 by 1000 gates at a pitch of 1400 |
 | two_blocks | row DABBAD and, on the same gate centre line, a row DCEECD of 100 by 400 units |
@@ -57,6 +61,7 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | res_joined | second unit of B ends on the inner net An1 of A, joining the chains |
 | res_shorted_unit | third A unit with both ends on An2, shorted in metal |
 | res_dummy_open | left dummy with one end on B and the other on its body net |
+| res_dummy_floating | left dummy with both ends on DF, joined to each other and to nothing else |
 | res_long_b | one B unit 820 long against 800, centre kept |
 | res_two_rows | rows DABBAD and DBAABD above it, each member one chain of four units through both rows |
 | cap_good | cap_cmim 4 by 4 core ABBA/BAAB/ABBA/BAAB in a ring of dummies |
@@ -66,13 +71,20 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | cap_dummy_on_ta | corner dummy with its top plate on TA |
 | cap_bridge | one A unit with its bottom plate on BB |
 | cap_unring | cap_good without a tap ring |
+| cap_claimed | cap_good with its pattern claimed |
+| cap_corner_missing | cap_good without its top right dummy, the claim DDDDDD/.../DDDDD to match |
+| cap_corner_missing_first | cap_good without its bottom left dummy, the claim DDDDD/.../DDDDDD to match |
 | mirror_good | mirror rows TTTTTTT, TTTRTTT, TTTTTTT with dummies, 1 reference unit and 20 outputs |
 | mirror_moved | middle row DTTRTTTTD, one output unit moved from its left side to its right end |
 | mirror_19 | mirror rows TTTTTTT, TTTRTTT, TTTTTTT with the centre unit of the top row a dummy |
 | mirror_two_refs | rows TTTTTTT, TTRRRTT, TTTTTTT, three reference units and 18 outputs, 1:6 |
+| mirror_twin | rows TTTRTTT and TTTRTTT, 2 reference units and 12 outputs, 1:6 |
+| mirror_reference_on_s | mirror_twin with the lower reference gated by S, its drain still on G, so 12:1 |
+| mirror_output_diode | mirror_twin with one output unit gated by its drain DA |
 | tg_good | transmission gate, NMOS in a p ring, PMOS above in an n ring |
 | tg_swapped | transmission gate with the p ring around the PMOS and the n ring around the NMOS |
 | tg_nmos_only | tg_good without its PMOS devices, both rings kept |
+| tg_dummy_on_a | tg_good with the right NMOS dummy gated by B and its first diffusion on A |
 | good_no_end.mag | good.mag without its last three lines |
 | good_garbled.mag | one rect line with a letter in a number |
 | good_magscale.mag | magscale 1 1 |
