@@ -19,20 +19,20 @@ CHECK_pair_n1 = -centroid "DA@GA DB@GB" -dummies -ring p
 CHECKED_CELLS = pair pair_p1 pair_n1 ring_p ring_n tail_mirror mirror_p1 rin cint reset_switch
 
 # Op-amp cells. Odd unit counts and single units have no common centroid,
-# so those cells are held to their dummies and ring only.
+# so those cells are held to their units, gates, dummies and ring.
 CHECK_ota_m2 = -centroid "DA@G DB@G" -dummies -ring p
 CHECK_ota_m3 = -centroid "G:1@G DA:5@G DB:5@G" -order "R:G A:DA B:DB" -dummies -ring n
 CHECK_ota_m4 = -centroid "DA@GA DB@GB" -dummies -ring n
-CHECK_ota_m5 = -dummies -ring p
-CHECK_ota_m5c = -dummies -ring p
+CHECK_ota_m5 = -units "DA@GA DB@GB" -dummies -ring p
+CHECK_ota_m5c = -units "DA@G DB@G" -dummies -ring p
 CHECK_ota_bias = -centroid "G:1@G DA:22@G DB:1@G DC:1@G DE:2@G DF:2@G DH:2@G" -order "R:G A:DA B:DB C:DC E:DE F:DF H:DH" -dummies -ring p
 CHECK_ota_biasp = -centroid "G@G DA@G" -order "R:G A:DA" -dummies -ring n
 CHECK_ota_mb2 = -ring p
-CHECK_ota_mr4 = -dummies -ring n
-CHECK_ota_mc = -dummies -ring p
-CHECK_ota_mcl = -dummies -ring n
-CHECK_ota_mo = -dummies -ring p
-CHECK_ota_mop = -order "R:G A:DA" -dummies -ring n
+CHECK_ota_mr4 = -units "DA@GA DB@GB" -dummies -ring n
+CHECK_ota_mc = -units "DA@GA DB@GB" -dummies -ring p
+CHECK_ota_mcl = -units "DA@GA DB@GB" -dummies -ring n
+CHECK_ota_mo = -units "DA@GA DB@GB" -dummies -ring p
+CHECK_ota_mop = -units "G@G DA@G" -order "R:G A:DA" -dummies -ring n
 CHECK_ota_rb = -order "A:A1" -dummies -ring p
 CHECK_ota_rf = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p
 CHECK_ota_rs = -centroid "A1 B1" -order "A:A1 B:B1" -dummies -ring p

@@ -1,6 +1,6 @@
 package require Tcl 8.6
 
-set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid {NET ...}? ... ?-order {L:NET ...}? ?-dummies? ?-ring p|n? ...
+set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid {NET ...}? ... ?-units {NET ...}? ... ?-order {L:NET ...}? ?-dummies? ?-ring p|n? ...
   -mag FILE             flattened Magic cell, magscale 1 2 or none (lambda)
   -ext FILE             Magic extraction of the same flattened cell, scale 1000 1 0.5
   -centroid {NET ...}   matched group, repeatable. A MOS unit has its drain or source on NET, a cap_cmim
@@ -8,6 +8,7 @@ set usage {usage: tclsh checks/layout.tcl -mag CELL.mag -ext CELL.ext ?-centroid
                         NET:COUNT gives every member a unit-count ratio (a mirror), else counts are equal.
                         NET@GATE names the gate of every MOS unit of the member, else the units of a
                         member (of every member, with counts) share the gate that most of them have
+  -units {NET ...}      as -centroid without the centroids, for members of odd or single units
   -order {L:NET ...}    the cell's property pattern (letters L, D for a dummy, / between rows from the
                         bottom) against the order of the units in the layout
   -dummies              every row ends in an off dummy of the row's size, one pitch from its last unit.
@@ -404,7 +405,7 @@ proc member_parts {member} {
     list $name $count $gate
 }
 
-proc check_centroid {group devices nets} {
+proc check_centroid {kind group devices nets} {
     set names {}
     set ratios {}
     set gates {}
@@ -438,11 +439,11 @@ proc check_centroid {group devices nets} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             set pair "[lindex $group $i] and [lindex $group $j]"
             if {[lindex $roots $i] ne "" && [lindex $roots $i] eq [lindex $roots $j]} {
-                return [list "centroid $group: $pair are one net, FAIL" "centroid $group, $pair are one net"]
+                return [list "$kind $group: $pair are one net, FAIL" "$kind $group, $pair are one net"]
             }
             if {[lindex $chainRoots $i] ne "" && [lindex $chainRoots $i] eq [lindex $chainRoots $j]} {
-                return [list "centroid $group: $pair are joined through resistors, FAIL" \
-                    "centroid $group, $pair are joined through resistors"]
+                return [list "$kind $group: $pair are joined through resistors, FAIL" \
+                    "$kind $group, $pair are joined through resistors"]
             }
         }
     }
@@ -482,7 +483,7 @@ proc check_centroid {group devices nets} {
     set figures {}
     foreach member $group sum $sums number $units {
         if {$number == 0} {
-            return [list "centroid $group: $member has no unit device on it, FAIL" "centroid $group, $member has no unit"]
+            return [list "$kind $group: $member has no unit device on it, FAIL" "$kind $group, $member has no unit"]
         }
         lassign $sum sumX sumY
         lappend figures "$member ([um $sumX $number], [um $sumY $number]) um [plural $number unit]"
@@ -510,6 +511,14 @@ proc check_centroid {group devices nets} {
         lappend problems "unit sizes differ, [join $texts {, }]"
     }
 
+    if {$kind eq "units"} {
+        set line "units $group: [join $figures {, }]"
+        if {$problems eq {}} {
+            return [list "$line, pass" ""]
+        }
+        return [list "$line, [join $problems {, }], FAIL" "units $group, [lindex $problems 0]"]
+    }
+
     # Worst pair by the larger of its x and y differences, first pair on a tie.
     # A pair's differences are held times the product of its unit counts.
     set limit [expr {$::limit * $::steps}]
@@ -534,7 +543,7 @@ proc check_centroid {group devices nets} {
         }
     }
     lassign $worst a b - dx dy scale
-    set line "centroid $group: [join $figures {, }], worst $a-$b dx [nm $dx $scale] nm dy [nm $dy $scale] nm, limit 5 nm"
+    set line "$kind $group: [join $figures {, }], worst $a-$b dx [nm $dx $scale] nm dy [nm $dy $scale] nm, limit 5 nm"
     if {$off} {
         lappend problems "off by dx [nm $dx $scale] nm dy [nm $dy $scale] nm ($a-$b)"
     }
@@ -544,7 +553,7 @@ proc check_centroid {group devices nets} {
 
     # Reason from the first problem
     set first [lindex $problems 0]
-    set reason [expr {[string match "off by *" $first] ? "centroid $group $first" : "centroid $group, $first"}]
+    set reason [expr {[string match "off by *" $first] ? "$kind $group $first" : "$kind $group, $first"}]
     list "$line, [join $problems {, }], FAIL" $reason
 }
 
@@ -1051,7 +1060,7 @@ set arguments $argv
 while {$arguments ne {}} {
     set arguments [lassign $arguments option]
     switch -- $option {
-        -mag - -ext - -centroid - -order - -ring {
+        -mag - -ext - -centroid - -units - -order - -ring {
             if {$arguments eq {}} {
                 usage_error "$option needs a value"
             }
@@ -1059,21 +1068,21 @@ while {$arguments ne {}} {
             switch -- $option {
                 -mag {set magPath $value}
                 -ext {set extPath $value}
-                -centroid {
+                -centroid - -units {
                     if {[catch {llength $value} size] || $size < 2} {
-                        usage_error "-centroid needs two or more different nets, got '$value'"
+                        usage_error "$option needs two or more different nets, got '$value'"
                     }
                     foreach member $value {
                         if {![regexp {^[^:@]+(:[1-9][0-9]*)?(@[^:@]+)?$} $member]} {
-                            usage_error "-centroid member '$member' needs NET, NET:COUNT with a whole count, or either with @GATE"
+                            usage_error "$option member '$member' needs NET, NET:COUNT with a whole count, or either with @GATE"
                         }
                     }
                     set names [lmap member $value {lindex [member_parts $member] 0}]
                     set stated [llength [lsearch -all $value *:*]]
                     if {[llength [lsort -unique $names]] != $size || ($stated != 0 && $stated != $size)} {
-                        usage_error "-centroid needs two or more different nets, each with a count or none, got '$value'"
+                        usage_error "$option needs two or more different nets, each with a count or none, got '$value'"
                     }
-                    lappend groups $value
+                    lappend groups [list [string range $option 1 end] $value]
                 }
                 -order {
                     if {[catch {llength $value} size] || $size < 1} {
@@ -1143,8 +1152,9 @@ set nets [dict get $extraction nets]
 puts "cross-check: [plural [llength $devices] device] on [plural [llength $regions] {gate region}], timestamp [dict get $layout timestamp]"
 
 set reasons {}
-foreach group $groups {
-    lassign [check_centroid $group $devices $nets] line reason
+foreach item $groups {
+    lassign $item kind group
+    lassign [check_centroid $kind $group $devices $nets] line reason
     puts $line
     if {$reason ne ""} {
         lappend reasons $reason
@@ -1159,8 +1169,8 @@ if {$order ne {}} {
 }
 if {$dummies} {
     set members {}
-    foreach group $groups {
-        foreach member [lmap member $group {lindex [member_parts $member] 0}] {
+    foreach item $groups {
+        foreach member [lmap member [lindex $item 1] {lindex [member_parts $member] 0}] {
             if {[dict exists $nets $member]} {
                 lappend members [dict get $nets $member]
             }

@@ -166,6 +166,17 @@ test layout-usage-gate {an empty gate, two gates or a count on one member only i
     }
 } -result {2 2 2}
 
+test layout-units-gates {-units judges gates and counts without the centroids} -body {
+    lassign [case gate_swapped -units {DA@GA DB@GB}] status last
+    list [lindex [case aabb -units {DA@GA DB@GB}] 0] [lindex [case count_4a_8b -units {DA DB}] 0] $status $last
+} -result {0 1 1 {layout check FAIL: units DA DB, unit at (8.25000, 2.50000) um on DA has its gate on GB (diffusions DA, S), not on GA}}
+
+test layout-usage-units {-units takes the members of -centroid} -body {
+    lmap value {{DA} {DA@GA DA@GB} {DA:1 DB}} {
+        lindex [case good -units $value] 0
+    }
+} -result {2 2 2}
+
 # UNEQUAL AND SHORTED MEMBERS
 
 test layout-count-4a-8b {four A units against eight B fail} -body {
