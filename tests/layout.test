@@ -147,6 +147,12 @@ test layout-gate-swapped {an A unit gated by GB fails, with and without the gate
     list $status $last $gatedStatus [expr {$gatedLast eq $last}]
 } -result {1 {layout check FAIL: centroid DA DB, unit at (8.25000, 2.50000) um on DA has its gate on GB (diffusions DA, S), not on GA} 1 1}
 
+test layout-gate-mostly-swapped {three A units of four gated by GB fail, the odd one out named without a gate} -body {
+    lassign [case gate_mostly_swapped {*}$all] status last
+    lassign [case gate_mostly_swapped -centroid {DA@GA DB@GB}] gatedStatus - gatedOutput
+    list $status $last $gatedStatus [regexp -all {on DA has its gate on GB} [lindex [split $gatedOutput "\n"] 1]]
+} -result {1 {layout check FAIL: centroid DA DB, unit at (16.25000, 2.50000) um on DA has its gate on GA (diffusions DA, S), not on GB} 1 3}
+
 test layout-gate-named-swapped {gates named the wrong way round fail every unit, in either order} -body {
     lassign [case good -centroid {DA@GB DB@GA}] status last output
     lassign [case good -centroid {DB@GA DA@GB}] otherStatus otherLast

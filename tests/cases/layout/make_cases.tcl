@@ -392,6 +392,8 @@ cell bridge "row DABXBAD, X with its drain on DA and its source on DB" $bridge [
 
 set gated [row DABBAABBAD]
 cell gate_swapped "row DABBAABBAD, the second A unit with its gate on GB" [retie $gated 4 gate GB] [ring_of $gated]
+cell gate_mostly_swapped "row DABBAABBAD, three of the four A units with their gates on GB" \
+    [retie [retie [retie $gated 1 gate GB] 4 gate GB] 5 gate GB] [ring_of $gated]
 set cascode [lmap device $gated {
     expr {[dict get $device gate] eq "B" ? $device : [dict replace $device gate G]}
 }]

@@ -34,6 +34,7 @@ Units are internal units of 5 nm. Unit gates are 100 by 1000 units at a pitch of
 | rows_3um_1um | three rows of B A B, A one unit of 100 by 600, B two of 100 by 200 |
 | bridge | row DABXBAD, X with its drain on DA and its source on DB |
 | gate_swapped | row DABBAABBAD, the second A unit with its gate on GB |
+| gate_mostly_swapped | row DABBAABBAD, three of the four A units with their gates on GB |
 | cascode_good | row DABBAABBAD, A and B units sharing the gate G |
 | diode_ends | both row ends diode-connected on DA |
 | ga_ends | both row ends with gate and one diffusion on GA, the other on B |
