@@ -45,7 +45,7 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 | `gmid/` | sweep driver and deck (`make gmid` writes `build/gmid/DEVICE_CORNER.tbl`), table reader `lookup.tcl`, table check `check.tcl` (`make gmid-check`) |
 | `sizing/` | sizing code `ota.tcl` and the sizes it writes, `sizes.tcl`, which the generators read (`make sizes` writes them without the table check) |
 | `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |
-| `checks/layout.tcl` | layout checker (tclsh) |
+| `checks/layout.tcl`, `checks/layout_read.tcl` | layout checker (tclsh) and its readers of the flattened .mag and .ext |
 | `checks/corners.tcl` | corner check and fault predictions of the op-amp schematic (tclsh) |
 | `checks/cmfb.tcl`, `checks/cmfb.sp` | CMFB loop check of the op-amp schematic (tclsh and its ngspice deck) |
 | `benches/` | sign-off benches and the shared integrator network |
