@@ -5,6 +5,9 @@ namespace eval mirror {
     variable source_strap 300   ;# source strap, 1.5 um
     variable drain_track 120    ;# row track of an output drain, 0.6 um
     variable drain_strap 200    ;# strap of an output drain, 1 um
+    variable bus_unit 14        ;# metal4 bus width for each unit it feeds, 70 nm
+    variable bus_min 120        ;# narrowest bus, 0.6 um
+    variable bus_max 800        ;# widest bus, 4 um
     variable margin 200         ;# content to the inner edge of the ring, 1 um
 }
 
@@ -62,6 +65,9 @@ proc mirror::build {name device w l counts pattern} {
     variable source_strap
     variable drain_track
     variable drain_strap
+    variable bus_unit
+    variable bus_min
+    variable bus_max
     variable margin
 
     set gate [prim::unit_gate mirror $device $w]
@@ -98,6 +104,10 @@ proc mirror::build {name device w l counts pattern} {
     set gate_track [list G $gate_low [expr {$gate_low + $narrow}]]
     set row_pitch [expr {[lindex $gate_track 2] - [lindex $tracks end 1] + 2 * $space}]
 
+    set columns [expr {[string length [lindex $rows 0]] + 2}]
+    set x_last [expr {($columns - 1) * $pitch}]
+    set x_end [expr {$x_last + $rx2}]
+
     # Straps from the array outwards, the high-current ones wide
     set straps [list S $source_strap]
     foreach letter $outputs {
@@ -110,12 +120,17 @@ proc mirror::build {name device w l counts pattern} {
         set right [expr {$right - $width - $space}]
     }
 
+    # S and the output drains have a second strap on the right, the mirror
+    # image of the left one about the middle column, so each of their row
+    # tracks is fed from both ends
+    set fed [list S {*}[lmap letter $outputs {string cat D $letter}]]
+    foreach net $fed {
+        lassign $strap($net) sx1 sx2
+        set far($net) [list [expr {$x_last - $sx2}] [expr {$x_last - $sx1}]]
+    }
+
     cellname create $name
     load $name
-
-    set columns [expr {[string length [lindex $rows 0]] + 2}]
-    set x_last [expr {($columns - 1) * $pitch}]
-    set x_end [expr {$x_last + $rx2}]
 
     set row_index 0
     foreach row $rows {
@@ -155,13 +170,20 @@ proc mirror::build {name device w l counts pattern} {
             prim::via via1 $cx $gate_y
         }
 
-        # Tracks of this row, each from its strap to the last column
+        # Tracks of this row, each from its strap to the last column or on
+        # to its right strap
         foreach track [list {*}$tracks $gate_track] {
             lassign $track net low high
             lassign $strap($net) sx1 sx2
             set y1 [expr {$y0 + $low}]
             set y2 [expr {$y0 + $high}]
-            prim::paint_box metal2 $sx1 $y1 $x_end $y2
+            if {[info exists far($net)]} {
+                lassign $far($net) fx1 fx2
+                prim::paint_box metal2 $sx1 $y1 $fx2 $y2
+                junction $fx1 $y1 $fx2 $y2
+            } else {
+                prim::paint_box metal2 $sx1 $y1 $x_end $y2
+            }
             junction $sx1 $y1 $sx2 $y2
         }
         incr row_index
@@ -170,14 +192,54 @@ proc mirror::build {name device w l counts pattern} {
     # STRAPS
     set y_low [expr {[lindex $tracks end 1]}]
     set y_high [expr {($row_index - 1) * $row_pitch + [lindex $gate_track 2]}]
+    set x_right $x_end
     foreach {net width} $straps {
         lassign $strap($net) sx1 sx2
         prim::paint_box metal3 $sx1 $y_low $sx2 $y_high
+        if {[info exists far($net)]} {
+            lassign $far($net) fx1 fx2
+            prim::paint_box metal3 $fx1 $y_low $fx2 $y_high
+            set x_right [expr {max($x_right, $fx2)}]
+        }
+    }
+
+    # BUSES
+    # A metal4 bus joins the two straps of each fed net, and its port sits
+    # on a metal3 pad in the middle, above the middle column. The buses lie
+    # one above the other about half the strap height, as wide as the units
+    # they feed ask.
+    set y_mid [expr {(($y_low + $y_high) / 2 / 10) * 10}]
+    set x_mid [expr {$x_last / 2}]
+    set stack [expr {-$space}]
+    foreach net $fed {
+        if {$net eq "S"} {
+            set units [tcl::mathop::+ {*}[dict values $counts]]
+        } else {
+            set units [dict get $counts [string range $net 1 end]]
+        }
+        set bus_width($net) [expr {min($bus_max, max($bus_min, $units * $bus_unit)) / 2 * 2}]
+        incr stack [expr {$bus_width($net) + $space}]
+    }
+    if {$stack > $y_high - $y_low} {
+        error "mirror: buses of [join $fed {, }] need [expr {$stack * 0.005}] um, the straps are [expr {($y_high - $y_low) * 0.005}] um high"
+    }
+    set y [expr {$y_mid + $stack / 2}]
+    foreach net $fed {
+        set y2 $y
+        set y1 [expr {$y2 - $bus_width($net)}]
+        lassign $strap($net) sx1 sx2
+        lassign $far($net) fx1 fx2
+        prim::paint_box metal4 $sx1 $y1 $fx2 $y2
+        junction $sx1 $y1 $sx2 $y2 via3
+        junction $fx1 $y1 $fx2 $y2 via3
+        junction [expr {$x_mid - 100}] $y1 [expr {$x_mid + 100}] $y2 via3
+        set port_box($net) [list [expr {$x_mid - 100}] $y1 [expr {$x_mid + 100}] $y2]
+        set y [expr {$y1 - $space}]
     }
 
     # RING
     set clear_x1 [expr {[lindex $strap(B) 0] - $margin}]
-    set clear_x2 [expr {$x_end + $margin}]
+    set clear_x2 [expr {$x_right + $margin}]
     set clear_y1 [expr {$y_low - $margin}]
     set clear_y2 [expr {$y_high + $margin}]
     set ring ${name}_ring
@@ -195,14 +257,16 @@ proc mirror::build {name device w l counts pattern} {
     }
 
     # PORTS
-    # Labels halfway up the straps, so the rows above and below the middle
-    # one draw their current over equal lengths of strap
+    # G and B halfway up their straps, the fed nets on their bus pads
     set order [list G {*}[lmap letter $outputs {string cat D $letter}] S B]
-    set y_mid [expr {(($y_low + $y_high) / 2 / 10) * 10}]
     foreach net $order {
+        set index [expr {[lsearch -exact $order $net] + 1}]
+        if {[info exists port_box($net)]} {
+            prim::port_label $net metal3 {*}$port_box($net) $index
+            continue
+        }
         lassign $strap($net) sx1 sx2
-        prim::port_label $net metal3 $sx1 [expr {$y_mid - 30}] $sx2 [expr {$y_mid + 30}] \
-            [expr {[lsearch -exact $order $net] + 1}]
+        prim::port_label $net metal3 $sx1 [expr {$y_mid - 30}] $sx2 [expr {$y_mid + 30}] $index
     }
 
     # Claimed order for the layout checker, rows from the bottom up
@@ -213,15 +277,18 @@ proc mirror::build {name device w l counts pattern} {
     return $name
 }
 
-# Via2 between a track and a strap over their overlap: one via for a
-# narrow crossing, a cut array wherever both are wide
-proc mirror::junction {x1 y1 x2 y2} {
+# Via2 between a track and a strap, or via3 between a strap and a bus, over
+# their overlap: one via for a narrow crossing, a cut array wherever both
+# are wide
+proc mirror::junction {x1 y1 x2 y2 {via via2}} {
     if {$x2 - $x1 <= 60 || $y2 - $y1 <= 60} {
-        prim::via via2 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+        prim::via $via [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
         return
     }
-    prim::paint_box metal3 $x1 $y1 $x2 $y2
-    prim::paint_box via2 [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]
+    foreach metal [dict get {via2 {metal2 metal3} via3 {metal3 metal4}} $via] {
+        prim::paint_box $metal $x1 $y1 $x2 $y2
+    }
+    prim::paint_box $via [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]
 }
 
 # Schematic subcircuit as drawn, dummies included, and the symbol

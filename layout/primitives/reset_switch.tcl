@@ -1,6 +1,8 @@
 namespace eval reset_switch {
-    variable track_pitch 120    ;# metal2 tracks, 0.3 um wide at 0.6 um
-    variable strap_pitch 120    ;# metal3 straps at the left side
+    variable track_pitch 120    ;# bulk and gate tracks, 0.3 um wide at 0.6 um
+    variable strap_pitch 120    ;# bulk and gate straps at the left side
+    variable wide 240           ;# A and Z tracks and straps, 1.2 um
+    variable space 60           ;# between a wide wire and its neighbour, 0.3 um
     variable margin 200         ;# content to the inner edge of a ring, 1 um
     variable well_gap 200       ;# p ring to the n-well of the PMOS block, 1 um
     variable roles {A Z bulk gate}
@@ -25,13 +27,28 @@ proc reset_switch::check_arguments {w l nmos_units pmos_units} {
 # Track centres of a row whose gate centre line is at y0
 proc reset_switch::tracks {shapes y0} {
     variable track_pitch
+    variable wide
+    variable space
     lassign [dict get $shapes left] - ly1
     lassign [dict get $shapes right] - ry1
     lassign [dict get $shapes pad] - - - py2
     set gate_bottom [lindex [dict get $shapes gate] 1]
-    set z [expr {$y0 + min($ly1, $ry1, $gate_bottom) - 100 - $track_pitch / 2}]
-    dict create Z $z A [expr {$z - $track_pitch}] bulk [expr {$z - 2 * $track_pitch}] \
+    set z [expr {$y0 + min($ly1, $ry1, $gate_bottom) - 100 - $wide / 2}]
+    set a [expr {$z - $wide - $space}]
+    dict create Z $z A $a bulk [expr {$a - $wide / 2 - $space - $track_pitch / 4}] \
         gate [expr {$y0 + $py2 + 90 + $track_pitch / 2}]
+}
+
+# Half width of the track and strap of a role
+proc reset_switch::half {role} {
+    variable wide
+    variable track_pitch
+    expr {$role in {A Z} ? $wide / 2 : $track_pitch / 4}
+}
+
+# Via array over the crossing of two wires, 50 nm inside both
+proc reset_switch::via_array {layer x1 y1 x2 y2} {
+    prim::paint_box $layer [expr {$x1 + 10}] [expr {$y1 + 10}] [expr {$x2 - 10}] [expr {$y2 - 10}]
 }
 
 # One row of units and its metal2 tracks, gate centre line at y0, with a
@@ -57,15 +74,16 @@ proc reset_switch::row {unit shapes y0 units straps} {
             continue
         }
 
-        # Left strip down to A
-        prim::paint_box metal1 [expr {$cx + $lx1}] [expr {$track(A) - 30}] \
-            [expr {$cx + $lx2}] [expr {$y0 + $ly1}]
-        prim::via via1 [expr {$cx + ($lx1 + $lx2) / 2}] $track(A)
-
-        # Right strip down to Z
-        prim::paint_box metal1 [expr {$cx + $rx1}] [expr {$track(Z) - 30}] \
-            [expr {$cx + $rx2}] [expr {$y0 + $ry1}]
-        prim::via via1 [expr {$cx + ($rx1 + $rx2) / 2}] $track(Z)
+        # Left strip down to A, right strip down to Z, each through a
+        # column of via1 cuts as tall as the track allows
+        foreach role {A Z} x1 [list $lx1 $rx1] x2 [list $lx2 $rx2] y1 [list $ly1 $ry1] {
+            set half [half $role]
+            prim::paint_box metal1 [expr {$cx + $x1}] [expr {$track($role) - $half}] \
+                [expr {$cx + $x2}] [expr {$y0 + $y1}]
+            set strip_x [expr {$cx + ($x1 + $x2) / 2}]
+            prim::paint_box via1 [expr {$strip_x - 20}] [expr {$track($role) - $half + 10}] \
+                [expr {$strip_x + 20}] [expr {$track($role) + $half - 10}]
+        }
 
         # Gate pad up to its track
         prim::paint_box metal1 [expr {$cx - 30}] [expr {$y0 + $py1}] \
@@ -78,8 +96,13 @@ proc reset_switch::row {unit shapes y0 units straps} {
     foreach role $roles {
         set x [dict get $straps $role]
         set y $track($role)
-        prim::paint_box metal2 [expr {$x - 30}] [expr {$y - 30}] $x_end [expr {$y + 30}]
-        prim::via via2 $x $y
+        set half [half $role]
+        prim::paint_box metal2 [expr {$x - $half}] [expr {$y - $half}] $x_end [expr {$y + $half}]
+        if {$role in {A Z}} {
+            via_array via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        } else {
+            prim::via via2 $x $y
+        }
     }
     return [array get track]
 }
@@ -98,6 +121,8 @@ proc reset_switch::ring {name kind tracks x1 x2 net} {
 # VSS and the PMOS row above it in an n ring on VDD
 proc reset_switch::build {name w l nmos_units pmos_units} {
     variable strap_pitch
+    variable wide
+    variable space
     variable margin
     variable well_gap
     variable roles
@@ -115,15 +140,15 @@ proc reset_switch::build {name w l nmos_units pmos_units} {
     cellname create $name
     load $name
 
-    # Straps left of both rows, A nearest
+    # Straps left of both rows, A nearest, A and Z wide
     set left [expr {min([lindex [dict get $shapes(n) left] 0], [lindex [dict get $shapes(p) left] 0])}]
-    set strap_x0 [expr {$left - $margin}]
-    set index 0
+    set edge [expr {$left - $margin}]
     foreach role $roles {
-        dict set straps $role [expr {$strap_x0 - $index * $strap_pitch}]
-        incr index
+        set half [half $role]
+        dict set straps $role [expr {$edge - $half}]
+        set edge [expr {$edge - 2 * $half - ($role in {A Z} ? $space : $strap_pitch / 2)}]
     }
-    set clear_x1 [expr {$strap_x0 - ([llength $roles] - 1) * $strap_pitch - 30 - $margin}]
+    set clear_x1 [expr {[dict get $straps gate] - [half gate] - $margin}]
 
     # NMOS ROW
     set tracks(n) [row $unit(n) $shapes(n) 0 $nmos_units $straps]
@@ -159,11 +184,12 @@ proc reset_switch::build {name w l nmos_units pmos_units} {
     set top [expr {[dict get $tracks(p) gate] + 30}]
     foreach role $roles {
         set x [dict get $straps $role]
+        set half [half $role]
         switch $role {
-            A - Z {set span [list $bottom [expr {[dict get $tracks(p) $role] + 30}]]}
+            A - Z {set span [list $bottom [expr {[dict get $tracks(p) $role] + $half}]]}
             default {set span [list $bottom [expr {[dict get $tracks(n) gate] + 30}]]}
         }
-        prim::paint_box metal3 [expr {$x - 30}] [lindex $span 0] [expr {$x + 30}] [lindex $span 1]
+        prim::paint_box metal3 [expr {$x - $half}] [lindex $span 0] [expr {$x + $half}] [lindex $span 1]
         if {$role in {bulk gate}} {
             set low [expr {[dict get $tracks(p) bulk] - 30}]
             prim::paint_box metal3 [expr {$x - 30}] $low [expr {$x + 30}] $top
@@ -172,9 +198,9 @@ proc reset_switch::build {name w l nmos_units pmos_units} {
 
     # PORTS
     set x [dict get $straps A]
-    prim::port_label A metal3 [expr {$x - 30}] $bottom [expr {$x + 30}] [expr {$bottom + 60}] 1
+    prim::port_label A metal3 [expr {$x - $wide / 2}] $bottom [expr {$x + $wide / 2}] [expr {$bottom + 60}] 1
     set x [dict get $straps Z]
-    prim::port_label Z metal3 [expr {$x - 30}] $bottom [expr {$x + 30}] [expr {$bottom + 60}] 2
+    prim::port_label Z metal3 [expr {$x - $wide / 2}] $bottom [expr {$x + $wide / 2}] [expr {$bottom + 60}] 2
     set x [dict get $straps gate]
     prim::port_label CK metal3 [expr {$x - 30}] $bottom [expr {$x + 30}] [expr {$bottom + 60}] 3
     prim::port_label CKB metal3 [expr {$x - 30}] [expr {$top - 60}] [expr {$x + 30}] $top 4

@@ -1,7 +1,10 @@
 namespace eval resistor_array {
     variable gap 100            ;# poly to poly between strips, 0.5 um
-    variable track_pitch 120    ;# metal2 tracks, 0.3 um wide at 0.6 um
-    variable track_clearance 100 ;# contact metal to the first track centre
+    variable track_width 140    ;# metal2 tracks of the members, 0.7 um
+    variable track_pitch 200    ;# 1 um, so 0.3 um apart
+    variable track_clearance 130 ;# contact metal to the first track centre
+    variable narrow 60          ;# ring net tracks and dummy stubs, 0.3 um
+    variable search_limit 4000  ;# track layouts tried on one side
     variable extblock_margin 40 ;# EXTBlock beyond the poly, 0.2 um against 0.18 um (Rppd.d)
     variable margin 200         ;# content to the inner edge of the ring, 1 um
 }
@@ -76,25 +79,120 @@ proc resistor_array::size {name value} {
 
 # CONNECTIONS
 
-# Bottom and top net of every column, dummies first and last. A series member
-# runs up its first unit, down the next and so on. Its link nets are named
-# after its first end with _1, _2 and so on, which no end name can take.
-proc resistor_array::connections {letters members ring} {
-    set count [dict create]
+# Links over span columns and the summed distance of both ends from the left
+# edge, where the port wires start
+proc resistor_array::chain_key {order} {
+    set span 0
+    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+        incr span [expr {abs($b - $a)}]
+    }
+    list $span [expr {[lindex $order 0] + [lindex $order end]}]
+}
+
+# Every order of the columns, the given one first
+proc resistor_array::permutations {columns} {
+    if {[llength $columns] <= 1} {
+        return [list $columns]
+    }
     set result {}
+    foreach column $columns {
+        set rest [lsearch -all -inline -exact -not $columns $column]
+        foreach tail [permutations $rest] {
+            lappend result [list $column {*}$tail]
+        }
+    }
+    return $result
+}
+
+# Chain orders worth trying: all of them for up to 7 units, else left to
+# right and that order with one neighbouring pair swapped
+proc resistor_array::candidate_orders {columns} {
+    if {[llength $columns] <= 7} {
+        return [lmap order [permutations $columns] {
+            expr {[lindex $order 0] < [lindex $order end] ? $order : [continue]}
+        }]
+    }
+    set result [list $columns]
+    for {set i 0} {$i < [llength $columns] - 1} {incr i} {
+        set order [lreplace $columns $i [expr {$i + 1}] [lindex $columns [expr {$i + 1}]] [lindex $columns $i]]
+        if {[lindex $order 0] > [lindex $order end]} {
+            set order [lreverse $order]
+        }
+        lappend result $order
+    }
+    return $result
+}
+
+# Columns of each series member in chain order. Members of one unit count
+# take the shortest orders whose links span the same number of columns and
+# whose ends lie as far from the left edge in sum, so that every member has
+# the same metal in its links and port wires. Left to right where none exist.
+proc resistor_array::chain_orders {letters members} {
+    set result [dict create]
+    set column 0
+    foreach letter [split $letters ""] {
+        if {$letter ne "D" && [lindex [dict get $members $letter] 2] eq "series"} {
+            dict lappend result $letter $column
+        }
+        incr column
+    }
+    set counts [lsort -unique [lmap {letter columns} $result {llength $columns}]]
+    if {[dict size $result] < 2 || [llength $counts] != 1} {
+        return $result
+    }
+
+    # Best order of each member for every key, the shortest longest link first
+    set common {}
+    set first 1
+    dict for {letter columns} $result {
+        set best [dict create]
+        foreach order [candidate_orders $columns] {
+            set key [chain_key $order]
+            set longest [tcl::mathfunc::max 0 {*}[lmap a [lrange $order 0 end-1] b [lrange $order 1 end] {
+                expr {abs($b - $a)}
+            }]]
+            if {![dict exists $best $key] || $longest < [lindex [dict get $best $key] 0]} {
+                dict set best $key [list $longest $order]
+            }
+        }
+        set choice($letter) $best
+        set keys [dict keys $best]
+        set common [expr {$first ? $keys : [lmap key $common {expr {$key in $keys ? $key : [continue]}}]}]
+        set first 0
+    }
+    if {$common eq {}} {
+        return $result
+    }
+    set key [lindex [lsort -integer -index 0 [lsort -integer -index 1 $common]] 0]
+    dict for {letter columns} $result {
+        dict set result $letter [lindex [dict get $choice($letter) $key] 1]
+    }
+    return $result
+}
+
+# Bottom and top net of every column, dummies first and last. A series member
+# runs up its first unit in chain order, down the next and so on. Its link
+# nets are named after its first end with _1, _2 and so on, which no end name
+# can take.
+proc resistor_array::connections {letters members ring} {
+    set orders [chain_orders $letters $members]
+    set result {}
+    set column 0
     foreach letter [split $letters ""] {
         if {$letter eq "D"} {
             lappend result [list $ring $ring]
+            incr column
             continue
         }
         lassign [dict get $members $letter] first last kind
-        set total [regexp -all $letter $letters]
-        dict incr count $letter
-        set k [expr {[dict get $count $letter] - 1}]
         if {$kind eq "parallel"} {
             lappend result [list $first $last]
+            incr column
             continue
         }
+        set total [llength [dict get $orders $letter]]
+        set k [lsearch -exact [dict get $orders $letter] $column]
+        incr column
         set in [expr {$k == 0 ? $first : "${first}_$k"}]
         set out [expr {$k == $total - 1 ? $last : "${first}_[expr {$k + 1}]"}]
         if {$k % 2 == 0} {
@@ -150,6 +248,115 @@ proc resistor_array::tracks {nets ends} {
     list $result [llength $track_stops]
 }
 
+# Every way to put the nets of one side on count tracks with no two nets of
+# one track overlapping, as dicts net -> index, or {} past search_limit ways
+proc resistor_array::layouts {nets ends count} {
+    variable search_limit
+    set spans [dict create]
+    set column 0
+    foreach net $nets {
+        if {[dict exists $spans $net]} {
+            dict set spans $net [list [lindex [dict get $spans $net] 0] $column]
+        } else {
+            dict set spans $net [list [expr {$net in $ends ? -1 : $column}] $column]
+        }
+        incr column
+    }
+    set order [lmap item [lsort -integer -index 1 [lmap net [dict keys $spans] {
+        list $net [lindex [dict get $spans $net] 0]
+    }]] {lindex $item 0}]
+
+    set found {}
+    set stack [list [dict create]]
+    while {[llength $stack] > 0} {
+        set layout [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        if {[dict size $layout] == [llength $order]} {
+            lappend found $layout
+            if {[llength $found] > $search_limit} {
+                return {}
+            }
+            continue
+        }
+        set net [lindex $order [dict size $layout]]
+        lassign [dict get $spans $net] start stop
+
+        # Highest index pushed first, so the lowest is tried first
+        for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+            set free 1
+            dict for {other other_index} $layout {
+                lassign [dict get $spans $other] other_start other_stop
+                if {$other_index == $index && $other_start <= $stop && $start <= $other_stop} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                lappend stack [dict set layout $net $index]
+                dict unset layout $net
+            }
+        }
+    }
+    return $found
+}
+
+# Stub lengths of each member on one side, in track pitches, as a list in
+# the order of letters
+proc resistor_array::stub_sums {nets layout owners letters} {
+    set sums [dict create]
+    foreach letter $letters {
+        dict set sums $letter 0
+    }
+    foreach net $nets {
+        if {[dict exists $owners $net]} {
+            dict incr sums [dict get $owners $net] [dict get $layout $net]
+        }
+    }
+    dict values $sums
+}
+
+# Tracks of both sides as {bottom count top count}. With two or more
+# members, the layout within the first-fit track counts whose stubs add up
+# to the same length for every member, or come nearest to it, the shortest
+# of those. First fit where the sides have too many ways to try.
+proc resistor_array::balanced_tracks {bottom_nets top_nets ends owners} {
+    lassign [tracks $bottom_nets $ends] bottom bottom_count
+    lassign [tracks $top_nets $ends] top top_count
+    set letters [lsort -unique [dict values $owners]]
+    if {[llength $letters] < 2} {
+        return [list $bottom $bottom_count $top $top_count]
+    }
+
+    # One layout for each set of member sums on a side
+    foreach side {bottom top} nets [list $bottom_nets $top_nets] count [list $bottom_count $top_count] {
+        set ways [layouts $nets $ends $count]
+        if {$ways eq {}} {
+            return [list $bottom $bottom_count $top $top_count]
+        }
+        set choices($side) [dict create]
+        foreach layout $ways {
+            set sums [stub_sums $nets $layout $owners $letters]
+            if {![dict exists $choices($side) $sums]} {
+                dict set choices($side) $sums $layout
+            }
+        }
+    }
+
+    set best {}
+    dict for {bottom_sums bottom_layout} $choices(bottom) {
+        dict for {top_sums top_layout} $choices(top) {
+            set sums [lmap a $bottom_sums b $top_sums {expr {$a + $b}}]
+            set score [list [expr {[tcl::mathfunc::max {*}$sums] - [tcl::mathfunc::min {*}$sums]}] \
+                [tcl::mathop::+ {*}$sums]]
+            if {$best eq {} || [lindex $score 0] < [lindex $best 0 0] ||
+                    ([lindex $score 0] == [lindex $best 0 0] && [lindex $score 1] < [lindex $best 0 1])} {
+                set best [list $score $bottom_layout $top_layout]
+            }
+        }
+    }
+    list [lindex $best 1] $bottom_count [lindex $best 2] $top_count
+}
+
 # UNIT
 
 # Rectangles of one layer in internal units. Magic saves a cell whose
@@ -177,6 +384,13 @@ proc resistor_array::unit_cell {name w l} {
     return $name
 }
 
+# Via1 array where a stub of half width half_x crosses a track of half
+# width half_y: 50 nm of metal beside the cuts, 5 nm above and below
+proc resistor_array::via_array {x y half_x half_y} {
+    prim::paint_box via1 [expr {$x - $half_x + 10}] [expr {$y - $half_y + 1}] \
+        [expr {$x + $half_x - 10}] [expr {$y + $half_y - 1}]
+}
+
 # ARRAY
 
 # Resistor array cell: one row of rppd strips side by side in pattern order,
@@ -184,8 +398,10 @@ proc resistor_array::unit_cell {name w l} {
 # series or in parallel as listed, inside a p guard ring
 proc resistor_array::build {name w l members pattern {ring SUB}} {
     variable gap
+    variable track_width
     variable track_pitch
     variable track_clearance
+    variable narrow
     variable extblock_margin
     variable margin
 
@@ -212,6 +428,12 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
     set contact_top [lindex [prim::bbox $upper] 3]
     set contact_bottom [lindex [prim::bbox $lower] 1]
     set pitch [expr {$px2 - $px1 + $gap}]
+
+    # Stubs as wide as the contact metal, on the 10 nm grid
+    set contact_metal [prim::bbox [concat $upper [lmap rect [unit_rects $path metal1] {
+        expr {[lindex $rect 1] > 0 ? $rect : [continue]}
+    }]]]
+    set half_stub [expr {max($narrow, [lindex $contact_metal 2] - [lindex $contact_metal 0]) / 4 * 2}]
     set x_last [expr {([string length $letters] - 1) * $pitch}]
 
     # TRACKS
@@ -219,10 +441,16 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
     dict for {letter member} $member_dict {
         lappend ends {*}[lrange $member 0 1]
     }
+    set owners [dict create]
+    foreach pins [lrange $columns 1 end-1] letter [split $pattern ""] {
+        foreach net $pins {
+            dict set owners $net $letter
+        }
+    }
     set bottom_nets [lmap column $columns {lindex $column 0}]
     set top_nets [lmap column $columns {lindex $column 1}]
-    lassign [tracks [lrange $bottom_nets 1 end-1] $ends] bottom_tracks bottom_count
-    lassign [tracks [lrange $top_nets 1 end-1] $ends] top_tracks top_count
+    lassign [balanced_tracks [lrange $bottom_nets 1 end-1] [lrange $top_nets 1 end-1] $ends $owners] \
+        bottom_tracks bottom_count top_tracks top_count
     set bottom_first [expr {$contact_bottom - $track_clearance}]
     set top_first [expr {$contact_top + $track_clearance}]
     dict set bottom_tracks $ring $bottom_count
@@ -238,7 +466,10 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
     load $name
 
     # UNITS AND STUBS
+    # A unit's stub is as wide as its contact metal and meets its track
+    # through a via1 array. The dummies carry no current and keep one via.
     set x_left [expr {$px1 - $extblock_margin}]
+    set half_track [expr {$track_width / 2}]
     set column 0
     foreach pins $columns {
         set x [expr {$column * $pitch}]
@@ -246,12 +477,23 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
         lassign $pins bottom top
         foreach net [list $bottom $top] side {bottom top} {
             set y $track_y($side,$net)
-            if {$side eq "bottom"} {
-                prim::paint_box metal1 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] $contact_bottom
+            if {$net eq $ring} {
+                set half [expr {$narrow / 2}]
             } else {
-                prim::paint_box metal1 [expr {$x - 30}] $contact_top [expr {$x + 30}] [expr {$y + 30}]
+                set half $half_stub
             }
-            prim::via via1 $x $y
+            if {$side eq "bottom"} {
+                set reach [expr {$net eq $ring ? $y - $half : $y - $half_track}]
+                prim::paint_box metal1 [expr {$x - $half}] $reach [expr {$x + $half}] $contact_bottom
+            } else {
+                set reach [expr {$net eq $ring ? $y + $half : $y + $half_track}]
+                prim::paint_box metal1 [expr {$x - $half}] $contact_top [expr {$x + $half}] $reach
+            }
+            if {$net eq $ring} {
+                prim::via via1 $x $y
+            } else {
+                via_array $x $y $half_stub $half_track
+            }
             lappend stubs($side,$net) $x
         }
         incr column
@@ -264,10 +506,10 @@ proc resistor_array::build {name w l members pattern {ring SUB}} {
             continue
         }
         set xs [lsort -integer $stubs($key)]
-        set x1 [expr {$net in $ends ? $x_left : [lindex $xs 0] - 30}]
-        set x2 [expr {[lindex $xs end] + 30}]
+        set x1 [expr {$net in $ends ? $x_left : [lindex $xs 0] - $half_stub}]
+        set x2 [expr {[lindex $xs end] + $half_stub}]
         set y $track_y($side,$net)
-        prim::paint_box metal2 $x1 [expr {$y - 30}] $x2 [expr {$y + 30}]
+        prim::paint_box metal2 $x1 [expr {$y - $half_track}] $x2 [expr {$y + $half_track}]
         set port_place($net) [list $x1 $y]
     }
 
