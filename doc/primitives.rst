@@ -140,8 +140,17 @@ or more outputs A, B and so on from one unit device, with a common source.
   one voltage.
 * The wires that carry the output current are wide. The row source tracks
   are 1.2 um and the output drain tracks 0.6 um, their metal3 straps 1.5 um
-  and 1 um, and they meet through via2 arrays. The port labels sit halfway
-  up the straps.
+  and 1 um, and they meet through via2 arrays.
+* S and every output drain have a strap at each side of the array, the right
+  one the mirror image of the left one about the middle column, so each of
+  their row tracks is fed from both ends. A metal4 bus joins the two straps
+  of each such net through via3 arrays, 70 nm wide for each unit it feeds,
+  at least 0.6 um and at most 4 um. The buses lie one above the other about
+  half the strap height.
+* The ports of S and the output drains sit on metal3 pads in the middle of
+  their buses, above the middle column, so both straps draw their current
+  over equal lengths of bus. G and B keep their labels halfway up their
+  left straps.
 * The cell property ``pattern`` holds the drawn order with D for the
   dummies, rows from the bottom, for the checker's unit order.
 
@@ -243,6 +252,62 @@ at v(G), put the unit sources 0.53 to 0.68 mV above the S pin. The mean
 output Vgs lay 41 uV below the reference's, and the mean output Vds 0.69 mV
 below it, which gave about -0.05 % and -0.03 %.
 
+Feed from both ends
+~~~~~~~~~~~~~~~~~~~
+
+Until this change every strap of ``tail_mirror`` lay on the left, so each
+row's S and DA tracks were fed from one end. We measured the mirror with
+``signoff sim signoff/primitives.toml mirror_ratio -j 2 --samples 0`` (rc
+extraction, the mismatch row left out) before the change at commit 62ef8cc
+and after it at commit 249b160. A copy of the
+configuration with tail_mirror on c extraction reads the same cell without
+wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Straps on the left, 62ef8cc
+     - Straps on both sides
+     - Limit
+   * - error_pct at tt, rc
+     - -0.0317 %
+     - -0.0092 %
+     -
+   * - error_pct over the 7 corners, rc
+     - -0.0354 to -0.0283 %
+     - -0.0119 to -0.0067 %
+     - within +/- 0.5 %
+   * - error_pct at tt, c (no wire resistance)
+     - -0.0004 %
+     - -0.0004 %
+     -
+   * - mean output Vgs less the reference's, tt
+     - +35.5 uV
+     - +35.5 uV
+     -
+   * - mean output Vds less the reference's, tt
+     - -1.53 mV
+     - -1.14 mV
+     -
+   * - cell, .mag bounding box
+     - 59.64 x 23.50 um, 1402 um2
+     - 63.44 x 23.50 um, 1491 um2
+     -
+
+The two voltage rows come from an ngspice operating point of the rc deck at
+tt with the unit terminals printed. Nearly all of the error is wiring, and
+the feed from both ends cut it by a factor of 3.4, through the output
+drains. Their mean drop from the DA pin fell by 0.39 mV.
+
+The source term did not move. A track with its current drawn evenly along it
+leaves the middle 1/24 of its end-to-end drop above the mean of all points,
+whether it is fed from one end or from both, so the reference in the middle
+still sits 35.5 uV above the mean output source. This alone is worth about
++0.05 % and cancels part of the drain term. A wider source track, or wider
+drain tracks with more via2 cuts at the straps (two cuts today on each 0.6 um
+drain track), would cut both terms.
+
 Resistor array
 --------------
 
@@ -253,8 +318,15 @@ across them.
 
 * ``MEMBERS`` holds one entry a member: its letter, its two end nets and
   ``series`` or ``parallel``. A series member runs up its first unit in
-  pattern order, down the next and so on, and its links are named after the
+  chain order, down the next and so on, and its links are named after the
   first end (``A1_1``, ``A1_2``). Parallel units share both ends.
+* The chain order is left to right unless two or more series members of
+  one unit count would then differ in wiring. The generator then takes, for
+  every member, the shortest order whose links span the same number of
+  columns and whose two ends lie at the same summed distance from the left
+  edge. It tries every order of up to 7 units, and for longer chains the
+  left to right order with one neighbouring pair swapped. Where no common
+  order exists, as in ``ABBA``, the chains stay left to right.
 * ``PATTERN`` holds the member letters from left to right. The generator adds
   a dummy at each end and writes the whole order as the top cell's property
   ``pattern`` (``DABBAABBAD`` for rin), which ``-order`` compares with the
@@ -262,10 +334,15 @@ across them.
 * The dummies have the size of the units and sit one pitch (strip width plus
   0.5 um) from the last unit. Both of their ends are tied to the ring net.
 * Every strip end has a metal1 stub to a metal2 track, below the row for the
-  bottom ends and above it for the top ends. End nets get tracks of their own
-  from the left edge of the array, where their port labels are placed. Links
-  share a track where their spans do not overlap. The ring net has the
-  outermost track on each side, and both run into the ring at each end.
+  bottom ends and above it for the top ends. A unit's stub is as wide as its
+  contact metal and meets its track through a via1 array. The tracks are
+  0.7 um wide at a 1 um pitch. End nets get tracks of their own from the left
+  edge of the array, where their port labels are placed. Links share a track
+  where their spans do not overlap. The ring net has the outermost track on
+  each side, 0.3 um wide, and both run into the ring at each end.
+* With two or more members, the tracks are spread so that the stubs of every
+  member add up to the same length, within the track count of a first-fit
+  layout. Sides with more than 4000 possible layouts keep the first fit.
 * A p guard ring encloses the array 1 um away. Its net is the last port.
 
 Magic writes rppd without EXTBlock (111/0) in its GDS, and signoff's lvs then
@@ -293,7 +370,7 @@ so that their centroids coincide. The ports are ``A1 A2 B1 B2 SUB``.
    * - side, four units
      - 1814.8, 2000.8 and 2186.9 Ohm (bcs, typical, wcs)
    * - area
-     - 327 um2
+     - 399 um2 (27.50 x 14.52 um), 325 um2 before the wiring of rin below
 
 The kit's rppd subcircuit adds 6 nm to w and its model another 6 nm (xw),
 and each end adds 35 Ohm um over w. ``tests/resistor_array.test`` compares an
@@ -334,22 +411,74 @@ at commit 5d1af11, which ended in SIGNOFF PASS.
      - ``make check-rin`` fails with "unit order DBABAABBAD in the layout"
      -
 
-Both rows read zero because the c extraction gives every strip its drawn w
-and l and no wire resistance. They show that the strips have the schematic's
-size and that both sides have the same units, but not the wiring. A trial
-with ``parasitics = "rc"`` (``signoff sim`` at the typical corner, not kept)
-read r_err_pct of 4.43 and 4.48 % and r_match_pct of 0.049 %. Magic added 13
-to 19 Ohm between each port and its strip and about 25 Ohm across each link,
-on top of the model's own end term. The substrate net of that trial held
-resistors of 1e9 Ohm and more, so we keep c for this cell.
+In that run both rows read zero because the c extraction gives every strip
+its drawn w and l and no wire resistance. They showed that the strips have
+the schematic's size and that both sides have the same units, but not the
+wiring, which is why rin moved to rc extraction below.
 
-Much of that 4.4 % is likely counted twice. The kit's rppd subcircuit holds
-the head and contact resistance in its end term (rzspec = 35 Ohm um over w),
-and takes off only rqrc = 4.5 Ohm um over w when its postsim parameter is set
-for an extracted netlist. Magic's rc style adds its own 15 Ohm for each poly
-contact and the salicided head on top. We have not split the 25 Ohm of a link
-into contacts, heads and metal, so the wire resistance that c leaves out is
-not known to better than this bound.
+Wiring of rin
+~~~~~~~~~~~~~
+
+With its chains left to right, rin's side A (units in columns 1, 4, 5 and 8)
+had links over 3, 1 and 3 columns and side B (columns 2, 3, 6 and 7) over 1,
+3 and 1. A's links held about 18.4 um of 0.3 um metal2 and B's about
+13.4 um, while the port wires were equal. Every stub was 0.3 um wide with
+one via1 cut.
+
+* We now chain A as 1, 4, 5, 8 and B as 3, 2, 7, 6. Each side has three
+  links over 7 columns (17.5 um of track between stubs) and its ends 9
+  columns from the left edge in sum, so the links and the port wires of both
+  sides hold the same metal2.
+* A's top links lie on the first and second track and B's on the second and
+  first. With the ends and the bottom links placed to match, the stubs of
+  each side add up to 6 track pitches beyond the first track.
+* Each unit stub is 1.96 um wide and meets its 0.7 um track through 10 via1
+  cuts (2 rows of 5). Each side has 8 such arrays, and the cell 168 cuts
+  against 24.
+
+The figures come from ``signoff sim CONFIG rin`` with rin on rc extraction.
+Before the change CONFIG was a scratch copy of ``signoff/primitives.toml``
+with rin set to rc, at commit 62ef8cc. After it, CONFIG was
+``signoff/primitives.toml`` itself, at commit 249b160.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (rc extraction)
+     - Before, 62ef8cc
+     - After
+     - Limit
+   * - r_err_pct at tt, sides A and B
+     - 4.43, 4.48 %
+     - 0.753, 0.754 %
+     -
+   * - r_err_pct over the 7 corners
+     - 4.06 to 4.94 %
+     - 0.689 to 0.832 %
+     - within +/- 2 %
+   * - r_match_pct at tt
+     - 0.049 %
+     - 0.00094 %
+     -
+   * - r_match_pct over the 7 corners
+     - 0.045 to 0.054 %
+     - 0.00086 to 0.00103 %
+     - within +/- 0.2 %
+
+Magic's rc style counts 9 Ohm for each via1 cut and 15 Ohm for each poly
+contact cut (``ihp-sg13g2-extract.tech``). A link of the old drawing passed
+two single via1 cuts, 18 of the 25 Ohm that Magic gave it, so most of the
+old 4.4 % was via resistance and not the rppd end term counted twice. With
+``postsim`` set, as in the extracted netlist, the kit's rppd takes
+rqrc = 4.5 Ohm um over w off each end for the contacts that the extraction
+adds.
+
+Magic's substrate net of rin still holds resistors of 1e9 Ohm and more, but
+they lie beside low paths. Every strip's bulk terminal reaches SUB through
+26 to 49 Ohm in the new extraction. We therefore set rin to
+``parasitics = "rc"`` in ``signoff/primitives.toml``, so both rin rows read
+the wire resistance. The remaining 0.7 to 0.8 % of rin_value is the wiring common to
+both sides, inside the 2 % limit at every corner.
 
 Capacitor array
 ---------------
@@ -503,9 +632,11 @@ transmission gate between A and Z, the reset switch across C_INT.
 * Each row has a dummy unit at both ends, of the same W and L. Its gate,
   drain and source are joined in metal1 and taken to the bulk of its row.
 * The left strip of every unit runs down to the A track and the right strip
-  to the Z track, both in metal2 below the row. The gate pads run up to a
-  gate track above it.
-* Metal3 straps at the left join the tracks. The A and Z straps cross both
+  to the Z track, both in metal2 below the row, each through a column of
+  three via1 cuts. The A and Z tracks are 1.2 um wide, the bulk and gate
+  tracks 0.3 um. The gate pads run up to a gate track above the row.
+* Metal3 straps at the left join the tracks. The A and Z straps are 1.2 um
+  wide, meet their tracks through via2 arrays of 3 by 3 cuts and cross both
   rings to join the two rows.
 * A p ring on VSS encloses the NMOS row. An n ring on VDD encloses the PMOS
   row, and its n-well covers the whole inside. The n-well is 1 um from the
@@ -626,6 +757,69 @@ Both figures were also compared with a hand calculation.
 -ring n``. It finds 2 rows and 27 devices, 12 NMOS gates inside the p ring
 and 15 PMOS gates inside the n ring.
 
+Track feed
+~~~~~~~~~~
+
+The A and Z tracks and straps used to be 0.3 um wide, each unit strip met
+its track through one via1 cut and each track met its strap through one via2
+cut. About 16 Ohm of the 126.7 Ohm at tt was wiring. We widened the A and Z
+tracks and straps to 1.2 um and put cut arrays at every joint, and kept the
+feed from the left end. The wiring part is the difference between rc and c
+extraction of the same cell (``signoff sim CONFIG reset_switch -j 2
+--samples 0``, CONFIG being ``signoff/primitives.toml`` or a scratch copy
+with reset_switch on c), before the change at commit 62ef8cc and after it at
+commit 249b160.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.3 um, single cuts, 62ef8cc
+     - 1.2 um, cut arrays
+     - Limit
+   * - ron_ohm at tt, rc
+     - 126.72 Ohm
+     - 114.14 Ohm
+     -
+   * - ron_ohm at tt, c
+     - 110.91 Ohm
+     - 110.91 Ohm
+     -
+   * - wiring part of ron_ohm at tt
+     - 15.8 Ohm
+     - 3.2 Ohm
+     -
+   * - wiring part at ss_slowrc and ff_fastrc
+     - 17.4 and 14.8 Ohm
+     - 3.6 and 3.0 Ohm
+     -
+   * - ron_ohm over the 7 corners, rc
+     - 79.1 to 247.2 Ohm
+     - 67.2 to 233.4 Ohm
+     - at most 1030 Ohm
+   * - q_inj_fc at tt, rc
+     - -0.478 fC
+     - -0.561 fC
+     -
+   * - q_inj_fc over the 7 corners, rc
+     - -1.427 to +0.430 fC
+     - -1.505 to +0.343 fC
+     - within +/- 12.5 fC
+   * - cell, .mag bounding box
+     - 24.44 x 23.52 um, 575 um2
+     - 26.39 x 26.82 um, 708 um2
+     -
+
+The injected charge moved by -0.08 fC at tt because the wider A and Z straps
+cross the NMOS gate track over a larger area. The c extraction puts 0.74 fF
+between CK and Z against 0.64 fF before, and the extra 0.10 fF with a 1.2 V
+CK edge accounts for the shift. The fault ``reset_switch_undersized`` now
+fails reset_ron with 1368.85 Ohm at ss_slowrc.
+
+Feeding the tracks from the right end as well would need a second pair of
+straps and a bus back to the ports, for at most the 3 Ohm that is left, so
+we left it out.
+
 Switch figures
 ~~~~~~~~~~~~~~
 
@@ -674,7 +868,8 @@ Layout checker
 
 ``checks/layout.tcl`` proves what extraction cannot. It reads the flattened
 layout (``build/check/CELL/CELL_flat.mag``) and Magic's extraction of the same
-flattened cell (``CELL_flat.ext``), both written by ``layout/flatten.tcl``.
+flattened cell (``CELL_flat.ext``), both written by ``layout/flatten.tcl``,
+through the readers in ``checks/layout_read.tcl``.
 The two files must carry one timestamp. Every device of the extraction must
 sit on one gate region of the layout, with the l and w of the drawn gate, and
 every gate region must hold one device, so a cut or stale extraction fails.
@@ -698,6 +893,16 @@ judge is never passed over.
   in x and in y. For a capacitor array both plate groups are given, because
   a unit with its top plate right and its bottom plate on the other
   capacitor shows only in the bottom group.
+* Gates: every MOS unit of a member must have its gate on the member's gate.
+  ``NET@GATE`` names it (``-centroid "DA@GA DB@GB"`` for a pair,
+  ``"G:1@G DA:22@G"`` for the tail mirror). Without a name, the units of a
+  member must share the gate that most of them have, and for a mirror that
+  holds across all its members. A unit with its gate elsewhere fails with its
+  place and its nets, so a reference that is no longer diode-connected, or an
+  output that is, fails even where the drains still add up.
+* Units: ``-units`` makes the member checks of ``-centroid`` (units, ratio,
+  sizes and gates) without comparing centroids. The op-amp cells with odd or
+  single units (``ota_m5``, ``ota_mc``, ``ota_mo`` and others) use it.
 * Unit order: ``-order "A:NET B:NET"`` reads the cell property ``pattern``,
   which the generator writes with the letters of its members, D for a dummy
   and ``/`` between rows from the bottom. The checker reads the letters of
@@ -709,14 +914,23 @@ judge is never passed over.
 * Dummies: a row is a line of units of one size. MOS units line up along
   their current (x for vertical gate stripes, y for horizontal ones, and for
   a square gate the direction of the sides that its diffusion abuts), rppd
-  strips across it, and cap_cmim units both ways, so a capacitor array needs
-  a whole ring of dummy units. A block of another size on the same line is a
-  row of its own. A row is cut wherever a spacing exceeds twice the smallest
-  one, and within a row every spacing must equal the pitch within 5 nm. Both
-  ends must be off devices with no terminal on a net named in a centroid
-  group. A MOS device is off with its gate on the bulk, or with gate and both
+  strips across it, and cap_cmim units both ways. A block of another size on
+  the same line is a row of its own. A row is cut wherever a spacing exceeds
+  twice the smallest one, and within a row every spacing must equal the pitch
+  within 5 nm. Both ends must be off devices with no terminal on a net named
+  in a centroid group. A MOS device is off with its gate on the bulk, or with gate and both
   diffusions on one net, so a diode-connected unit is never a dummy. An rppd
   or cap_cmim is off with both terminals on one net.
+* Capacitor grid: the cap_cmim units of one size must fill a rectangular
+  grid whose outer ring holds only dummies. The row ends already catch a unit
+  on a side, and the grid adds the corners, so an array with a corner
+  missing fails whatever its ``pattern`` claims.
+* Dummy ties: every off device is held to its ties. A MOS dummy has its gate
+  and diffusions on its bulk or on nets that no active device reaches, and a
+  cap_cmim dummy its plates likewise. A dummy with a terminal on a signal
+  net only loads that net, so it fails. An rppd dummy must have both ends on
+  its ring net, which Magic gives as the substrate terminal of the strip, so
+  a dummy joined to itself and left floating fails.
 * Ring: the tap layer is flood-filled from outside (8-connected, so a corner
   touch leaks), and no gate may be reached. The p ring must enclose every
   NMOS, rppd and cap_cmim, and the n ring every PMOS. A transmission gate is
@@ -724,19 +938,23 @@ judge is never passed over.
   its kind inside the cell fails.
 
 ``make check-layout`` runs the checker on every cell of
-``signoff/primitives.toml``. Magic writes a flattened cell in lambda (10 nm)
-and leaves out the ``magscale`` line when every coordinate is even, and the
-checker doubles such coordinates.
+``signoff/primitives.toml`` and on the op-amp cells. Magic writes a flattened
+cell in lambda (10 nm) and leaves out the ``magscale`` line when every
+coordinate is even, and the checker doubles such coordinates. Gate centres
+are held as whole numbers of the finest fraction of the 5 nm grid in which
+every centre of the cell is whole (half a step for rectangles), and two
+centroids are compared by cross-multiplying their coordinate sums and unit
+counts, so the 5 nm limit is judged without rounding.
 
 
 Sign-off of the primitives
 --------------------------
 
-The figures below come from one ``signoff run signoff/primitives.toml`` at
-commit 99db24d, which ended in SIGNOFF PASS. drc, lvs and pex passed on all
-nine cells, the eleven spec items passed, and all eight faults were caught.
-The sections above give the figures of the runs in which each primitive was
-built, and they agree with these.
+The figures below come from one ``signoff run signoff/primitives.toml -j 2``
+at commit 249b160, which ended in SIGNOFF PASS. drc, lvs and pex passed on
+all nine cells, the ten spec rows and the corner item passed, and all eight
+faults were caught. Sections above that name an earlier commit give the
+figures of the run in which each primitive was built or changed.
 
 .. list-table::
    :header-rows: 1
@@ -754,37 +972,40 @@ built, and they agree with these.
      - mean +/- 3 sigma, -3.05 to +3.62 mV
      - at most 5 mV
    * - mirror_ratio_systematic
-     - -0.085 % (ff_fastrc)
-     - -0.085 to -0.079 %
+     - -0.0119 % (ff_fastrc)
+     - -0.0119 to -0.0067 %
      - within +/- 0.5 %
    * - mirror_ratio_mismatch
-     - 6.80 % (tt)
-     - mean +/- 3 sigma, -6.55 to +6.80 %
+     - -6.97 % (tt)
+     - mean +/- 3 sigma, -6.97 to +6.90 %
      - within +/- 7.6 %
    * - rin_value
-     - -3.0e-11 % (ss_slowrc)
-     - 0 at every other corner
+     - 0.832 % (ff_fastrc)
+     - 0.689 to 0.832 %, both sides
      - within +/- 2 %
    * - rin_match
-     - 0 %
-     - 0 at every corner
+     - 0.00103 % (ff_fastrc)
+     - 0.00086 to 0.00103 %
      - within +/- 0.2 %
    * - cint_value
      - 0.61 % (ff_fastrc)
      - 0.50 to 0.61 %
      - within +/- 3 %
    * - cint_match
-     - -1.5e-14 %
+     - -1.5e-14 % (ss_slowrc)
      - 0 to -1.5e-14 %
      - within +/- 0.2 %
    * - reset_ron
-     - 247 Ohm (ss_slowrc)
-     - 79 to 247 Ohm
+     - 233 Ohm (ss_slowrc)
+     - 67 to 233 Ohm
      - at most 1030 Ohm
    * - reset_injection
-     - -1.43 fC (fs_lowr_highc)
-     - -1.43 to +0.43 fC
+     - -1.50 fC (fs_lowr_highc)
+     - -1.50 to +0.34 fC
      - within +/- 12.5 fC
+
+The areas are signoff's ``area_um2`` figures, from the GDS, and the wiring
+capacitance its pex figures of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -798,33 +1019,41 @@ built, and they agree with these.
      - 71.6
      - rc, 168 resistors
    * - tail_mirror
-     - 895
-     - 104.8
-     - rc, 253 resistors
+     - 1496
+     - 204.4
+     - rc, 508 resistors
    * - rin
-     - 327
-     - 29.7
-     - c
+     - 402
+     - 34.4
+     - rc, 69 resistors
    * - cint
      - 6853
      - 187.2
      - c
    * - reset_switch
-     - 576
-     - 66.2
-     - rc, 268 resistors
+     - 709
+     - 77.8
+     - rc, 246 resistors
    * - pair_p1, mirror_p1
-     - 329, 455
-     - 41.7, 53.4
+     - 329, 522
+     - 41.7, 75.5
      - c
    * - ring_p, ring_n
      - 18.8, 24.1
      - 0.7, 1.2
      - c
 
-The rin and cint match rows read zero because each array is symmetric by
-construction and no mismatch is sampled. They would see a drawing error
-that gives one side more wiring or a different unit, not a process spread.
+The cint match row reads zero because the array is symmetric by
+construction, c extraction adds no wire resistance, and no mismatch is
+sampled. It would see a drawing error that gives one side more wiring or a
+different unit, not a process spread. The rin rows now carry the wire
+resistance of rc extraction, and the 0.001 % left between the sides is the
+small difference of their extracted wiring.
+
+The slowrc and fastrc corners of one MOS corner give the same mirror and
+switch figures (ss_slowrc and ss_fastrc, for example). The extraction writes
+one wire resistance, so those corners move the kit devices but not the
+wiring.
 
 .. list-table::
    :header-rows: 1
@@ -832,7 +1061,7 @@ that gives one side more wiring or a different unit, not a process spread.
    * - Fault
      - Caught by
    * - pair_aabb
-     - ``make check-pair``, centroid DA DB off
+     - ``make check-pair``, centroid DA DB off by 6.4 um in x
    * - ring_gap
      - ``make check-ring_p``, ring p open
    * - truncated_extraction
@@ -846,4 +1075,4 @@ that gives one side more wiring or a different unit, not a process spread.
    * - reset_switch_dummy_on
      - ``make check-reset_switch``, a row ends in a unit
    * - reset_switch_undersized
-     - spec reset_ron, 1383 Ohm at ss_slowrc
+     - spec reset_ron, 1369 Ohm at ss_slowrc
