@@ -204,25 +204,25 @@ proc resistor_array::connections {letters members ring} {
     return $result
 }
 
-# Track index of every net on one side. Ends take their own tracks from the
-# left edge, links share tracks where their spans do not overlap.
-proc resistor_array::tracks {nets ends} {
+# First and last column of every net on one side, ends from the left edge
+proc resistor_array::spans {nets ends} {
     set spans [dict create]
     set column 0
     foreach net $nets {
         if {[dict exists $spans $net]} {
             dict set spans $net [list [lindex [dict get $spans $net] 0] $column]
         } else {
-            dict set spans $net [list $column $column]
+            dict set spans $net [list [expr {$net in $ends ? -1 : $column}] $column]
         }
         incr column
     }
-    foreach net [dict keys $spans] {
-        if {$net in $ends} {
-            dict set spans $net [list -1 [lindex [dict get $spans $net] 1]]
-        }
-    }
+    return $spans
+}
 
+# Track index of every net on one side. Ends take their own tracks from the
+# left edge, links share tracks where their spans do not overlap.
+proc resistor_array::tracks {nets ends} {
+    set spans [spans $nets $ends]
     set order [lsort -integer -index 1 [lmap net [dict keys $spans] {
         list $net [lindex [dict get $spans $net] 0]
     }]]
@@ -252,16 +252,7 @@ proc resistor_array::tracks {nets ends} {
 # one track overlapping, as dicts net -> index, or {} past search_limit ways
 proc resistor_array::layouts {nets ends count} {
     variable search_limit
-    set spans [dict create]
-    set column 0
-    foreach net $nets {
-        if {[dict exists $spans $net]} {
-            dict set spans $net [list [lindex [dict get $spans $net] 0] $column]
-        } else {
-            dict set spans $net [list [expr {$net in $ends ? -1 : $column}] $column]
-        }
-        incr column
-    }
+    set spans [spans $nets $ends]
     set order [lmap item [lsort -integer -index 1 [lmap net [dict keys $spans] {
         list $net [lindex [dict get $spans $net] 0]
     }]] {lindex $item 0}]
