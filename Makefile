@@ -44,7 +44,7 @@ OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_m
     ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs ota_cp
 CHECKED_CELLS += $(OTA_CELLS)
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing sizes ota-netlist corners fault-predictions cmfb
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing sizes ota-netlist integrator-netlist corners fault-predictions cmfb
 .SECONDARY:
 
 # Sizes first, because the layout is drawn from them
@@ -72,7 +72,7 @@ build/check/%/flat.done: build/layout/.done layout/flatten.tcl
 	    || { cat build/layout/flatten_$*.log; exit 1; }
 	touch $@
 
-signoff: layout ota-netlist
+signoff: layout ota-netlist integrator-netlist
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || status=1; \
@@ -129,31 +129,37 @@ gmid-check: gmid
 clean:
 	rm -rf build
 
-# OP-AMP SCHEMATIC
+# SCHEMATICS
 
-# xschem netlist of ota with the kit's xschemrc and our symbols, then the
-# subcircuit of every primitive it uses. Dummies with every terminal on one
-# net are left out of those, which saves a quarter of each simulation and
-# changes no figure.
+# xschem netlist of a schematic with the kit's xschemrc and our symbols, then
+# the subcircuit of every primitive it uses. Dummies with every terminal on
+# one net are left out of those, which saves a quarter of each simulation and
+# changes no figure. The integrator takes ota and integrator_network from
+# their schematics beside it.
 ota-netlist: build/xschem/ota.spice
+integrator-netlist: build/xschem/integrator.spice build/xschem/integrator_network.spice
 
-build/xschem/ota.spice: xschem/ota.sch xschem/drop_dummies.tcl build/layout/.done
-	rm -rf build/xschem
-	mkdir -p build/xschem/home/.xschem
+build/xschem/integrator.spice: xschem/ota.sch xschem/integrator_network.sch $(wildcard xschem/*.sym)
+
+build/xschem/%.spice: xschem/%.sch xschem/drop_dummies.tcl build/layout/.done
+	rm -rf build/xschem/work_$*
+	mkdir -p build/xschem/work_$*/home/.xschem
 	{ echo 'source $$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc'; \
-	  echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/layout'; \
-	  echo 'set top_is_subckt 1'; } > build/xschem/xschemrc
-	cd build/xschem && HOME=$(CURDIR)/build/xschem/home PDK=ihp-sg13g2 \
-	    xschem -n -s -q -x -o $(CURDIR)/build/xschem -N ota_xschem.spice $(CURDIR)/xschem/ota.sch \
+	  echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem:$(CURDIR)/build/layout'; \
+	  echo 'set top_is_subckt 1'; } > build/xschem/work_$*/xschemrc
+	cd build/xschem/work_$* && HOME=$(CURDIR)/build/xschem/work_$*/home PDK=ihp-sg13g2 \
+	    xschem -n -s -q -x -o $(CURDIR)/build/xschem/work_$* -N $*_xschem.spice $(CURDIR)/xschem/$*.sch \
 	    > xschem.log 2>&1 || { cat xschem.log; exit 1; }
-	grep -q '^\.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS$$' build/xschem/ota_xschem.spice \
-	    || { echo "xschem wrote no subcircuit ota with its ports"; exit 1; }
-	{ echo '* written by make ota-netlist from xschem/ota.sch and the primitive subcircuits'; \
-	  grep -v '^\.end$$' build/xschem/ota_xschem.spice; \
-	  for cell in $$(awk '/^x/ {print $$NF}' build/xschem/ota_xschem.spice | sort -u); do \
+	grep -q '^\.subckt $* ' build/xschem/work_$*/$*_xschem.spice \
+	    || { echo "xschem wrote no subcircuit $*"; exit 1; }
+	{ echo '* written by make from xschem/$*.sch and the primitive subcircuits'; \
+	  grep -v '^\.end$$' build/xschem/work_$*/$*_xschem.spice; \
+	  defined=$$(awk '/^\.subckt/ {print $$2}' build/xschem/work_$*/$*_xschem.spice); \
+	  for cell in $$(awk '/^x/ {print $$NF}' build/xschem/work_$*/$*_xschem.spice | sort -u); do \
+	      case " $$(echo $$defined) " in *" $$cell "*) continue;; esac; \
 	      tclsh xschem/drop_dummies.tcl < build/layout/$$cell.spice || exit 1; \
-	  done; } > build/xschem/ota.part
-	mv build/xschem/ota.part $@
+	  done; } > build/xschem/$*.part
+	mv build/xschem/$*.part $@
 
 # OWN CORNER CHECK
 
@@ -162,7 +168,7 @@ JOBS ?= 2
 
 # Benches at every corner of the limits file without mismatch, judged by
 # their rows and compared with the sizing report at tt and ff_fastrc
-corners: build/sizing/report.txt build/xschem/ota.spice
+corners: build/sizing/report.txt build/xschem/ota.spice build/xschem/integrator_network.spice
 	tclsh checks/corners.tcl corners -jobs $(JOBS)
 
 build/sizing/report.txt:
@@ -182,5 +188,5 @@ fault-predictions: gmid
 # Both CMFB control lines cut by probe in a copy of the netlist, the margin of
 # each in the integrate configuration at every corner against 50 deg. One cut
 # does not open the loop in reset, which the cmstep bench judges.
-cmfb: build/xschem/ota.spice
+cmfb: build/xschem/ota.spice build/xschem/integrator_network.spice
 	tclsh checks/cmfb.tcl -jobs $(JOBS)

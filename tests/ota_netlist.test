@@ -22,9 +22,10 @@ proc read_text {path} {
 
 # IDEAL ELEMENTS
 
-# Lines of a netlist that are not instances of our primitives in ota or of
-# kit devices in the primitives, each with the reason
-proc ideal_elements {path} {
+# Lines of a netlist that are not instances of our subcircuits in the cells
+# named as tops (ota alone by default) or of kit devices in the primitives,
+# each with the reason
+proc ideal_elements {path {tops ota}} {
     set kit {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}
     set found {}
     set defined {}
@@ -47,7 +48,7 @@ proc ideal_elements {path} {
         if {$first eq "x" && $cell ne ""} {
             set words [lsearch -all -inline -not [lrange $line 1 end] *=*]
             set target [lindex $words end]
-            if {$cell eq "ota"} {
+            if {$cell in $tops} {
                 lappend instances $target $line
             } elseif {$target ni $kit} {
                 lappend found "not a kit device: $line"
@@ -60,11 +61,13 @@ proc ideal_elements {path} {
         }
         lappend found "unexpected line: $line"
     }
-    if {"ota" ni $defined} {
-        lappend found "no subcircuit ota"
+    foreach top $tops {
+        if {$top ni $defined} {
+            lappend found "no subcircuit $top"
+        }
     }
     foreach {target line} $instances {
-        if {$target ni $defined || $target eq "ota"} {
+        if {$target ni $defined || $target eq [lindex $tops 0]} {
             lappend found "no primitive subcircuit: $line"
         }
     }
@@ -197,6 +200,53 @@ test netlist-schematic-current {the committed schematic is what its generator wr
         [file join $root build layout]
     expr {[read_text [file join $folder ota.sch]] eq [read_text [file join $root xschem ota.sch]]}
 } -result 1
+
+# INTEGRATOR NETLIST
+
+set make_status [catch {exec -ignorestderr make -C $root integrator-netlist 2>@1} make_output]
+set integrator [file join $root build xschem integrator.spice]
+
+test integrator-build {make integrator-netlist writes the netlist} -body {
+    list $make_status [file exists $integrator] [file exists [file join $root build xschem integrator_network.spice]]
+} -result {0 1 1}
+
+test integrator-ports {integrator and its network have their ports in order} -body {
+    set text [read_text $integrator]
+    list [regexp -line -inline {^\.subckt integrator .*$} $text] \
+        [regexp -line -inline {^\.subckt integrator_network .*$} $text] \
+        [regexp -line {^xnetwork SOURCEP SOURCEN INP INN OUTP OUTN RESET RESETB VDD VSS integrator_network$} $text]
+} -result {{{.subckt integrator VDD VSS SOURCEP SOURCEN INP INN OUTP OUTN VOCM IBIAS RESET RESETB}} {{.subckt integrator_network SOURCEP SOURCEN INP INN FEEDBACKP FEEDBACKN RESET RESETB VDD VSS}} 1}
+
+test integrator-no-ideal {the integrator holds our cells and kit devices only} -body {
+    ideal_elements $integrator {integrator integrator_network ota}
+} -result {}
+
+# Kit devices of one model in one subcircuit of a netlist
+proc model_count {path cell model} {
+    set inside 0
+    set count 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && [lsearch -exact [split $line] $model] >= 0} {
+            incr count
+        }
+    }
+    return $count
+}
+
+test integrator-network-devices {the network holds 8 rppd, 16 cap_cmim and gates of 10 NMOS and 13 PMOS} -body {
+    list [model_count $integrator rin rppd] [model_count $integrator cint cap_cmim] \
+        [model_count $integrator reset_switch sg13_lv_nmos] [model_count $integrator reset_switch sg13_lv_pmos]
+} -result {8 16 10 13}
+
+test integrator-schematics-current {the committed schematics and symbols are what their generator writes} -body {
+    set folder [makeDirectory integrator]
+    exec [info nameofexecutable] [file join $root xschem integrator_sch.tcl] $folder [file join $root build layout]
+    lmap name {integrator.sch integrator_network.sch ota.sym integrator_network.sym integrator.sym} {
+        expr {[read_text [file join $folder $name]] eq [read_text [file join $root xschem $name]]}
+    }
+} -result {1 1 1 1 1}
 
 # IDEAL-ELEMENT CHECK ON CASES
 

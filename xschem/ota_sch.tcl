@@ -6,6 +6,8 @@ if {$output eq "" || $symbols eq ""} {
     exit 1
 }
 
+source [file join [file dirname [file normalize [info script]]] schematic.tcl]
+
 set ports {VDD VSS INP INN OUTP OUTN VOCM IBIAS}
 
 # Instance, primitive cell and the net on each of its pins
@@ -34,54 +36,7 @@ set instances {
     xcs    ota_cs    {TA VCM BA OUTP TB VCM BB OUTN VSS VSS}
 }
 
-# Pin names of a generated symbol, in its order
-proc symbol_pins {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    lmap {- name} [regexp -all -inline {name=(\S+) dir=inout} $text] {set name}
+if {[catch {schematic::write $output xschem/ota_sch.tcl $ports $instances [list $symbols]} message]} {
+    puts stderr "ota_sch: $message"
+    exit 1
 }
-
-set text "v {xschem version=3.4.6 file_version=1.2 generator=xschem/ota_sch.tcl}\n"
-append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
-append text "T {written by xschem/ota_sch.tcl from the primitive symbols} 0 -200 0 0 0.4 0.4 {}\n"
-
-# PORTS
-set y 0
-set number 1
-foreach port $ports {
-    append text "C {iopin.sym} -400 $y 0 0 {name=p$number lab=$port sim_pinnumber=$number}\n"
-    incr y 40
-    incr number
-}
-
-# INSTANCES
-# Each pin gets a net label on its end, so the nets join by name
-set column 0
-set label 1
-foreach {name cell nets} $instances {
-    set path [file join $symbols $cell.sym]
-    if {![file exists $path]} {
-        puts stderr "ota_sch: no symbol $path"
-        exit 1
-    }
-    set pins [symbol_pins $path]
-    if {[lsort $pins] ne [lsort [dict keys $nets]]} {
-        puts stderr "ota_sch: $name names pins [dict keys $nets], the symbol of $cell has $pins"
-        exit 1
-    }
-    set x [expr {($column % 6) * 400}]
-    set y [expr {($column / 6) * 400}]
-    append text "C {$cell.sym} $x $y 0 0 {name=$name}\n"
-    set pin_y $y
-    foreach pin $pins {
-        append text "C {lab_pin.sym} [expr {$x - 60}] $pin_y 0 0 {name=l$label sig_type=std_logic lab=[dict get $nets $pin]}\n"
-        incr pin_y 20
-        incr label
-    }
-    incr column
-}
-
-set channel [open $output w]
-puts -nonewline $channel $text
-close $channel
