@@ -5,14 +5,17 @@ source [file join [file dirname [file normalize [info script]]] corners.tcl]
 namespace eval cmfb {
     variable root $::corners::root
 
-    variable usage {usage: tclsh checks/cmfb.tcl ?-jobs N? ?-limits FILE? ?-netlist FILE? ?-build DIR?
+    variable usage {usage: tclsh checks/cmfb.tcl ?-jobs N? ?-limits FILE? ?-netlist FILE? ?-network FILE? ?-build DIR?
+       tclsh checks/cmfb.tcl judge -log FILE -corner NAME
   Cuts both CMFB control lines of the ota netlist between driver and loads, writes the probed copy
   DIR/ota_probed.spice, and runs checks/cmfb.sp at every corner of the limits file. Prints the
   common-mode loop margin and crossing of each line in the integrate configuration and judges each
   margin against the least margin. The reset configuration is judged by the cmstep bench.
   (defaults signoff/ota.limits.toml, build/xschem/ota.spice, build/cmfb, 1 job)
-Exit status 0 when every margin is read and meets the least margin, 1 when a netlist, run or figure
-fails, a margin cannot be read or falls short, 2 on a usage error.}
+  judge reads one run.log that the check wrote and judges it as the row of the named corner.
+Each run.log ends in the line "exit status N", and a log without it is truncated.
+Exit status 0 when every margin is read and meets the least margin, 1 when a netlist, run, log or
+figure fails, a margin cannot be read or falls short, 2 on a usage error.}
 
     # Cut nets, and the cells on the load side of each
     variable lines {
@@ -139,6 +142,14 @@ proc cmfb::run_figures {corner status output} {
         }
         dict set figures $name $value
     }
+
+    # Margin and crossing come as a pair, the table reads both
+    foreach {margin crossing} [figure_names] {
+        if {[dict exists $figures $margin] != [dict exists $figures $crossing]} {
+            set printed [expr {[dict exists $figures $margin] ? $margin : $crossing}]
+            corners::fail RUN_FAILED "$corner: $printed is printed without [expr {$printed eq $margin ? $crossing : $margin}]"
+        }
+    }
     list $figures [lmap error $errors {string range $error [string length "cmfb check error: "] end}]
 }
 
@@ -208,6 +219,9 @@ proc cmfb::prepare_run {folder corner netlist} {
     if {$program eq ""} {
         corners::fail NO_NGSPICE "ngspice is not installed"
     }
+    if {![file isfile $corners::network]} {
+        corners::fail NO_NETLIST "no integrator network $corners::network"
+    }
     file delete -force $folder
     file mkdir $folder
     file copy [file join $ngspice .spiceinit] $folder
@@ -215,15 +229,61 @@ proc cmfb::prepare_run {folder corner netlist} {
     list env PDK=ihp-sg13g2 PDK_ROOT=$pdk_root {*}$program -b deck.sp
 }
 
+# VERDICT
+
+# Table and verdict of the runs, corner -> {status output}, and the exit status
+proc cmfb::judge {runs} {
+    variable least_margin
+    set results [dict create]
+    dict for {name run} $runs {
+        lassign $run status output
+        dict set results $name [run_figures $name $status $output]
+    }
+    lassign [table $results] text unread short
+    puts -nonewline $text
+    puts "reset configuration: not probed, one cut does not open the common-mode loop there; the cmstep bench judges it"
+
+    # Every margin read and at least the least margin
+    set status 0
+    if {$unread > 0} {
+        puts "cmfb: [expr {$unread == 1 ? "1 margin" : "$unread margins"}] could not be read"
+        set status 1
+    }
+    foreach item $short {
+        puts "cmfb: $item, under $least_margin deg"
+        set status 1
+    }
+    if {$status == 0} {
+        puts "cmfb PASS, every margin at least $least_margin deg"
+    }
+    return $status
+}
+
+# One log that the check wrote, judged as its own runs are
+proc cmfb::judge_log {arguments} {
+    set options [corners::options $arguments [dict create -log "" -corner ""]]
+    foreach option {-log -corner} {
+        if {[dict get $options $option] eq ""} {
+            corners::fail BAD_ARGUMENT "judge needs $option"
+        }
+    }
+    judge [dict create [dict get $options -corner] [corners::read_log [dict get $options -log]]]
+}
+
 # MAIN
 
 proc cmfb::main {arguments} {
     variable root
+    if {[lindex $arguments 0] eq "judge"} {
+        return [judge_log [lrange $arguments 1 end]]
+    }
     set defaults [dict create -jobs 1 \
         -limits [file join $root signoff ota.limits.toml] \
         -netlist [file join $root build xschem ota.spice] \
+        -network $corners::network \
         -build [file join $root build cmfb]]
     set options [corners::options $arguments $defaults]
+    set corners::network [dict get $options -network]
     set build [file normalize [dict get $options -build]]
 
     set limits_path [dict get $options -limits]
@@ -239,32 +299,7 @@ proc cmfb::main {arguments} {
         set command [prepare_run $folder $corner $probed]
         lappend jobs [list $name $folder $command [file join $folder run.log]]
     }
-    set runs [corners::run_jobs $jobs [dict get $options -jobs]]
-
-    set results [dict create]
-    dict for {name run} $runs {
-        lassign $run status output
-        dict set results $name [run_figures $name $status $output]
-    }
-    lassign [table $results] text unread short
-    puts -nonewline $text
-    puts "reset configuration: not probed, one cut does not open the common-mode loop there; the cmstep bench judges it"
-
-    # Every margin read and at least the least margin
-    variable least_margin
-    set status 0
-    if {$unread > 0} {
-        puts "cmfb: [expr {$unread == 1 ? "1 margin" : "$unread margins"}] could not be read"
-        set status 1
-    }
-    foreach item $short {
-        puts "cmfb: $item, under $least_margin deg"
-        set status 1
-    }
-    if {$status == 0} {
-        puts "cmfb PASS, every margin at least $least_margin deg"
-    }
-    return $status
+    judge [corners::run_jobs $jobs [dict get $options -jobs]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

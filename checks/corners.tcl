@@ -2,24 +2,29 @@ package require Tcl 8.6
 
 namespace eval corners {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable network [file join $root build xschem integrator_network.spice]
 
-    variable usage {usage: tclsh checks/corners.tcl corners ?-jobs N? ?-limits FILE? ?-rows FILE? ?-netlist FILE? ?-report FILE? ?-build DIR?
+    variable usage {usage: tclsh checks/corners.tcl corners ?-jobs N? ?-limits FILE? ?-rows FILE? ?-netlist FILE? ?-network FILE? ?-report FILE? ?-build DIR?
        tclsh checks/corners.tcl faults ?-jobs N? ?-limits FILE? ?-rows FILE? ?-build DIR? ?-only NAME?
+       tclsh checks/corners.tcl judge -log FILE -bench NAME -corner NAME ?-limits FILE? ?-rows FILE?
   corners   runs the ac, noise, offset, supply, loop and cmstep benches on the ota netlist at every
             corner of the limits file without mismatch, judges the rows of those benches from the
             limits file and our own rows from the rows file, and compares the figures at tt and
             ff_fastrc with the ROWS block of the sizing report
             (defaults signoff/ota.limits.toml, signoff/ota.toml, build/xschem/ota.spice,
-            build/sizing/report.txt, build/corners)
+            build/xschem/integrator_network.spice, build/sizing/report.txt, build/corners)
   faults    builds each width fault in a copy of the tracked files under DIR/NAME (default build/faults),
             patched, with build/gmid linked in, runs make sizes ota-netlist there, then the fault's bench
             at tt, and compares it with the copy's FAULT PREDICTIONS
+  judge     reads one run.log that corners wrote, of the named bench at the named corner, and judges
+            the rows of that bench at that corner as corners does, without a comparison
   -jobs N   ngspice or make runs at a time (default 1)
-A figure that a run does not print fails its row at that corner. Gain is compared in dB, the
-others in % of the bench figure.
+Each run.log ends in the line "exit status N" that the check adds, and is read back from the file.
+A log without that line is truncated and fails the check. A figure that a run does not print fails
+its row at that corner. Gain is compared in dB, the others in % of the bench figure.
 Exit status 0 when every row holds and every comparison is in its band, 1 on a failed row, run or
-comparison in corners and on any run or build that cannot finish in faults, 2 on a usage error,
-3 in faults when every comparison ran and one or more is a miss.}
+comparison or an unreadable log in corners and judge and on any run or build that cannot finish in
+faults, 2 on a usage error, 3 in faults when every comparison ran and one or more is a miss.}
 
     # Figures of each bench, in the order they print
     variable benches {
@@ -401,9 +406,9 @@ proc corners::limit_text {row} {
 # BENCH RUNS
 
 # Bench deck with the corner's libraries, supply and temperature after its
-# title line, and the integrator network that signoff/ota.toml includes
+# title line, and the integrator cell's network, as signoff/ota.toml includes it
 proc corners::deck {bench_path corner netlist} {
-    variable root
+    variable network
     lassign [kit] pdk_root ngspice
     set models [file join $ngspice models]
     set lines [split [read_text $bench_path] "\n"]
@@ -414,16 +419,20 @@ proc corners::deck {bench_path corner netlist} {
         ".param vdd=[dict get $corner vdd]" \
         ".temp [dict get $corner temp]" \
         ".include [file normalize $netlist]" \
-        ".include [file join $root benches integrator_network.sp]"]
+        ".include [file normalize $network]"]
     join [linsert $lines 1 {*}$added] "\n"
 }
 
 # Run folder with the kit's .spiceinit and the deck, and its ngspice command
 proc corners::prepare_run {folder bench corner netlist} {
     variable root
+    variable network
     lassign [kit] pdk_root ngspice
     if {![file isfile $netlist]} {
         fail NO_NETLIST "no netlist $netlist"
+    }
+    if {![file isfile $network]} {
+        fail NO_NETLIST "no integrator network $network"
     }
     set program [auto_execok ngspice]
     if {$program eq ""} {
@@ -458,8 +467,27 @@ proc corners::job_output {channel key} {
     lappend finished $key $status
 }
 
+# Output of a run and its exit status as the last line
+proc corners::write_log {path output status} {
+    if {$output ne "" && [string index $output end] ne "\n"} {
+        append output "\n"
+    }
+    write_text $path "${output}exit status $status\n"
+}
+
+# Exit status and output of a run's log. Refuse a log without its closing
+# status line, because a log cut short can still hold a cut figure that
+# reads as a number.
+proc corners::read_log {path} {
+    set text [read_text $path]
+    if {![regexp {(?:^|\n)(exit status (-?[0-9]+)\n)$} $text -> closing status]} {
+        fail TRUNCATED "$path is truncated, it does not end in its exit status line"
+    }
+    list $status [string range $text 0 end-[string length $closing]]
+}
+
 # Jobs {key folder command log} at most limit at a time, each in its folder.
-# Returns key -> {status output} in job order, the output also written to the log.
+# Returns key -> {status output} in job order, read back from each log.
 proc corners::run_jobs {jobs limit} {
     variable output
     variable finished
@@ -485,8 +513,8 @@ proc corners::run_jobs {jobs limit} {
         }
         vwait [namespace current]::finished
         foreach {key status} $finished {
-            write_text [dict get $logs $key] $output($key)
-            dict set results $key [list $status $output($key)]
+            write_log [dict get $logs $key] $output($key) $status
+            dict set results $key [read_log [dict get $logs $key]]
             incr running -1
         }
         set finished {}
@@ -552,6 +580,22 @@ proc corners::outcome {bench status output} {
         return [list failed $figures]
     }
     list ok $figures
+}
+
+# Figures of runs keyed {corner bench}, and the failures of the runs that
+# give none
+proc corners::bench_figures {results} {
+    set figures [dict create]
+    set failures {}
+    dict for {key result} $results {
+        lassign $result status output
+        lassign [outcome [lindex $key 1] $status $output] kind value
+        switch -- $kind {
+            ok {dict set figures $key $value}
+            failed {lappend failures "[join $key " "]: $value"}
+        }
+    }
+    list $figures $failures
 }
 
 # SIZING REPORT
@@ -817,18 +861,7 @@ proc corners::check_corners {options} {
             lappend jobs [list [list $corner $bench] $folder $command [file join $folder run.log]]
         }
     }
-    set results [run_jobs $jobs [dict get $options -jobs]]
-
-    set figures [dict create]
-    set run_failures {}
-    dict for {key result} $results {
-        lassign $result status output
-        lassign [outcome [lindex $key 1] $status $output] kind value
-        switch -- $kind {
-            ok {dict set figures $key $value}
-            failed {lappend run_failures "[join $key " "]: $value"}
-        }
-    }
+    lassign [bench_figures [run_jobs $jobs [dict get $options -jobs]]] figures run_failures
 
     # TABLES
     lassign [corner_table $limits $figures] table row_failures
@@ -836,16 +869,64 @@ proc corners::check_corners {options} {
     set text "CORNERS, benches on [relative_path $netlist] without mismatch, limits from [relative_path $limits_path], own rows from [relative_path [dict get $options -rows]]\n$table\n\n"
     append text "PREDICTIONS, sizing code ([relative_path [dict get $options -report]]) against the benches\n$comparisons\n"
     set failures [concat $run_failures $row_failures $prediction_failures]
-    if {$failures eq {}} {
-        append text "\ncorners PASS\n"
-    } else {
-        append text "\ncorners FAIL\n"
-        foreach failure $failures {
-            append text "  $failure\n"
-        }
-    }
+    append text [verdict $failures]
     puts -nonewline $text
     write_text [file join $build report.txt] $text
+    expr {$failures eq {} ? 0 : 1}
+}
+
+# PASS, or FAIL and every failure
+proc corners::verdict {failures} {
+    if {$failures eq {}} {
+        return "\ncorners PASS\n"
+    }
+    set text "\ncorners FAIL\n"
+    foreach failure $failures {
+        append text "  $failure\n"
+    }
+    return $text
+}
+
+# LOG CHECK
+
+# Rows of one bench at one corner from a log that corners wrote, read and
+# judged as corners reads and judges its own runs
+proc corners::check_judge {options} {
+    variable benches
+    foreach option {-log -bench -corner} {
+        if {[dict get $options $option] eq ""} {
+            fail BAD_ARGUMENT "judge needs $option"
+        }
+    }
+    set log [dict get $options -log]
+    set bench [dict get $options -bench]
+    set corner [dict get $options -corner]
+    if {![dict exists $benches $bench]} {
+        fail BAD_ARGUMENT "no bench $bench, only [dict keys $benches]"
+    }
+    set limits_path [dict get $options -limits]
+    set limits [read_limits $limits_path [dict get $options -rows]]
+    if {![dict exists $limits corners $corner]} {
+        fail NO_CORNER "the limits file has no corner $corner"
+    }
+
+    # Limits narrowed to the corner and the bench's rows
+    dict set limits corners [dict create $corner [dict get $limits corners $corner]]
+    set digits [dict create]
+    dict for {name row_digits} [dict get $limits digits] {
+        if {[dict get $limits rows $name bench] eq $bench} {
+            dict set digits $name $row_digits
+        }
+    }
+    dict set limits digits $digits
+
+    set results [dict create [list $corner $bench] [read_log $log]]
+    lassign [bench_figures $results] figures run_failures
+    lassign [corner_table $limits $figures] table row_failures
+    set text "CORNERS, the $bench bench at $corner from [relative_path $log], limits from [relative_path $limits_path], own rows from [relative_path [dict get $options -rows]]\n$table\n"
+    set failures [concat $run_failures $row_failures]
+    append text [verdict $failures]
+    puts -nonewline $text
     expr {$failures eq {} ? 0 : 1}
 }
 
@@ -999,9 +1080,11 @@ proc corners::options {arguments defaults} {
         }
         dict set options $option $value
     }
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail BAD_ARGUMENT "-jobs takes a count of 1 or more, not $jobs"
+    if {[dict exists $options -jobs]} {
+        set jobs [dict get $options -jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            fail BAD_ARGUMENT "-jobs takes a count of 1 or more, not $jobs"
+        }
     }
     return $options
 }
@@ -1009,18 +1092,24 @@ proc corners::options {arguments defaults} {
 proc corners::main {arguments} {
     variable root
     set arguments [lassign $arguments mode]
-    set common [dict create -jobs 1 -limits [file join $root signoff ota.limits.toml] \
+    set common [dict create -limits [file join $root signoff ota.limits.toml] \
         -rows [file join $root signoff ota.toml]]
     switch -- $mode {
         corners {
-            check_corners [options $arguments [dict merge $common [dict create \
-                -netlist [file join $root build xschem ota.spice] \
+            variable network
+            set chosen [options $arguments [dict merge $common [dict create -jobs 1 \
+                -netlist [file join $root build xschem ota.spice] -network $network \
                 -report [file join $root build sizing report.txt] \
                 -build [file join $root build corners]]]]
+            set network [dict get $chosen -network]
+            check_corners [dict remove $chosen -network]
         }
         faults {
-            check_faults [options $arguments [dict merge $common [dict create \
+            check_faults [options $arguments [dict merge $common [dict create -jobs 1 \
                 -build [file join $root build faults] -only ""]]]
+        }
+        judge {
+            check_judge [options $arguments [dict merge $common [dict create -log "" -bench "" -corner ""]]]
         }
         default {
             fail BAD_ARGUMENT "unknown mode $mode"

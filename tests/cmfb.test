@@ -3,7 +3,11 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases cmfb]
+
+# Kit-device stand-in of the integrator cell's network
+set network [file join $root benches integrator_network.sp]
 source [file join $root checks cmfb.tcl]
+set corners::network $network
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk
@@ -36,7 +40,7 @@ proc check {case} {
     close $channel
 
     set command [list tclsh [file join $::root checks cmfb.tcl] -limits [file join $::cases tt.toml] \
-        -netlist $netlist -build [file join $run build] -jobs 1]
+        -netlist $netlist -network $::network -build [file join $run build] -jobs 1]
     set status 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set code [dict get $options -errorcode]
@@ -236,6 +240,80 @@ test cmfb-missing-figure {a missing margin counts as unread and is neither worst
 test cmfb-garbled-figure {a margin that is not a number fails the run} -body {
     list [catch {cmfb::run_figures tt 0 "margin_p3_integrate_deg = 4x5\n"} message] $message
 } -result {1 {tt: margin_p3_integrate_deg is not a number: 4x5}}
+
+test cmfb-crossing-alone {a margin printed without its crossing fails the run} -body {
+    list [catch {cmfb::run_figures tt 0 "margin_p3_integrate_deg = 45\n"} message] $message
+} -result {1 {tt: margin_p3_integrate_deg is printed without crossing_p3_integrate_hz}}
+
+# LOGS
+# ota_tt.txt is the probe run at tt on the op-amp netlist, as the check wrote it
+
+set fixture [file join $cases ota_tt.txt]
+set logs [makeDirectory logs]
+
+# Copy of the fixture with some text replaced, or its first bytes
+proc log_copy {map {length ""}} {
+    set text [read_text $::fixture]
+    if {$map ne ""} {
+        set changed [string map $map $text]
+        if {$changed eq $text} {
+            error "the edit changes nothing"
+        }
+        set text $changed
+    }
+    if {$length ne ""} {
+        set text [string range $text 0 $length-1]
+    }
+    set copy [file join $::logs log[incr ::runs].log]
+    corners::write_text $copy $text
+    return $copy
+}
+
+# Exit status and output of the judge mode on one log at tt
+proc judge {log} {
+    set status 0
+    if {[catch {exec tclsh [file join $::root checks cmfb.tcl] judge -log $log -corner tt 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+test cmfb-judge-fixture {the untruncated log at tt reads 72.0 and 73.3 deg and passes} -body {
+    lassign [judge $fixture] status output
+    list $status [reading $output P3] [reading $output VGC] [verdicts $output]
+} -result {0 {72.0 23.7} {73.3 60.7} {{cmfb PASS, every margin at least 50 deg}}}
+
+test cmfb-judge-truncated {the log cut to two thirds by the fault's script fails as truncated} -body {
+    set copy [log_copy ""]
+    exec tclsh [file join $root tests faults truncate.tcl] $copy
+    judge $copy
+} -match glob -result {1 {cmfb: */log*.log is truncated, it does not end in its exit status line}}
+
+# Cut inside margin_p3_integrate_deg = 71.9632, where the old reader took 71.9
+test cmfb-judge-cut-in-figure {a log cut in the middle of a margin fails, not read as a shorter number} -body {
+    set text [read_text $fixture]
+    regexp -indices {margin_p3_integrate_deg = 71\.9} $text where
+    judge [log_copy "" [expr {[lindex $where 1] + 1}]]
+} -match glob -result {1 {cmfb: * is truncated, *}}
+
+test cmfb-judge-garbled {a garbled margin fails the run} -body {
+    judge [log_copy {"margin_p3_integrate_deg = 71.9632" "margin_p3_integrate_deg = 7x.9632"}]
+} -result {1 {cmfb: tt: margin_p3_integrate_deg is not a number: 7x.9632}}
+
+test cmfb-judge-missing-margin {a log without the VGC margin fails} -body {
+    judge [log_copy {"margin_vgc_integrate_deg = 73.2847\n" ""}]
+} -result {1 {cmfb: tt: crossing_vgc_integrate_hz is printed without margin_vgc_integrate_deg}}
+
+test cmfb-judge-missing-line {a log without the VGC margin and crossing leaves it unread and fails} -body {
+    lassign [judge [log_copy {"margin_vgc_integrate_deg = 73.2847\ncrossing_vgc_integrate_hz = 6.0739E+07\n" ""}]] status output
+    list $status [reading $output P3] [reading $output VGC] [verdicts $output]
+} -result {1 {72.0 23.7} unread {{cmfb: 1 margin could not be read}}}
+
+test cmfb-judge-usage {judge without a corner is a usage error} -body {
+    catch {exec tclsh [file join $root checks cmfb.tcl] judge -log $fixture 2>@1} output options
+    lrange [dict get $options -errorcode] 0 2
+} -result {CHILDSTATUS * 2} -match glob
 
 cleanupTests
 file delete -force [configure -tmpdir]

@@ -3,9 +3,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases corners]
+
+# Kit-device stand-in of the integrator cell's network
+set network [file join $root benches integrator_network.sp]
 set real_limits [file join $root signoff ota.limits.toml]
 set two [file join $cases limits_two.toml]
 source [file join $root checks corners.tcl]
+set corners::network $network
 
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk
@@ -76,7 +80,7 @@ proc stand_in {cell {report ""} {limits ""}} {
     if {$limits eq ""} {
         set limits $::two
     }
-    check corners -jobs 3 -limits $limits -netlist [file join $::cases $cell] -report $report
+    check corners -jobs 2 -limits $limits -netlist [file join $::cases $cell] -network $::network -report $report
 }
 
 # Values of one row of a printed table, after its name and unit
@@ -352,8 +356,8 @@ test jobs-status {each job's exit status and output come back, and its log is wr
     set returned [lmap key {one two three} {
         list [lindex [dict get $results $key] 0] [string trim [lindex [dict get $results $key] 1]]
     }]
-    list $returned [string trim [corners::read_text [file join $folder one.log]]]
-} -result [list [list {3 first} {0 second} [list 0 [file join $scratch jobs]]] first]
+    list $returned [corners::read_text [file join $folder one.log]]
+} -result [list [list {3 first} {0 second} [list 0 [file join $scratch jobs]]] "first\nexit status 3\n"]
 
 test jobs-count {a run never holds more jobs than the limit} -body {
     set folder [file join $scratch count]
@@ -366,6 +370,129 @@ test jobs-count {a run never holds more jobs than the limit} -body {
     set seen [lmap n {1 2 3 4 5} {string trim [corners::read_text [file join $folder seen.$n]]}]
     expr {[tcl::mathfunc::max {*}$seen] <= 1}
 } -result 1
+
+# LOGS
+# ota_tt_ac.txt is the ac bench at tt on the op-amp netlist, as the check
+# wrote it
+
+set fixture [file join $cases ota_tt_ac.txt]
+
+# Copy of the fixture with some text replaced, or its first bytes
+proc log_copy {map {length ""}} {
+    set text [corners::read_text $::fixture]
+    if {$map ne ""} {
+        set text [edited_text $text $map]
+    }
+    if {$length ne ""} {
+        set text [string range $text 0 $length-1]
+    }
+    set copy [file join $::scratch log[incr ::runs].log]
+    corners::write_text $copy $text
+    return $copy
+}
+
+proc edited_text {text map} {
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "the edit changes nothing"
+    }
+    return $changed
+}
+
+# Exit status and output of the judge mode on one ac log at tt
+proc judge {log args} {
+    set command [list [info nameofexecutable] [file join $::root checks corners.tcl] judge -log $log {*}$args]
+    if {$args eq ""} {
+        lappend command -bench ac -corner tt
+    }
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output "" output
+    }
+    list $status $output
+}
+
+# Bytes of the fixture up to the end of the first match
+proc cut_after {pattern} {
+    set text [corners::read_text $::fixture]
+    if {![regexp -indices $pattern $text where]} {
+        error "no $pattern in the fixture"
+    }
+    expr {[lindex $where 1] + 1}
+}
+
+test log-round-trip {a log gives back its exit status and output, with or without a last newline} -body {
+    set path [file join $scratch round.log]
+    set found {}
+    foreach output [list "first\nsecond\n" "first\nsecond" ""] {
+        corners::write_log $path $output 3
+        lappend found [corners::read_log $path]
+    }
+    return $found
+} -result [list {3 {first
+second
+}} {3 {first
+second
+}} {3 {}}]
+
+test log-empty {an empty log is truncated} -body {
+    set path [file join $scratch empty.log]
+    corners::write_text $path ""
+    refusal {corners::read_log $path}
+} -match glob -result {TRUNCATED {*/empty.log is truncated, it does not end in its exit status line}}
+
+test log-no-newline {a log cut after its status, before the last newline, is truncated} -body {
+    code {corners::read_log [log_copy "" [expr {[file size $fixture] - 1}]]}
+} -result {CORNERS TRUNCATED}
+
+test judge-fixture {the untruncated ac log at tt meets every ac row} -body {
+    lassign [judge $fixture] status output
+    list $status [lrange [table_row $output dc_gain] 0 1] [lrange [table_row $output unity_gain] 0 1] \
+        [regexp -all -line {^\S+ +\S+ +\S+ .* (pass|stretch, met)$} $output] [lindex [split [string trim $output] "\n"] end]
+} -result {0 {70.16 min} {230.85 min} 7 {corners PASS}}
+
+test judge-truncated {the ac log cut to two thirds by the fault's script fails as truncated} -body {
+    set copy [log_copy ""]
+    exec [info nameofexecutable] [file join $root tests faults truncate.tcl] $copy
+    judge $copy
+} -match glob -result {1 {corners: */log*.log is truncated, it does not end in its exit status line}}
+
+# Cut inside dc_gain_db = 7.015581e+01, where the old reader took 7.0
+test judge-cut-in-figure {a log cut in the middle of a figure fails, not read as a shorter number} -body {
+    judge [log_copy "" [cut_after {dc_gain_db = 7\.0}]]
+} -match glob -result {1 {corners: * is truncated, *}}
+
+test judge-cut-after-line {a log cut at the end of a figure line fails} -body {
+    judge [log_copy "" [cut_after {ugf_mhz = [^\n]*\n}]]
+} -match glob -result {1 {corners: * is truncated, *}}
+
+test judge-garbled {a garbled figure fails the run} -body {
+    lassign [judge [log_copy {"dc_gain_db = 7.015581e+01" "dc_gain_db = 7.0x5581e+01"}]] status output
+    list $status [regexp -inline -line {^  tt ac: .*$} $output] [regexp -line {^corners FAIL$} $output]
+} -result {1 {{  tt ac: dc_gain_db is not a number: 7.0x5581e+01}} 1}
+
+test judge-missing-figure {a log without dc_gain_db fails that row} -body {
+    lassign [judge [log_copy {"dc_gain_db = 7.015581e+01\n" ""}]] status output
+    list $status [table_row $output dc_gain] [regexp -inline -line {^  dc_gain: .*$} $output] \
+        [lindex [table_row $output unity_gain] end]
+} -result {1 {none min 60 - - FAIL} {{  dc_gain: 1 corners without a figure}} pass}
+
+test judge-no-figures {a log of another bench has none of the ac figures} -body {
+    lassign [judge $fixture -bench noise -corner tt] status output
+    list $status [regexp -inline -line {^  tt noise: .*$} $output]
+} -result {1 {{  tt noise: none of vn_1mhz_nv in the output}}}
+
+test judge-exit-status {a log whose run ended 1 fails with every figure printed} -body {
+    lassign [judge [log_copy {"exit status 0" "exit status 1"}]] status output
+    list $status [regexp -inline -line {^  tt ac: .*$} $output]
+} -result {1 {{  tt ac: ngspice exited with 1: Note: Simulation executed from .control section}}}
+
+test judge-usage {a missing log, bench or corner is refused} -body {
+    list [judge [file join $scratch none.log]] \
+        [lindex [judge $fixture -bench ac] 0] [lindex [judge $fixture -bench dc -corner tt] 0] \
+        [judge $fixture -bench ac -corner nn]
+} -match glob -result {{1 {corners: no file */none.log}} 2 2 {1 {corners: the limits file has no corner nn}}}
 
 # CORNER CHECK ON STAND-INS
 # 80 dB and a 30 kHz pole: 80.000 dB, 30 kHz x sqrt(1e8 - 1) = 300.0 MHz,
@@ -429,6 +556,11 @@ test check-no-netlist {a missing netlist fails before any run} -body {
     stand_in none.sp
 } -match glob -result {1 {corners: no netlist */none.sp}}
 
+test check-no-network {a missing integrator network fails before any run} -body {
+    check corners -jobs 2 -limits $two -netlist [file join $cases passing.sp] -network [file join $cases none.sp] \
+        -report [file join $cases report.txt]
+} -match glob -result {1 {corners: no integrator network */none.sp}}
+
 test check-broken-limits {a broken limits file fails before any run} -body {
     stand_in passing.sp "" [edited $two {{min = 60} {min = "60"}}]
 } -match glob -result {1 {corners: row dc_gain of * is a string, not a number}}
@@ -466,7 +598,7 @@ foreach {key bench cell} $fault_runs {
     set command [corners::prepare_run $folder $bench [dict get $limits corners tt] [file join $cases $cell]]
     lappend jobs [list $key $folder $command [file join $folder run.log]]
 }
-set fault_results [corners::run_jobs $jobs 3]
+set fault_results [corners::run_jobs $jobs 2]
 set report [corners::read_report [file join $cases report.txt]]
 set pair [dict get $corners::faults input_pair_width]
 set tail [dict get $corners::faults tail_width]

@@ -160,6 +160,8 @@ The old figures come from `make corners` in the CI run at 8d11142, the new ones 
 
 Before the RS change below, the same check on the netlist of 8d11142 (RS in 1 um strips) read 70.7 deg (P3) and 69.8 deg (VGC), both at ss_fastrc.
 
+Both checks read each run back from its run.log, which ends in the line `exit status N` that the check adds, and fail a log without that line as truncated. Before, a cut log could pass. Cut to two thirds, the ac log at tt loses only PSRR and CMRR, stretch rows that then read not met without failing, and a cut inside a figure line leaves a shorter number. `judge -log FILE` judges one log without ngspice (`checks/corners.tcl` also takes `-bench` and `-corner`, `checks/cmfb.tcl` takes `-corner`). The faults truncated_corners_log and truncated_cmfb_log for `signoff/ota.toml` copy the committed tt logs `tests/cases/corners/ota_tt_ac.txt` and `tests/cases/cmfb/ota_tt.txt` into build/logs, cut them with `tests/faults/truncate.tcl` and judge them. By hand on 29c1a97 with this change both commands ended 1 and printed `is truncated`. On the uncut logs they passed, with 70.16 dB and 230.85 MHz as in the corner table and margins of 72.0 deg (P3) and 73.3 deg (VGC). A hand run leaves the cut copy in build/logs, where signoff's clean copy would read it, so we remove build/logs after one.
+
 ### Step of VOCM
 
 `benches/cmstep.sp` steps VOCM by 10 mV at 10 ns with a 100 ps edge, in the integrate and the reset configuration. The sources stay at 0.65 V, so only the common-mode loop sees the step. The initial value is the mean of the output common mode over the 10 ns before the step and the final value the mean over 150 to 250 ns after it. overshoot_pct is the largest excursion past the final value in the sense of the step over the step, the worse of the two configurations. step_mv is the step seen at the output, and settle_ns the time until the common mode stays within 1 % of it.

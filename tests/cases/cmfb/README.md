@@ -1,7 +1,7 @@
 # CMFB check cases
 
 The CMFB check cuts the P3 and VGC control lines of the op-amp and reads each common-mode loop margin in the integrate configuration, which must be at least 50 deg.
-cmfb.test runs these op-amp netlists through `checks/cmfb.tcl` at tt, each put after `ideal_core.sp`.
+cmfb.test runs these op-amp netlists through `checks/cmfb.tcl` at tt, each put after `ideal_core.sp`, and judges copies of one real log, whole and damaged.
 
 - `ideal_core.sp` is our own copy of the ideal core of the cmstep cases. It holds the operating point that the check's deck asks for and does not touch the CMFB lines.
 - The cells on the two lines are ideal loops of known margin, with the cell names and pins of the real netlist, so the check cuts them as it cuts the op-amp.
@@ -37,3 +37,4 @@ Every run that reaches the table also prints once why the reset configuration is
 | no_ota.spice | the cells without the subcircuit ota | the check fails, no op-amp |
 | garbled.spice | cut off in the middle | the check fails in ngspice |
 | tt.toml | the typical corner alone | |
+| ota_tt.txt | run.log of the probe at tt on the op-amp netlist at 29c1a97, as the check wrote it | judge passes it with P3 at 72.0 deg and VGC at 73.3 deg, and fails it cut, garbled or without a figure |

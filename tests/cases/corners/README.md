@@ -13,6 +13,7 @@ Each cell wraps the ideal op-amp of `../ota_bench/ideal_ota.sp` (see that folder
 | gain_half.sp | gain 0.5 with the outputs 96 mV below VOCM | ugf_mhz 0 fails unity_gain, op_output_cm fails, no relative deviation from 0 MHz |
 | kit_devices.sp | passing.sp with a kit sg13_lv_nmos (5/0.5 um, Vgs 0.6 V) and an rppd (2/36 um) from VDD to VSS | idd_ma above 1.020 and higher at ff_fastrc than at tt |
 | garbled.sp | cut off in the middle of a line | every run fails |
+| ota_tt_ac.txt | run.log of the ac bench at tt on the op-amp netlist at 29c1a97, as the check wrote it | judge passes it with dc_gain 70.16 dB and unity_gain 230.85 MHz, and fails it cut, garbled or without dc_gain_db |
 | limits_two.toml | the op-amp rows with the corners tt and ff_fastrc only | |
 | report.txt | ROWS and FAULT PREDICTIONS blocks of a sizing report for those two corners, near passing.sp | every comparison of passing.sp within its band |
 
