@@ -118,7 +118,7 @@ The op-amp met every row on the schematic while none of its three faults was cau
      - The loop and startup benches had no input short, while cmstep and the CMFB check had one, so the benches reset different circuits.
      - medium
      - One description of the integrator network shared by every bench that resets.
-     - Covered. ``benches/integrator_network.sp`` holds R_IN, C_INT, the C_INT switches and the input short, and loop, startup, cmstep and ``checks/cmfb.sp`` instantiate it. With it the reset loop crosses at 9.3 to 25.5 MHz rather than 150 to 183 MHz and reads 95.1 to 98.0 deg against 90.1 to 94.6 deg before, and start-up reads -3.55 to +5.07 mV against -3.59 to +5.05 mV (the op-amp note gives both tables).
+     - Covered. The integrator cell's network (``xschem/integrator_network.sch``, netlisted by ``make integrator-netlist``) holds R_IN, C_INT, the C_INT switches and the input short, and loop, startup, cmstep and ``checks/cmfb.sp`` instantiate it. Before the cell existed the same devices stood in a hand-written deck, which the bench tests keep as their stand-in (``tests/cases/integrator/network.sp``). The loop bench at tt reads 110.442 deg (integrate) and 96.0621 deg (reset) with either, in one ngspice run of each at 29c1a97. With it the reset loop crosses at 9.3 to 25.5 MHz rather than 150 to 183 MHz and reads 95.1 to 98.0 deg against 90.1 to 94.6 deg before, and start-up reads -3.55 to +5.07 mV against -3.59 to +5.05 mV (the op-amp note gives both tables).
    * - DR16
      - A CI budget of 60 minutes of wall time on this machine is 480 processor-minutes. The extracted cmstep would take the whole 2-core budget alone.
      - high

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases cmfb]
 
 # Kit-device stand-in of the integrator cell's network
-set network [file join $root benches integrator_network.sp]
+set network [file join $root tests cases integrator network.sp]
 source [file join $root checks cmfb.tcl]
 set corners::network $network
 

@@ -70,7 +70,7 @@ proc figure {output name} {
 }
 
 # Bench deck with the kit's typical models, the supply and temperature that
-# signoff sets, the integrator network that signoff/ota.toml includes and a
+# signoff sets, a stand-in of the network that signoff/ota.toml includes and a
 # stand-in cell, or no cell for an empty name
 proc deck {cell} {
     set lines [split [read_text [file join $::root benches cmstep.sp]] "\n"]
@@ -82,7 +82,7 @@ proc deck {cell} {
         ".lib [file join $models cornerRES.lib] res_typ" \
         ".lib [file join $models cornerCAP.lib] cap_typ" \
         ".param vdd=1.2" ".temp 27" \
-        ".include [file join $::root benches integrator_network.sp]"]
+        ".include [file join $::root tests cases integrator network.sp]"]
     if {$cell ne ""} {
         lappend added ".include cell.sp"
     }

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases corners]
 
 # Kit-device stand-in of the integrator cell's network
-set network [file join $root benches integrator_network.sp]
+set network [file join $root tests cases integrator network.sp]
 set real_limits [file join $root signoff ota.limits.toml]
 set two [file join $cases limits_two.toml]
 source [file join $root checks corners.tcl]

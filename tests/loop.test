@@ -113,7 +113,7 @@ proc read_output {output} {
 # BENCH RUNS
 
 # Bench deck with the kit's typical models, the supply and temperature that
-# signoff sets, the integrator network that signoff/ota.toml includes and a
+# signoff sets, a stand-in of the network that signoff/ota.toml includes and a
 # stand-in cell, or no cell for an empty name. Each pair of replacements must
 # change the deck.
 proc deck {cell replacements} {
@@ -132,7 +132,7 @@ proc deck {cell replacements} {
         ".lib [file join $::kit models cornerRES.lib] res_typ" \
         ".lib [file join $::kit models cornerCAP.lib] cap_typ" \
         ".param vdd=1.2" ".temp 27" \
-        ".include [file join $::root benches integrator_network.sp]"]
+        ".include [file join $::root tests cases integrator network.sp]"]
     if {$cell ne ""} {
         lappend added ".include cell.sp"
     }

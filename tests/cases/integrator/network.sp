@@ -1,6 +1,8 @@
-* Resetting-integrator network around the op-amp, from the kit devices that
-* the rin, cint and reset_switch cells draw. FEEDBACKP is the node that OUTP
-* drives, directly or through a probe, and C_INT returns it to INN.
+* Stand-in of the integrator cell's network for the bench tests, from the
+* kit devices that the rin, cint and reset_switch cells draw. The cell's own
+* netlist is build/xschem/integrator_network.spice (make integrator-netlist).
+* FEEDBACKP is the node that OUTP drives, directly or through a probe, and
+* C_INT returns it to INN.
 .subckt integrator_network sourcep sourcen inp inn feedbackp feedbackn reset resetb vdd vss
 
 * R_IN

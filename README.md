@@ -32,7 +32,7 @@ The project needs the command `signoff`, which is installed on the machine and i
 | `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 440 uA, 2 and 44 units of 5/1 um, from the sizes), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
 | `signoff/ota.toml` | `ota`, the op-amp, held on its schematic (`build/xschem/ota.spice`) until its layout exists | the specification's rows, and our own rows on the operating point of the ac bench and on the step and settling of the cmstep bench. Every row is met on the schematic on 40 tt samples, and the three faults (half the input pair, a quarter of the tail, no CS) fail their rows. |
 
-signoff runs the schematic items on 40 tt samples only. `make corners` (our own check) runs the op-amp benches at the seven corners on the schematic and compares them with the sizing code's predictions. The benches that reset share one integrator network, `benches/integrator_network.sp`, which `signoff/ota.toml` includes for every simulation.
+signoff runs the schematic items on 40 tt samples only. `make corners` (our own check) runs the op-amp benches at the seven corners on the schematic and compares them with the sizing code's predictions. The benches that reset share the integrator cell's network, `build/xschem/integrator_network.spice` from `make integrator-netlist`, which `signoff/ota.toml` includes for every simulation and our checks include too.
 
 The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are copies of the project's locked specification and are never edited here.
 

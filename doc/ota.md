@@ -120,7 +120,7 @@ Three faults of the op-amp are `[[fault]]` entries of `signoff/ota.toml`, and si
 
 ## Stability and start-up
 
-Three benches judge the op-amp inside the resetting integrator. They share one description of the network, `benches/integrator_network.sp`, which `signoff/ota.toml` includes for every simulation and the CMFB check includes too.
+Three benches judge the op-amp inside the resetting integrator. They share the integrator cell's network, `build/xschem/integrator_network.spice` from `make integrator-netlist`, which `signoff/ota.toml` includes for every simulation and our corner and CMFB checks include too. The bench tests use a stand-in of it from the same kit devices, `tests/cases/integrator/network.sp`.
 
 | Device | Build | Nets |
 |---|---|---|

@@ -1,7 +1,7 @@
 # Loop bench cases
 
 Stand-ins for the cell `ota` that loop.test runs through the loop bench at tt.
-The deck includes `benches/integrator_network.sp` as signoff does, so the kit's R_IN, C_INT, C_INT switches and input short sit around each stand-in.
+The deck includes `tests/cases/integrator/network.sp` as signoff does, so the kit's R_IN, C_INT, C_INT switches and input short sit around each stand-in.
 Each file wraps the ideal op-amp of `ideal_ota.sp` in a subcircuit `ota` with the cell's ports, and names its inner nets N1P, N1N and VREP as the schematic does.
 
 The ideal op-amp holds controlled sources, resistors and capacitors only.

@@ -1,7 +1,7 @@
 # Start-up bench cases
 
 Stand-ins for the cell `ota` that startup.test runs through the startup bench at tt.
-The deck includes `benches/integrator_network.sp` as signoff does, so R_IN, C_INT, the C_INT switches and the input short switch with the clock around each stand-in, and the bench steps at 0.5 ns.
+The deck includes `tests/cases/integrator/network.sp` as signoff does, so R_IN, C_INT, the C_INT switches and the input short switch with the clock around each stand-in, and the bench steps at 0.5 ns.
 Each file wraps the ideal op-amp of `ideal_start.sp` in a subcircuit `ota` with the cell's ports.
 
 The differential path is a 1 mS transconductance into a single pole, as in the op-amp bench cases.
