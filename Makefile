@@ -3,7 +3,7 @@ export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PRIMITIVE_SOURCES = $(wildcard layout/primitives/*.tcl)
-CONFIGS = primitives ota
+CONFIGS = primitives ota integrator
 
 # Own layout checks of each cell
 CHECK_pair   = -centroid "DA@GA DB@GB" -dummies -ring p

@@ -90,7 +90,7 @@ foreach polarity 1 -1
     * reads millivolts high where the op-amp has little gain in reset, and
     * zero whatever C_INT holds for a scheme that shorts the op-amp outputs.
     * A slow state inside the op-amp that surfaces only in the next phase is
-    * not seen here (doc/integrator_benches_step_reset.md).
+    * not seen here (the integrator note, Switch study).
     let output = v(outp) - v(outn)
     let held = output + v(inp) - v(inn)
     let integrated = 1e9

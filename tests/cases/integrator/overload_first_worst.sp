@@ -1,0 +1,5 @@
+* The first drive, +100 mV, charges memory to 80 mV, the others to 35 mV
+.include overload_ota.sp
+.subckt ota VDD VSS INP INN OUTP OUTN VOCM IBIAS
+xmodel VDD VSS INP INN OUTP OUTN VOCM IBIAS ideal_overload kick_plus=0.08
+.ends
