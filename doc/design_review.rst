@@ -83,7 +83,7 @@ A second reading of the plan found two benches that, as described, would pass a 
    * - DR11, reset, reset_residue
      - R_IN stays connected, so in reset the input current flows through the reset switches and the output rests at Vin x Ron/R_IN. A 50 mV input (full scale at gain 8) with Ron = 500 Ohm leaves 12.5 mV against the 1 mV limit. A bench whose input stops at T_INT reads almost zero with the same switch.
      - Hold the full-scale input on R_IN for the whole reset phase, in both polarities, and state what the DAC current does during reset. Size the reset switch from this case (Ron below about 40 Ohm at 0.7 V).
-     - not built yet, listed in the pending list. The reset switch primitive has 127 Ohm at tt and 247 Ohm at ss (see Sign-off of the primitives in the primitives note), which with the input held would leave 3.2 to 6.2 mV. The reset bench must therefore choose between a 20 to 40 Ohm switch and the reference's stage-output shorts.
+     - Bench built, row unmet, listed in the pending list. ``benches/reset.sp`` holds the full-scale input and the opposite DAC code through reset in both polarities and reads the voltage across C_INT. Its ideal cases read 2 x 25 uA x 110.95 Ohm = 5.546 mV and the 19 and 21 Ohm edges within 0.01 %. On the schematic the residue is 11.75 mV at tt, more than the 5.5 mV of the hand sum, because the op-amp does not settle in reset. No C_INT switch size meets the limit at the next sample, and the reference's stage-output shorts with an 80/104 input short hold 0.35 mV at every corner in a scratch copy. We chose that scheme (the integrator note, Switch study); it is not in the op-amp yet.
 
 Review of the op-amp benches
 ---------------------------
@@ -113,7 +113,7 @@ The op-amp met every row on the schematic while none of its three faults was cau
      - After an overload the stage needs two clock periods, and a low DC state exists in reset below a source common mode of 0.29 to 0.33 V.
      - medium
      - An overload bench reports the recovery in clock periods and the latch threshold, held by our own rows of the integrator.
-     - Not built yet, part of the integrator work (``integrator:*`` in the pending list).
+     - Bench built (``benches/overload.sp``). At the seven corners the recovery takes 2 or 3 periods (3 at five corners, on the differential drives) and latch_cm_v reads 0.28 to 0.32 V. recovery_periods is listed unmet in the pending list with its figure.
    * - DR15
      - The loop and startup benches had no input short, while cmstep and the CMFB check had one, so the benches reset different circuits.
      - medium
@@ -138,12 +138,12 @@ The op-amp met every row on the schematic while none of its three faults was cau
      - The recovery limit of 2 periods was set beside a run that drove 0.4 V, and a 10 mV rule against VOCM would count the systematic error at ss as recovery.
      - medium
      - Recovery is measured against the same bench without overload, with the drive stated.
-     - Not built yet, part of the integrator work.
+     - Covered. The bench reads each drive against a run without overload at the same instants, and prints each drive's count (the integrator note, Overload and latch).
    * - DR20
      - A latch limit of 0.45 V passes a design whose low state reaches 0.44 V, and a sweep down from the design point finds where the normal state ends.
      - medium
      - latch_cm_v at most VOCM - 0.3 V, swept upward from a .nodeset in the low state.
-     - Not built yet, part of the integrator work.
+     - Covered. The DC sweep starts in the low state and steps up by 10 mV, and a point counts as low below the midpoint of the source common mode and VOCM. It reads 0.28 to 0.32 V at the seven corners, against 0.35 V.
 
 Simulations of the two cases
 ----------------------------

@@ -2,7 +2,7 @@
 
 sontile is the gain stage of a continuous-time-input pipeline ADC on IHP SG13G2 at 1.2 V. The stage is a fully differential resetting integrator around a two-stage feed-forward op-amp. Its matched devices come from primitives that Magic Tcl generators draw on the kit's technology, and our own layout checker proves what extraction cannot (common centroid, dummies, closed guard rings).
 
-Today the repository holds all six primitives (common-centroid differential pair, interdigitated current mirror, rppd resistor array, cap_cmim capacitor array, reset switch and guard ring), the layout checker, a characterisation bench for each characterised cell, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and the op-amp sizing code (`doc/sizing.md`). Everything still to be built is listed in `signoff/pending`.
+Today the repository holds all six primitives (common-centroid differential pair, interdigitated current mirror, rppd resistor array, cap_cmim capacitor array, reset switch and guard ring), the layout checker, a characterisation bench for each characterised cell, the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, the op-amp sizing code (`doc/sizing.md`), the op-amp on its schematic (`doc/ota.md`) and the resetting integrator on its schematic with its benches (`doc/integrator.md`). Everything still to be built or not yet met is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -13,7 +13,7 @@ On a fresh machine of the project's kind (Magic, ngspice, netgen, KLayout, tclli
 | `make` | sweeps the gm/ID tables and sizes the op-amp (`make sizing`), builds every layout and netlist from those sizes, runs our layout checks and then `signoff run` on every configuration |
 | `make test` | runs our tcltest suites and ends with `N passed, N failed` |
 
-CI runs `.ci/run`, which calls `make test`, `make sizing` (and fails when the committed `sizing/sizes.tcl` differs from what it writes), the layout checks, the op-amp netlist, our corner check, the fault predictions, our CMFB check and a whole `signoff run` on each configuration. It then prints `signoff/pending` and a table of the wall and processor time of each stage.
+CI runs `.ci/run`, which calls `make test`, `make sizing` (and fails when the committed `sizing/sizes.tcl` differs from what it writes), the layout checks, the op-amp and integrator netlists, our corner check, the fault predictions, our CMFB check and a whole `signoff run` on each configuration. It then prints `signoff/pending` and a table of the wall and processor time of each stage.
 
 On the schematic signoff runs the op-amp's rows on 40 samples at tt only, so we run the seven corners ourselves. A relative deviation is taken from the bench figure (sizing over bench, less one).
 
@@ -30,7 +30,8 @@ The project needs the command `signoff`, which is installed on the machine and i
 | Configuration | Cells | Rows |
 |---|---|---|
 | `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 440 uA, 2 and 44 units of 5/1 um, from the sizes), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
-| `signoff/ota.toml` | `ota`, the op-amp, held on its schematic (`build/xschem/ota.spice`) until its layout exists | the specification's rows, and our own rows on the operating point of the ac bench and on the step and settling of the cmstep bench. Every row is met on the schematic on 40 tt samples, and the three faults (half the input pair, a quarter of the tail, no CS) fail their rows. |
+| `signoff/ota.toml` | `ota`, the op-amp, held on its schematic (`build/xschem/ota.spice`) until its layout exists | the specification's rows, and our own rows on the operating point of the ac bench and on the step and settling of the cmstep bench. Every row is met on the schematic on 40 tt samples, the three faults (half the input pair, a quarter of the tail, no CS) fail their rows, and a truncated log fails our corner and CMFB checks. |
+| `signoff/integrator.toml` | `integrator`, the resetting integrator, held on its schematic (`build/xschem/integrator.spice`) until its layout exists | the specification's stretch rows on the DAC step against (13), the held-input residue and the transient noise against (12), and our own rows on overload recovery and the latch threshold. The rows and their misses are in `doc/integrator.md`. |
 
 signoff runs the schematic items on 40 tt samples only. `make corners` (our own check) runs the op-amp benches at the seven corners on the schematic and compares them with the sizing code's predictions. The benches that reset share the integrator cell's network, `build/xschem/integrator_network.spice` from `make integrator-netlist`, which `signoff/ota.toml` includes for every simulation and our checks include too.
 
@@ -41,14 +42,14 @@ The locked files under `signoff/` (`*.limits.toml` and the first `pending`) are 
 | Folder | Content |
 |---|---|
 | `layout/primitives/` | generators (`pair.tcl`, `mirror.tcl`, `resistor_array.tcl`, `capacitor_array.tcl`, `reset_switch.tcl`, `guard_ring.tcl`), shared drawing code, `build.tcl` that draws the sign-off cells and the op-amp cells `ota_*` from the sizes |
-| `xschem/` | op-amp schematic `ota.sch` and its generator `ota_sch.tcl`; `make ota-netlist` writes `build/xschem/ota.spice`, the schematic that `signoff/ota.toml` reads, with the cells' dummies that have every terminal on one net left out by `drop_dummies.tcl` |
+| `xschem/` | op-amp schematic `ota.sch` (generator `ota_sch.tcl`), integrator schematics `integrator.sch` and `integrator_network.sch` with the symbols `ota.sym`, `integrator.sym` and `integrator_network.sym` (generator `integrator_sch.tcl`), and their shared writer `schematic.tcl`; `make ota-netlist` and `make integrator-netlist` write `build/xschem/ota.spice`, `integrator.spice` and `integrator_network.spice`, with the cells' dummies that have every terminal on one net left out by `drop_dummies.tcl` |
 | `gmid/` | sweep driver and deck (`make gmid` writes `build/gmid/DEVICE_CORNER.tbl`), table reader `lookup.tcl`, table check `check.tcl` (`make gmid-check`) |
 | `sizing/` | sizing code `ota.tcl` and the sizes it writes, `sizes.tcl`, which the generators read (`make sizes` writes them without the table check) |
 | `layout/flatten.tcl` | flattened layout and extraction of one cell for the checker |
 | `checks/layout.tcl`, `checks/layout_read.tcl` | layout checker (tclsh) and its readers of the flattened .mag and .ext |
 | `checks/corners.tcl` | corner check and fault predictions of the op-amp schematic (tclsh) |
 | `checks/cmfb.tcl`, `checks/cmfb.sp` | CMFB loop check of the op-amp schematic (tclsh and its ngspice deck) |
-| `benches/` | sign-off benches and the shared integrator network |
+| `benches/` | sign-off benches of the primitives, the op-amp and the integrator |
 | `tests/` | tcltest suites, `cases/` (our inputs), `faults/` (deliberate test bugs for the `[[fault]]` entries) |
 | `doc/` | design notes and the design review table |
 | `doc/study/` | short behavioural decks and study scripts behind the review cases, not sign-off benches |
