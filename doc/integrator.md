@@ -36,16 +36,17 @@ Every bench runs a 25 MHz clock from ideal sources. The integrate phase runs fro
 
 ## Figures on the schematic
 
-The table gives each figure of the integrator benches on the schematic, with 10 NMOS and 13 PMOS units in every switch. The tt column of step, reset and overload comes from `signoff sim signoff/integrator.toml step reset --schematic --samples 0 --corner tt` at 40ff7bc and the bench runs below; the other corners come from the bench runs of the sections below, which name their commits. signoff judges the schematic at tt only, so the corners are our own runs and are not yet part of CI.
+The table gives each figure of the integrator benches on the schematic, with 10 NMOS and 13 PMOS units in every switch, from one `signoff run signoff/integrator.toml -j 2` of the schematic at 75a2f51 (step, reset and overload at the seven corners, trnoise at tt). That run took 1338 s for its spec check, two runs at a time. The trnoise bench has since left the configuration for its cost and runs on request, so the two other noise figures come from `signoff sim signoff/integrator.toml trnoise --schematic --samples 0 --corner tt` at efd36f1 and from the run in Noise against (12).
 
-| Row | Limit | tt | Worst corner | Met |
+| Row | Limit | tt | Range over the corners | Met |
 |---|---|---|---|---|
-| step_vs_eq13 (stretch) | within +/-5 % | -23.6 % | -26.5 % (ss_fastrc) | no, (13) leaves out a term (Step bench) |
-| reset_residue (stretch) | within +/-1 mV | 11.75 mV | 15.12 mV (ss_slowrc, of three corners run) | no, the stage-output shorts are chosen and not yet built (Switch study) |
-| noise_vs_eq12 (stretch, tt only) | 0.8 to 1.25 | 0.595 (0.522 to 0.683, 730 samples) | | no, the same loss as the step |
-| recovery_periods (ours) | at most 2 | 3 | 3 (five of seven corners) | no |
-| latch_cm_v (ours) | at most 0.35 V | 0.30 V | 0.32 V (ss_fastrc) | yes |
+| step_vs_eq13 (stretch) | within +/-5 % | -23.6 % | -21.1 to -26.5 % (worst ss_fastrc) | no, (13) leaves out a term (Step bench) |
+| reset_residue (stretch) | within +/-1 mV | 11.75 mV | 9.30 to 16.08 mV (worst ss_fastrc) | no, the stage-output shorts are chosen and not yet built (Switch study) |
+| noise_vs_eq12 (stretch, tt only) | 0.8 to 1.25 | 0.555 (0.487 to 0.638), 0.573 (0.503 to 0.659), 0.595 (0.522 to 0.683), 730 samples each | | no, the same loss as the step |
+| recovery_periods (ours) | at most 2 | 3 | 2 to 3, 3 at five corners | no |
+| latch_cm_v (ours) | at most 0.35 V | 0.30 V | 0.28 to 0.32 V (worst ss_fastrc) | yes |
 
+signoff also noted that an operating point of the overload bench converged only by ngspice's transient fallback. That is the DC sweep after the low state ends (Overload and latch, Cost).
 
 ## Step and reset
 
