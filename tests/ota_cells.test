@@ -97,10 +97,11 @@ test pair-pattern-odd {an odd pair takes A and B in turn} -body {
 
 # Builds every cell in a copy of the layout folder with the given sizes
 proc build_with {folder sizes_text} {
-    file mkdir [file join $folder layout primitives] [file join $folder sizing]
+    file mkdir [file join $folder layout primitives] [file join $folder sizing] [file join $folder xschem]
     foreach path [glob -directory $::primitives *.tcl] {
         file copy $path [file join $folder layout primitives]
     }
+    file copy [file join $::root xschem schematic.tcl] [file join $folder xschem]
     set channel [open [file join $folder sizing sizes.tcl] w]
     puts -nonewline $channel $sizes_text
     close $channel

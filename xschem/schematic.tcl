@@ -59,12 +59,12 @@ proc schematic::write {output generator ports instances folders} {
     close $channel
 }
 
-# Box symbol of a subcircuit whose schematic sits beside it, ports down the
-# left side as on the primitive symbols
-proc schematic::write_symbol {output generator ports} {
+# Box symbol with the ports down the left side, of a subcircuit whose
+# schematic sits beside it or of a primitive cell
+proc schematic::write_symbol {output generator ports {type subcircuit}} {
     set height [expr {20 * [llength $ports] + 20}]
     set text "v {xschem version=3.4.6 file_version=1.2}\n"
-    append text "G {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "G {type=$type\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append text "V {}\nS {}\nE {}\n"
     append text "T {written by $generator} -60 [expr {-$height - 30}] 0 0 0.2 0.2 {}\n"
     append text "P 4 5 -40 -20 40 -20 40 $height -40 $height -40 -20 {}\n"

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. .. xschem schematic.tcl]
+
 namespace eval prim {
     # coordinates everywhere are Magic internal units of 5 nm
     variable viasize 60     ;# metal pad of a via, 0.3 um square around a 0.2 um cut
@@ -164,20 +166,5 @@ proc prim::write_file {path text} {
 # Box symbol with the ports down the left side
 proc prim::write_symbol {name ports} {
     variable outdir
-    set height [expr {20 * [llength $ports] + 20}]
-    set text "v {xschem version=3.4.6 file_version=1.2}\n"
-    append text "G {type=primitive\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
-    append text "V {}\nS {}\nE {}\n"
-    append text "T {written by layout/primitives, do not edit} -60 [expr {-$height - 30}] 0 0 0.2 0.2 {}\n"
-    append text "P 4 5 -40 -20 40 -20 40 $height -40 $height -40 -20 {}\n"
-    set y 0
-    foreach port $ports {
-        append text "L 4 -60 $y -40 $y {}\n"
-        append text "B 5 -62.5 [expr {$y - 2.5}] -57.5 [expr {$y + 2.5}] {name=$port dir=inout}\n"
-        append text "T {$port} -35 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
-        incr y 20
-    }
-    append text "T {@symname} -30 [expr {$height + 5}] 0 0 0.25 0.25 {}\n"
-    append text "T {@name} -30 -35 0 0 0.25 0.25 {}\n"
-    write_file [file join $outdir $name.sym] $text
+    schematic::write_symbol [file join $outdir $name.sym] "layout/primitives, do not edit" $ports primitive
 }
