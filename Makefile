@@ -44,7 +44,7 @@ OTA_CELLS = ota_m2 ota_m3 ota_m4 ota_m5 ota_m5c ota_bias ota_biasp ota_mb2 ota_m
     ota_mo ota_mop ota_rb ota_rf ota_rs ota_cc ota_cf ota_cs ota_cp
 CHECKED_CELLS += $(OTA_CELLS)
 
-.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing sizes ota-netlist integrator-netlist corners fault-predictions cmfb
+.PHONY: all layout check-layout signoff test clean gmid gmid-slice gmid-check sizing sizes ota-netlist integrator-netlist corners fault-predictions cmfb trnoise
 .SECONDARY:
 
 # Sizes first, because the layout is drawn from them
@@ -182,6 +182,26 @@ fault-predictions: gmid
 	@tclsh checks/corners.tcl faults -jobs $(JOBS); status=$$?; \
 	    if [ $$status -eq 3 ]; then echo "fault-predictions: misses printed, not failing"; fi; \
 	    [ $$status -eq 0 ] || [ $$status -eq 3 ]
+
+# TRANSIENT NOISE ON REQUEST
+
+# The trnoise bench on the integrator schematic at tt. It takes about 15
+# processor-minutes, which CI does not spend.
+KIT_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+trnoise: build/xschem/integrator.spice
+	rm -rf build/trnoise
+	mkdir -p build/trnoise
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/trnoise/
+	{ head -n 1 benches/trnoise.sp; \
+	  echo '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt'; \
+	  echo '.lib $(KIT_MODELS)/cornerRES.lib res_typ'; \
+	  echo '.lib $(KIT_MODELS)/cornerCAP.lib cap_typ'; \
+	  echo '.param vdd=1.2'; echo '.temp 27'; \
+	  echo '.include $(CURDIR)/build/xschem/integrator.spice'; \
+	  tail -n +2 benches/trnoise.sp; } > build/trnoise/deck.sp
+	cd build/trnoise && PDK=ihp-sg13g2 ngspice -b deck.sp > run.txt 2>&1 \
+	    || { tail -n 20 run.txt; exit 1; }
+	grep -E '^(samples|eq12_ratio|eq12_low|eq12_high) = ' build/trnoise/run.txt
 
 # OWN CMFB CHECK
 

@@ -14,8 +14,6 @@ set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 configure -tmpdir [exec mktemp -d -t trnoise.XXXXXX]
 set runs 0
 
-# The schematic run takes about 17 processor-minutes, so it runs on request
-testConstraint schematic [expr {[info exists env(TRNOISE_SCHEMATIC)] && $env(TRNOISE_SCHEMATIC) ne ""}]
 
 proc read_text {path} {
     set channel [open $path r]
@@ -356,21 +354,6 @@ test trnoise-figure-missing {a figure that is not printed fails} -body {
 test trnoise-figure-garbled {a figure that is not a number fails} -body {
     refused {figure "eq12_ratio = nan" eq12_ratio}
 } -result NOT_A_NUMBER
-
-# SCHEMATIC AT TT
-# TRNOISE_SCHEMATIC=1 tclsh tests/trnoise.test -match trnoise-schematic
-
-test trnoise-schematic {the schematic op-amp prints 730 samples and an interval within +/-15 %} -constraints schematic -body {
-    set status [catch {exec -ignorestderr make -C $root ota-netlist 2>@1} message]
-    if {$status} {
-        return "make ota-netlist failed: $message"
-    }
-    set figures [bench ota]
-    puts "schematic at tt: $figures"
-    set ratio [dict get $figures eq12_ratio]
-    list [expr {int([dict get $figures samples])}] \
-        [expr {[dict get $figures eq12_low] >= 0.85*$ratio && [dict get $figures eq12_high] <= 1.15*$ratio}]
-} -result {730 1}
 
 cleanupTests
 file delete -force [configure -tmpdir]

@@ -21,6 +21,7 @@ On the schematic signoff runs the op-amp's rows on 40 samples at tt only, so we 
 |---|---|
 | `make corners JOBS=2` | runs the ac, noise, offset, supply, loop and cmstep benches on `build/xschem/ota.spice` at the seven corners of `signoff/ota.limits.toml` without mismatch, two runs at a time, prints each row of the limits file and each of our own rows of `signoff/ota.toml` at each corner with its worst corner and margin, and compares gain, unity-gain frequency and noise at tt and ff_fastrc with the sizing report (1 dB, 10 %, 10 %). It fails on a row, a run or a comparison. |
 | `make fault-predictions JOBS=2` | builds each width fault in a patched copy under `build/faults/`, runs its bench at tt and compares the figure with that copy's sizing prediction within 10 %, or prints why the sizing code gives none. Misses print and do not fail it, a build or bench that cannot finish does. |
+| `make trnoise` | runs the trnoise bench on the integrator schematic at tt (`build/xschem/integrator.spice`, 730 samples, about 15 processor-minutes) and prints eq12_ratio, its 99 % interval and the sample count. CI does not run it for its cost. |
 | `make cmfb JOBS=2` | cuts both CMFB control lines of the op-amp netlist with probes and reads each common-mode loop margin in the integrate configuration at the seven corners. It fails on a margin under 50 deg or one it cannot read. The reset configuration is judged by the cmstep bench. |
 
 ## Sign-off

@@ -314,7 +314,7 @@ Every interval holds the model's 0.975. The three runs average 0.919, 1.9 standa
 
 ### Schematic run at tt
 
-The schematic stand-in (tests/cases/integrator/trnoise_ota.sp) puts the op-amp of build/xschem/ota.spice inside the same kit network.
+The first schematic run put the op-amp of build/xschem/ota.spice inside the kit network of the stand-in (a file since removed). Two later runs used the integrator cell itself (the overview table above). `make trnoise` now runs the bench on `build/xschem/integrator.spice` at tt and prints its figures.
 
 | Figure | Value |
 |---|---|
@@ -341,7 +341,7 @@ The schematic op-amp costs about 10 ms of processor time for each time point, an
 
 - KLU does not run .noise (ngspice stops with "Noise simulation is not (yet) supported with 'option KLU'"). We set it after the .noise runs, and it gave no gain, because the matrix factor and solve take under 10 % of the time. The bench keeps the default solver.
 - With the same trrandom sequence (NT = 2 ns, 10 samples), a largest step of 2 ns moved the samples by 0.54 % rms from steps of 0.2 ns, and the ratio by -0.46 %.
-- The full run took 926 s, which is 15.4 of the 60 processor-minutes of the schematic stages. It does not fit the CI budget, so the schematic run is a test that runs on request only. The trnoise tests that CI runs take 39 s of processor time in all, about 20 s of it the ideal run and 10 s the three static runs.
+- The full run took 926 s, which is 15.4 of the 60 processor-minutes of the schematic stages. It does not fit the CI budget, so the schematic run is `make trnoise`, on request only. The trnoise tests that CI runs take 39 s of processor time in all, about 20 s of it the ideal run and 10 s the three static runs.
 
 ### Commands
 
@@ -350,7 +350,7 @@ Every figure was made at commit 99a1609 with the files of this note uncommitted,
 | Figure | Command |
 |---|---|
 | static case, ideal runs | `tclsh tests/trnoise.test -match trnoise-static` and `-match trnoise-ideal`, which print the figures |
-| schematic run at tt | the deck that `bench ota` in tests/trnoise.test writes, run with `ngspice -b deck.sp` under `/usr/bin/time` in a scratch folder with the kit's .spiceinit. `TRNOISE_SCHEMATIC=1 tclsh tests/trnoise.test -match trnoise-schematic` runs the same deck and prints the figures |
+| first schematic run at tt | the bench with the tt libraries and the op-amp of build/xschem/ota.spice in the kit network, run with `ngspice -b deck.sp` under `/usr/bin/time` in a scratch folder with the kit's .spiceinit |
 | settings table | the same deck with `samples`, `noise_step` and `max_step` changed, `rusage all` after `tran`, and `option klu` after the .noise runs for the KLU rows |
 | ideal ratio for each NT | the squared weights of straight-line noise samples over the window, summed in Python |
 

@@ -44,13 +44,12 @@ The kit network gives R_IN = 2000.8 Ohm, C_INT = 1249.3 fF, 185.9 fF on each inp
 
 ## trnoise cases
 
-tests/trnoise.test runs these. `trnoise_ideal.sp` and `trnoise_ota.sp` define `integrator` only, around the op-amp of `tests/cases/loop/ideal_ota.sp` or of `build/xschem/ota.spice`, inside `tests/cases/integrator/network.sp`.
+tests/trnoise.test runs these. `trnoise_ideal.sp` defines `integrator` only, around the op-amp of `tests/cases/loop/ideal_ota.sp`, inside `tests/cases/integrator/network.sp`. The bench on the integrator schematic runs on request, `make trnoise`.
 
 | File | Content | Expected |
 |---|---|---|
 | trnoise_static.sp | trnoise source sized from the .noise density of 10 kOhm, in series with it into 1 pF, 400 samples 50 ns apart | variance within its 99 % interval of kT/C (4.144e-9 V2), 1 % low on average from the noise samples 0.2 ns apart, and outside it with the amplitude doubled or halved |
 | trnoise_ideal.sp | ideal op-amp, 80 dB with poles at 10 MHz and 1 THz, kit network, through benches/trnoise.sp | eq12_ratio 0.975 within its interval (window from 19.53 to 40 ns, noise samples 2 ns apart) |
-| trnoise_ota.sp | schematic op-amp, kit network, through benches/trnoise.sp at tt | 730 samples and an interval within +/-15 %, run on request only |
 
 ## Overload cases
 
