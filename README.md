@@ -31,7 +31,7 @@ The project needs the command `signoff`, which is installed on the machine and i
 | Configuration | Cells | Rows |
 |---|---|---|
 | `signoff/primitives.toml` | `pair` (op-amp input pair, NMOS 40/0.5 um in 5 um fingers, ABBA/BAAB), `tail_mirror` (op-amp tail, 20 uA to 440 uA, 2 and 44 units of 5/1 um, from the sizes), `rin` (R_IN, 2 kOhm a side in rppd), `cint` (C_INT, 1.25 pF a side in cap_cmim), `reset_switch` (C_INT reset transmission gate), and `pair_p1`, `mirror_p1`, `ring_p`, `ring_n` (PMOS, single-row and ring variants held to drc, lvs and our checks) | systematic and 3-sigma offset of the pair, systematic and 3-sigma ratio error of the mirror, value and match of both arrays, on-resistance and charge injection of the switch |
-| `signoff/ota.toml` | `ota`, the op-amp, held on its schematic (`build/xschem/ota.spice`) until its layout exists | the specification's rows, and our own rows on the operating point of the ac bench and on the step and settling of the cmstep bench. Every row is met on the schematic on 40 tt samples, the three faults (half the input pair, a quarter of the tail, no CS) fail their rows, and a truncated log fails our corner and CMFB checks. |
+| `signoff/ota.toml` | `ota`, the op-amp, held on its schematic (`build/xschem/ota.spice`) until its layout exists | the specification's rows, and our own rows on the operating point of the ac bench and on the step and settling of the cmstep bench. Every row is met on the schematic on 40 tt samples, but unity_gain fails once the drawn op-amp cells are extracted. The three faults (half the input pair, a quarter of the tail, no CS) fail their rows, and a truncated log fails our corner and CMFB checks. |
 | `signoff/integrator.toml` | `integrator`, the resetting integrator, held on its schematic (`build/xschem/integrator.spice`) until its layout exists | the specification's stretch rows on the DAC step against (13), the held-input residue and the transient noise against (12), and our own rows on overload recovery and the latch threshold. The rows and their misses are in `doc/integrator.md`. |
 
 signoff runs the schematic items on 40 tt samples only. `make corners` (our own check) runs the op-amp benches at the seven corners on the schematic and compares them with the sizing code's predictions. The benches that reset share the integrator cell's network, `build/xschem/integrator_network.spice` from `make integrator-netlist`, which `signoff/ota.toml` includes for every simulation and our checks include too.

@@ -85,7 +85,7 @@ signoff runs no corner on the schematic, so our own check `make corners` (`check
 
 Without mismatch the offset and the output difference read below 1e-7 mV and PSRR and CMRR above 200 dB at every corner, so those rows mean something only on the samples.
 
-The gain binds at ff_fastrc and the unity-gain frequency at ss_slowrc, as the sizing code predicted. The unity-gain frequency has the least room, 7.1 %, because CP loads the first-stage outputs. The narrower RS strips of the common-mode section raised it by 0.6 MHz at ss_slowrc, because they load the outputs less.
+The gain binds at ff_fastrc and the unity-gain frequency at ss_slowrc, as the sizing code predicted. The unity-gain frequency has the least room, 7.1 %, because CP loads the first-stage outputs. With the drawn op-amp cells extracted in place of their schematics, the unity-gain frequency fails its row at every corner but ff_fastrc, so this margin does not survive the parasitics of the cells. The narrower RS strips of the common-mode section raised it by 0.6 MHz at ss_slowrc, because they load the outputs less.
 
 ## Against the sizing code
 
